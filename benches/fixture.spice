@@ -1,0 +1,18 @@
+* Bobreso with its supply, reference, straps, off-die resonator and clock load
+.subckt oscillator full=0 supply=1.8 kick=0.66m
+vsupply supply_source 0 {supply}
+rsupply supply_source vdd 0.5
+* 20 uA reference with 5 Mohm of output resistance
+iref vdd iref 20u
+rref vdd iref 5meg
+* the mode strap settles within the first nanosecond, a real edge after the operating point
+vfull full_drive 0 pwl(0 0 1n {full*supply})
+rfull full_drive full 1k
+* default C_L code 0
+rcode2 cl2 0 1k
+rcode1 cl1 0 1k
+rcode0 cl0 0 1k
+xdut vdd 0 iref full cl2 cl1 cl0 xa xb clk bobreso
+xfbar xa xb 0 fbar_package kick={kick}
+cload clk 0 50f
+.ends oscillator

@@ -1,0 +1,196 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, network, rawfile
+
+
+SERIES_CAP = 1.75e-12
+DEFAULT_CODE = 0
+CODES = range(8)
+MODES = ("econ", "full")
+TIMED_CYCLES = 200
+WINDOW_START = 3.4e-6
+REFERENCE_START = 0.2e-6
+FLATNESS_LIMIT_PCT = 0.5
+KICK_TIME = 1.01e-9
+SUPPLIES = {"low": 1.62, "middle": 1.80, "high": 1.98}
+TEMPERATURES = (-40, 27, 125)
+DUTY_CYCLES = 50
+DUTY_START = 1.2e-6
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def computed_resonance():
+    return network.series_resonance(SERIES_CAP)[0]
+
+
+def say(name, value):
+    if not math.isfinite(value):
+        raise PostError(f"{name} is not a finite number")
+    print(f"{name} = {value:.7g}")
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def only_plot(path, kind):
+    plots = rawfile.read(path)
+    if len(plots) != 1 or kind not in plots[0].name.lower():
+        raise PostError(f"{path} holds {[plot.name for plot in plots]}, not one {kind} plot")
+    return plots[0]
+
+
+def supply_volts():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise PostError("SIGNOFF_VDD is not set to a number") from None
+
+
+# BROKEN LOOP
+def broken_loop_transfer(fine, wide, instance):
+    def transfer(plot):
+        drain = plot[f"v({instance}.dn_a)"] - plot[f"v({instance}.dp_a)"]
+        gate = plot[f"v({instance}.gp_a)"] - plot[f"v({instance}.gn_a)"]
+        return plot["frequency"].real, drain / gate
+
+    fine_frequency, fine_a = transfer(fine)
+    wide_frequency, wide_a = transfer(wide)
+    below = wide_frequency < fine_frequency[0]
+    above = wide_frequency > fine_frequency[-1]
+    frequency = np.concatenate([wide_frequency[below], fine_frequency, wide_frequency[above]])
+    return frequency, np.concatenate([wide_a[below], fine_a, wide_a[above]])
+
+
+def loop(folder):
+    fine = only_plot(folder / "loop_fine.raw", "ac")
+    wide = only_plot(folder / "loop_wide.raw", "ac")
+    target = computed_resonance()
+
+    spurs = []
+    for mode in MODES:
+        for code in CODES:
+            reading = measure.loop_reading(*broken_loop_transfer(fine, wide, f"x{mode}{code}"), target)
+            say(f"gain_{mode}_code{code}", reading.gain)
+            say(f"main_offset_{mode}_code{code}_ppm", (reading.frequency / target - 1) * 1e6)
+            if code == DEFAULT_CODE:
+                say(f"gain_{mode}", reading.gain)
+            if reading.spur_db is None:
+                print(f"{mode} code {code}: no other zero-phase crossing from 100 MHz to 20 GHz")
+                continue
+            say(f"spur_db_{mode}_code{code}", reading.spur_db)
+            say(f"spur_mhz_{mode}_code{code}", reading.spur_frequency / 1e6)
+            spurs.append(reading.spur_db)
+    if spurs:
+        say("spur_db", max(spurs))
+
+
+# FREE-RUNNING OSCILLATOR
+def settled_frequency(t, v, mode, level=0.0, label=""):
+    """The frequency over the timed window, or None where the envelope has not grown into it and stopped."""
+    settling = measure.settling(t, v, WINDOW_START, TIMED_CYCLES, REFERENCE_START)
+    say(f"growth_{mode}", settling.growth)
+    say(f"flatness_{mode}_pct", settling.flatness_pct)
+    if settling.growth <= 1 or abs(settling.flatness_pct) > FLATNESS_LIMIT_PCT:
+        print(f"{mode} mode has not settled into the timed window, so no frequency is given")
+        return None
+    return measure.frequency(t, v, TIMED_CYCLES, WINDOW_START, level)
+
+
+def window_mean(t, values):
+    inside = (t >= WINDOW_START)
+    if np.count_nonzero(inside) < 2:
+        raise PostError("the run ends before the timed window")
+    return float(np.trapz(values[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def osc(folder):
+    plot = only_plot(folder / "osc.raw", "transient")
+    t = plot["time"].real
+    target = computed_resonance()
+
+    for mode in MODES:
+        drains = plot[f"v(x{mode}.xdut.dp)"] - plot[f"v(x{mode}.xdut.dn)"]
+        reading = settled_frequency(t, drains, mode)
+        if reading is not None:
+            say(f"freq_error_{mode}_ppm", abs(reading.frequency / target - 1) * 1e6)
+            say(f"freq_offset_{mode}_ppm", (reading.frequency / target - 1) * 1e6)
+            say(f"drift_{mode}_ppm", reading.drift_ppm)
+            if mode == "full":
+                clock = measure.frequency(t, plot["v(xfull.clk)"], TIMED_CYCLES, WINDOW_START, supply_volts() / 2)
+                say("out_freq_error_ppm", abs(clock.frequency / target - 1) * 1e6)
+        say(f"idd_{mode}_ma", -window_mean(t, plot[f"i(v.x{mode}.vsupply)"]) * 1e3)
+        say(f"drain_swing_{mode}_v", float(np.max(drains[t >= WINDOW_START])))
+
+
+def startup(folder):
+    plot = only_plot(folder / "startup.raw", "transient")
+    drains = plot["v(dp)"] - plot["v(dn)"]
+    say("growth_econ", measure.envelope_ratio(plot["time"].real, drains, KICK_TIME))
+
+
+def push(folder):
+    plot = only_plot(folder / "push.raw", "transient")
+    t = plot["time"].real
+    readings = {}
+    for name, supply in SUPPLIES.items():
+        reading = settled_frequency(t, plot[f"v(x{name}.xdut.dp)"] - plot[f"v(x{name}.xdut.dn)"], name)
+        if reading is None:
+            return
+        say(f"freq_offset_{name}_ppm", (reading.frequency / computed_resonance() - 1) * 1e6)
+        readings[supply] = reading.frequency
+    say("pushing_full_ppm_per_v", measure.pushing(readings))
+
+
+def tempco(folder):
+    target = computed_resonance()
+    for mode in MODES:
+        frequencies = []
+        for temperature in TEMPERATURES:
+            plot = only_plot(folder / f"tempco_{temperature}.raw", "transient")
+            drains = plot[f"v(x{mode}.xdut.dp)"] - plot[f"v(x{mode}.xdut.dn)"]
+            reading = settled_frequency(plot["time"].real, drains, f"{mode}_{temperature}")
+            if reading is None:
+                break
+            say(f"freq_offset_{mode}_{temperature}_ppm".replace("-", "minus"), (reading.frequency / target - 1) * 1e6)
+            frequencies.append(reading.frequency)
+        else:
+            say(f"span_{mode}_ppm", measure.span(frequencies, target))
+
+
+def duty(folder):
+    plot = only_plot(folder / "duty.raw", "transient")
+    t = plot["time"].real
+    for mode in MODES:
+        say(f"duty_{mode}_pct", measure.duty_cycle(t, plot[f"v(x{mode}.clk)"], supply_volts() / 2, DUTY_CYCLES, DUTY_START))
+
+
+BENCHES = {"loop": loop, "osc": osc, "startup": startup, "push": push, "tempco": tempco, "duty": duty}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m bobreso.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](run_folder())
+    except (PostError, measure.MeasurementError, rawfile.RawFileError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

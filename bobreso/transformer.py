@@ -1,0 +1,199 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bobreso import network, rawfile
+from bobreso.measure import MeasurementError, crossings
+
+SWEEP_CS_PF = (0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 4.0, 5.0)
+
+# BENCH SETTINGS
+SWEEP_START = 603e6
+SWEEP_STOP = 610e6
+SWEEP_POINTS = 20001
+PROBE_FREQUENCY = 606e6
+PAD_PROBE_VOLTAGE = 0.1
+CELL_FILE = Path("cells/series_cap.spice")
+RESONATOR_FILE = Path("benches/resonator.spice")
+
+DECK = """\
+Transformer bench, series capacitors against the bench resonator
+.include "{header}"
+.include "{cell}"
+.include "{resonator}"
+
+* IMPEDANCE BETWEEN THE SOURCE NODES
+xtransformer sp sn xa xb 0 series_cap
+xresonator xa xb fbar
+itest sn sp dc 0 ac 1
+* The source nodes touch only capacitors, so 1 Gohm gives each a DC level.
+* Both in series load the sweep by under 0.1 ppm.
+rhold_p sp 0 1g
+rhold_n sn 0 1g
+
+* ONE C_S AND ONE PAD RESISTOR
+xprobe cp 0 pa 0 0 series_cap
+vcs cp 0 dc 0 ac 1
+vpad pa 0 dc {pad_voltage}
+
+.control
+set num_threads=1
+set filetype=binary
+op
+write {raw} vpad#branch
+set appendwrite
+ac lin 1 {probe} {probe}
+write {raw} vcs#branch
+ac lin {points} {start} {stop}
+write {raw} v(sp) v(sn)
+.endc
+.end
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# NETWORK FIGURES
+def print_network(cs):
+    frequency, resistance = network.series_resonance(cs)
+    print(f"rs_ohm = {resistance:.4f}")
+    print(f"fs_hz = {frequency:.1f}")
+
+
+def print_sweep():
+    print(f"{'cs_pf':>6} {'rs_ohm':>9} {'fs_mhz':>10} {'shift_ppm':>9}")
+    for cs_pf in SWEEP_CS_PF:
+        frequency, resistance = network.series_resonance(cs_pf * 1e-12)
+        shift = (frequency / network.FS - 1) * 1e6
+        print(f"{cs_pf:6.2f} {resistance:9.3f} {frequency / 1e6:10.4f} {shift:9.0f}")
+
+
+# SIMULATION
+def write_deck(folder, header, cell, resonator):
+    for path in (header, cell, resonator):
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+
+    deck = folder / "transformer.sp"
+    raw = folder / "transformer.raw"
+    deck.write_text(DECK.format(
+        header=header, cell=cell, resonator=resonator, raw=raw,
+        pad_voltage=PAD_PROBE_VOLTAGE, probe=PROBE_FREQUENCY,
+        points=SWEEP_POINTS, start=SWEEP_START, stop=SWEEP_STOP))
+    if raw.exists():
+        raw.unlink()
+    return deck, raw
+
+
+def run_ngspice(deck, folder):
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "transformer.log").write_text(log)
+
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed on {deck}: {detail}")
+
+
+# FIGURES FROM THE RUN
+def simulated_resonance(frequency, impedance):
+    frequency = np.real(np.asarray(frequency))
+    impedance = np.asarray(impedance, dtype=complex)
+    if not np.all(np.isfinite(impedance)):
+        raise MeasurementError("nan or inf in the impedance sweep")
+    zeros = crossings(frequency, impedance.imag, 0.0, "rise")
+    if zeros.size != 1:
+        raise MeasurementError(
+            f"{zeros.size} series resonances in {frequency[0]:g} to {frequency[-1]:g} Hz, one expected")
+    resistance = float(np.interp(zeros[0], frequency, impedance.real))
+    if resistance <= 0:
+        raise MeasurementError(f"series resistance {resistance:g} ohm is not positive")
+    return float(zeros[0]), resistance
+
+
+def probe_figures(operating_point, probe):
+    current = operating_point["i(vpad)"]
+    admittance = -probe["i(vcs)"]
+    frequency = np.real(probe["frequency"])
+    if current.size != 1 or admittance.size != 1:
+        raise MeasurementError("probe runs must have one point each")
+
+    pad_shunt = -PAD_PROBE_VOLTAGE / current[0]
+    cs = admittance[0].imag / (2 * math.pi * frequency[0])
+    if not (pad_shunt > 0 and cs > 0):
+        raise MeasurementError(f"probe read C_s = {cs:g} F and pad shunt = {pad_shunt:g} ohm")
+    return float(cs), float(pad_shunt)
+
+
+def read_run(raw):
+    if not raw.is_file():
+        raise BenchError(f"ngspice wrote no {raw}")
+    plots = rawfile.read(raw)
+    if len(plots) != 3:
+        raise BenchError(f"{raw} holds {len(plots)} plots, 3 expected")
+    operating_point, probe, sweep = plots
+
+    cs, pad_shunt = probe_figures(operating_point, probe)
+    impedance = sweep["v(sp)"] - sweep["v(sn)"]
+    frequency, resistance = simulated_resonance(sweep["frequency"], impedance)
+    return cs, pad_shunt, frequency, resistance
+
+
+def bench():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set") from None
+    if not folder.is_dir():
+        raise BenchError(f"run folder {folder} does not exist")
+
+    root = Path.cwd()
+    deck, raw = write_deck(folder, header, root / CELL_FILE, root / RESONATOR_FILE)
+    run_ngspice(deck, folder)
+    cs, pad_shunt, frequency, resistance = read_run(raw)
+
+    computed_frequency, computed_resistance = network.series_resonance(cs, pad_shunt)
+    typical_frequency, _ = network.series_resonance(network.CS_TYPICAL)
+
+    print(f"rs_error_pct = {abs(computed_resistance - resistance) / resistance * 100:.4g}")
+    print(f"fs_error_ppm = {abs(computed_frequency - frequency) / frequency * 1e6:.4g}")
+    print(f"cs_pf = {cs * 1e12:.5f}")
+    print(f"pad_kohm = {pad_shunt / 1e3:.2f}")
+    print(f"rs_ohm = {resistance:.4f}")
+    print(f"fs_mhz = {frequency / 1e6:.5f}")
+    print(f"fs_shift_ppm = {(frequency / typical_frequency - 1) * 1e6:.2f}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bobreso.transformer")
+    parser.add_argument("mode", nargs="?", choices=["bench"])
+    parser.add_argument("--cs", type=float, default=network.CS_TYPICAL, help="C_s per side in F")
+    parser.add_argument("--sweep", action="store_true", help="table over C_s of 0.5 to 5 pF")
+    options = parser.parse_args(arguments)
+
+    try:
+        if options.mode == "bench":
+            bench()
+        elif options.sweep:
+            print_sweep()
+        else:
+            print_network(options.cs)
+    except (BenchError, ValueError) as failure:
+        print(f"transformer: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

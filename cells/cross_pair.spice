@@ -1,0 +1,32 @@
+* Cross-coupled NMOS pair with per-mode drain loads
+.subckt cross_pair vdd vss full dp dn gp gn sp sn
+* PAIR
+* 400 um at minimum length sets gm per drain capacitance (econ 24 mS, full 59 mS at ss, 125 C)
+xm_p dp gp sp vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.5 pd=23.2 ps=33.2
+xm_n dn gn sn vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.5 pd=23.2 ps=33.2
+
+* FULL-MODE LOAD
+* four 243 ohm strips in parallel, about 61 ohm, plus the mode switch makes RL near 65 ohm
+xrl_p1 dp load_p vss sky130_fd_pr__res_high_po w=5.73 l=3.94
+xrl_p2 dp load_p vss sky130_fd_pr__res_high_po w=5.73 l=3.94
+xrl_p3 dp load_p vss sky130_fd_pr__res_high_po w=5.73 l=3.94
+xrl_p4 dp load_p vss sky130_fd_pr__res_high_po w=5.73 l=3.94
+xrl_n1 dn load_n vss sky130_fd_pr__res_high_po w=5.73 l=3.94
+xrl_n2 dn load_n vss sky130_fd_pr__res_high_po w=5.73 l=3.94
+xrl_n3 dn load_n vss sky130_fd_pr__res_high_po w=5.73 l=3.94
+xrl_n4 dn load_n vss sky130_fd_pr__res_high_po w=5.73 l=3.94
+
+* ECONOMY SEGMENT
+* two 180 ohm strips in parallel add RL_e, shorted by the pfet in full mode
+xrle_p1 load_p vdd vss sky130_fd_pr__res_high_po w=5.73 l=1.96
+xrle_p2 load_p vdd vss sky130_fd_pr__res_high_po w=5.73 l=1.96
+xrle_n1 load_n vdd vss sky130_fd_pr__res_high_po w=5.73 l=1.96
+xrle_n2 load_n vdd vss sky130_fd_pr__res_high_po w=5.73 l=1.96
+* 600 um keeps the switch near 4 ohm at ss, 1.62 V; its drain sits behind RL, away from the pair's drain
+xsw_p load_p full_b vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=60 ad=87 as=90 pd=17.4 ps=37.4
+xsw_n load_n full_b vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=60 ad=87 as=90 pd=17.4 ps=37.4
+
+* MODE INVERTER
+xinv_p full_b full vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinv_n full_b full vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends cross_pair

@@ -1,0 +1,43 @@
+* Switched MIM load bank on both drains
+.subckt load_bank vdd vss full cl2 cl1 cl0 dp dn
+* BASE
+* 1.3 pF with the drain parasitics holds the spurious mode at code 0
+xbase_p dp vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
+xbase_n dn vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
+
+* BINARY STEPS
+* 50, 100 and 200 fF a drain, switches scaled with the capacitor so every step has the same Q
+xstep0_p dp bottom0_p vss select0 vdd switched_cap w=4.85 switch_width=3
+xstep0_n dn bottom0_n vss select0 vdd switched_cap w=4.85 switch_width=3
+xstep1_p dp bottom1_p vss select1 vdd switched_cap w=6.92 switch_width=6
+xstep1_n dn bottom1_n vss select1 vdd switched_cap w=6.92 switch_width=6
+xstep2_p dp bottom2_p vss select2 vdd switched_cap w=9.85 switch_width=12
+xstep2_n dn bottom2_n vss select2 vdd switched_cap w=9.85 switch_width=12
+
+* FULL-MODE SECTION
+* 400 fF a drain, switched in by the mode pin, holds the spurious mode at the full-mode gm
+xfull_p dp bottomf_p vss select_full vdd switched_cap w=13.99 switch_width=24
+xfull_n dn bottomf_n vss select_full vdd switched_cap w=13.99 switch_width=24
+
+* PIN BUFFERS
+xbuffer0 vdd vss cl0 select0 pin_buffer
+xbuffer1 vdd vss cl1 select1 pin_buffer
+xbuffer2 vdd vss cl2 select2 pin_buffer
+xbufferf vdd vss full select_full pin_buffer
+.ends load_bank
+
+.subckt switched_cap top bottom vss select vdd w=4.85 switch_width=3
+* capm plate on the drain, so the met3 plate's substrate capacitance sits on the switched node
+xcap top bottom sky130_fd_pr__cap_mim_m3_1 w={w} l={w}
+* 3 um for each 50 fF keeps the on-resistance near 150 ohm, a Q near 30 at 606 MHz
+xswitch bottom select vss vss sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 ad={switch_width*0.29} as={switch_width*0.29} pd={2*switch_width+0.58} ps={2*switch_width+0.58}
+* weak pull-up gives the bottom plate a DC level while the switch is off
+xkeeper bottom select vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends switched_cap
+
+.subckt pin_buffer vdd vss in out
+xinverter1_p middle in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinverter1_n middle in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xinverter2_p out middle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinverter2_n out middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pin_buffer

@@ -1,0 +1,58 @@
+* Cascoded NMOS tail mirror of the oscillator core, 20 uA in, one output per source node
+.subckt tail_mirror vdd vss iref full tail_p tail_n
+
+* REFERENCE BRANCH
+* 12 kohm lifts the copy cascode gate about 0.25 V above vbn
+xrbias iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=11
+* Three 5 um fingers at L 0.3, the unit of every mirror device, near 1.3 uA/um for a vdsat of
+* 0.06 to 0.09 V
+xmref xref vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* One finger of the output cascode, so that it shifts with them over process and temperature.
+* At 20 uA it runs at a third of their density, which keeps xref 60 to 90 mV above the output
+* mirror drains.
+xmcref vbn vcas xref vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* CASCODE BIAS
+* The copy cascode is gated from the pin rather than vcas, so that the loop through vcas cannot
+* rest at zero current while the reference is present.
+* Nine fingers give 60 uA, the output cascode density in one 5 um finger of xmd
+xmcopy xcopy vbn vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.3 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9
+* Wide, so that it stays saturated with only 0.25 V above vbn
+xmccopy pbias iref xcopy vss sky130_fd_pr__nfet_01v8 w=50 l=0.18 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* 1:1 at L 1 for matching and output resistance
+xmp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmp2 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+* One output cascode finger at the output density, so the output mirror drains sit just below vtri
+xmd vcas vcas vtri vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Triode device that sets vtri, which holds the output mirror drains 20 to 25 mV above their vdsat
+* over process and temperature
+xmt vtri vcas vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* OUTPUT P
+* 244 and 488 fingers against the reference's 3 deliver 225:1 in full (4.5 mA) and a third of it in
+* economy. The extra 8% makes up for the reference sitting deeper in saturation than the outputs.
+xma_p xa_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1220 l=0.3 nf=244 ad=177.5 as=177.5 pd=1296 ps=1296
+xmb_p xb_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2440 l=0.3 nf=488 ad=353.8 as=355.3 pd=2582 ps=2592
+* About 12 uA/um at L 0.18, the least width that keeps vdsat below 0.16 V at ss, 125 C, because
+* this drain loads the source node. L 0.18 rather than 0.15 gives the cascode enough gain that
+* less of the mirror drain capacitance shows through at 606 MHz.
+xmca_p tail_p vcas xa_p vss sky130_fd_pr__nfet_01v8 w=125 l=0.18 nf=25 ad=18.1 as=19.6 pd=132.3 ps=142.9
+xmcb_p tail_p vcasb xb_p vss sky130_fd_pr__nfet_01v8 w=260 l=0.18 nf=52 ad=37.7 as=39.2 pd=275.1 ps=285.7
+
+* OUTPUT N
+* Own instances, so that each output draws its own mismatch
+xma_n xa_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1220 l=0.3 nf=244 ad=177.5 as=177.5 pd=1296 ps=1296
+xmb_n xb_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2440 l=0.3 nf=488 ad=353.8 as=355.3 pd=2582 ps=2592
+xmca_n tail_n vcas xa_n vss sky130_fd_pr__nfet_01v8 w=125 l=0.18 nf=25 ad=18.1 as=19.6 pd=132.3 ps=142.9
+xmcb_n tail_n vcasb xb_n vss sky130_fd_pr__nfet_01v8 w=260 l=0.18 nf=52 ad=37.7 as=39.2 pd=275.1 ps=285.7
+
+* MODE SWITCH
+* Minimum devices, since they drive only gates
+xinvp full_b full vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn full_b full vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Transmission gate, because vcas near 1 V is too close to vdd - vt at 1.62 V for an nfet alone
+xswn vcasb full vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswp vcasb full_b vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Holds the full-only cascodes off in economy mode
+xmoff vcasb full_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends tail_mirror

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working by hand
+calculation on linear half-circuit estimates. A second reading of the plan and the specification
+added three cases (S1 to S3). Every finding is answered below by a change to the circuit, the
+bench or the measurement, and by the run or test that covers it. "Built" says whether that run
+or test exists in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - R1
+     - Economy loop gain of 2 and a spurious-mode margin of 6 dB at every C_L code cannot both be
+       met with one drain load, and fall about 3 dB short with one load for each mode.
+     - high
+     - Each mode has its own load (an economy segment shorted by a pfet in full mode, and a
+       C_full section switched in by the mode pin). The window is mapped on transistors before
+       any block is polished. No window exists, so the spur and an economy gain above 1 come
+       first at every corner, and both rows go through three recorded attempts.
+     - loop bench at every corner, every code and both modes; doc/loop_window.rst;
+       signoff/attempts
+     - yes
+   * - R2
+     - The passive corners sat on the favourable side of both loop rows.
+     - high
+     - ss_hot takes res and cap low and ff_cold res and cap high.
+     - the locked corners in loop and startup
+     - yes
+   * - R3
+     - Growth divided by the kick read a healthy oscillator as 0.002 to 0.7, and the kick fell
+       below ngspice's default vntol.
+     - high
+     - The growth is the envelope over cycles 280 to 300 over that of cycles 20 to 40, counted
+       by crossings after the kick. The deck sets vntol to 1 nV.
+     - test_measure (growing envelope with a fast pedestal); startup at every corner
+     - yes
+   * - R4
+     - A loop broken at one gate stays closed through the resonator and reads A/(2-A).
+     - high
+     - Both gates are broken together and driven antiphase from one floating source.
+     - test_loop_macromodel (A of 1.2, 1.9 and 2.5 read as A squared); loop bench
+     - yes
+   * - R5
+     - With body effect, a 0.61 V drop on RL puts both tails in triode at ss_cold and latches
+       the pair.
+     - high
+     - Vgs is budgeted at 0.82 V and the full-mode RL drop near 0.35 V.
+     - osc prints the least tail vds - vdsat over the timed window in full mode
+     - yes
+   * - R6
+     - The pad nodes touch only capacitors, so the operating point is singular.
+     - high
+     - series_cap holds each pad at vss through about 200 kohm of res_high_po.
+     - every frequency bench prints v(xa) and v(xb) from its operating point
+     - yes
+   * - R7
+     - The package moves the series resonance by about -183 ppm, and a model without it
+       loses most of its 200 ppm.
+     - medium
+     - The computed f_s' is the network value. Every bench wraps the resonator in the same
+       package subcircuit.
+     - transformer at every corner; the model rows once the model exists
+     - partly
+   * - R8
+     - The trapezoidal rule lowers a 606 MHz resonance by 121 ppm at a 10 ps step.
+     - medium
+     - Every frequency bench uses the trapezoidal rule with a step of at most 5 ps.
+     - make warp (osc at 2.5 and 5 ps)
+     - yes
+   * - R9
+     - Economy pulling reaches -1400 to -3000 ppm.
+     - medium
+     - The economy load is chosen from the loop map, and the window is budgeted with economy
+       pulling up to 1600 ppm.
+     - osc and tempco in economy at every corner
+     - yes
+   * - R10
+     - The planned CI runs reached 27 minutes on 8 cores.
+     - medium
+     - Benches are sized in simulated time, and CI's wall time and each bench's CPU time are
+       recorded in the README.
+     - one whole CI run, timed
+     - yes
+   * - R11
+     - A pair sized for gm/Id carries about 2 pF per drain and leaves the economy gain below 1.
+     - high
+     - The pair is 400 um wide at minimum length, sized for gm per drain capacitance.
+     - block_cross_pair at ss_hot; loop in economy at ss_hot, code 0
+     - yes
+   * - S1
+     - A dying oscillation passes the frequency rows, because a frequency read from a set
+       initial amplitude changes little while the amplitude decays over microseconds.
+     - high
+     - Each run starts below the settled amplitude, and no frequency is printed unless the
+       envelope over the timed window exceeds the one just after the start and its two halves
+       agree within 0.5%.
+     - post-processing of osc, push and tempco; test_measure
+     - yes
+   * - S2
+     - The bench reads one pass A through the pair, while the specified loop gain is A
+       squared.
+     - high
+     - The bench finds the zero-phase crossings of A and reports the square of its magnitude
+       for both rows and in the window map.
+     - loop bench; test_loop_macromodel
+     - yes
+   * - S3
+     - A plain replica gate hides the negative input conductance of a degenerated gate, so
+       the spur reads low.
+     - high
+     - Each drain of the broken core carries a whole replica core with its own sources,
+       resonator and loads, and that replica carries a third.
+     - loop bench
+     - yes
