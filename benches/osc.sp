@@ -5,10 +5,10 @@ Bobreso oscillation frequency and supply current in both modes
 .include ../cells/bobreso.spice
 .include fixture.spice
 
-* The kick puts about 0.3 V on Cm, below the settled motional amplitude at every corner,
-* so the timed window must show an envelope that has grown and stopped growing.
-xfull oscillator full=1 supply={vdd}
-xecon oscillator full=0 supply={vdd}
+* The kick puts about 50 V on Cm in full mode and 8 V in economy, below the settled motional
+* amplitude, so the timed window must show an envelope that has grown and stopped growing.
+xfull oscillator full=1 supply={vdd} kick=115m
+xecon oscillator full=0 supply={vdd} kick=18m
 
 .save v(xfull.xdut.dp) v(xfull.xdut.dn) v(xfull.clk) i(v.xfull.vsupply)
 .save v(xecon.xdut.dp) v(xecon.xdut.dn) v(xecon.clk) i(v.xecon.vsupply)
@@ -21,7 +21,7 @@ xecon oscillator full=0 supply={vdd}
 
 * one integration method and a step of at most 5 ps in every frequency bench
 .param max_step=5e-12
-.tran 5p 3.8u 0 {max_step}
+.tran 5p 1.1u 0 {max_step}
 
 .control
 set filetype=binary

@@ -6,17 +6,21 @@ Bobreso frequency over temperature in both modes
 .include fixture.spice
 
 * The temperature is swept here at the corner's process and supply.
-xfull oscillator full=1 supply={vdd}
-xecon oscillator full=0 supply={vdd}
+xfull oscillator full=1 supply={vdd} kick=115m
+xecon oscillator full=0 supply={vdd} kick=18m
 
 .save v(xfull.xdut.dp) v(xfull.xdut.dn) v(xecon.xdut.dp) v(xecon.xdut.dn)
+.save v(xfull.xa) v(xfull.xb)
 
 .control
 set filetype=binary
+op
+echo "xa_dc_v = $&v(xfull.xa)"
+echo "xb_dc_v = $&v(xfull.xb)"
 foreach temperature -40 27 125
   option temp=$temperature
-  tran 5p 3.8u 0 5p
-  write tempco_$temperature.raw
+  tran 5p 1.1u 0 5p
+  write tempco_{$temperature}.raw
 end
 .endc
 .end

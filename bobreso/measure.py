@@ -113,9 +113,9 @@ def duty_cycle(t, v, level, cycles, start):
 
 
 # ENVELOPE
-def cycle_amplitudes(t, v, start):
+def cycle_amplitudes(t, v, start, level=0.0):
     t, v = waveform(t, v)
-    edges = crossings(t, v)
+    edges = crossings(t, v, level)
     edges = edges[edges >= start]
     if edges.size < 2:
         raise MeasurementError(f"no whole cycle after {start:g} s")
@@ -137,7 +137,7 @@ def mean_amplitude(amplitudes, first, last, label):
     return float(np.mean(amplitudes[first:last]))
 
 
-def envelope_ratio(t, v, kick, early=(20, 40), late=(280, 300)):
+def envelope_ratio(t, v, kick, early=(20, 40), late=(280, 300), level=0.0):
     for window in (early, late):
         if len(window) != 2 or not 0 <= window[0] < window[1]:
             raise MeasurementError(f"bad cycle window {window}")
@@ -147,7 +147,7 @@ def envelope_ratio(t, v, kick, early=(20, 40), late=(280, 300)):
     # Cycles count from the first rising crossing after the kick. Each cycle
     # is read from crossing to crossing, so the pedestal that the kick leaves
     # on the drains is skipped until the oscillation first crosses zero.
-    _, amplitudes = cycle_amplitudes(t, v, kick)
+    _, amplitudes = cycle_amplitudes(t, v, kick, level)
     early_mean = mean_amplitude(amplitudes, *early, "early")
     late_mean = mean_amplitude(amplitudes, *late, "late")
     if early_mean <= 0:

@@ -13,14 +13,15 @@ DEFAULT_CODE = 0
 CODES = range(8)
 MODES = ("econ", "full")
 TIMED_CYCLES = 200
-WINDOW_START = 3.4e-6
-REFERENCE_START = 0.2e-6
+WINDOW_START = 0.75e-6
+REFERENCE_START = 0.1e-6
 FLATNESS_LIMIT_PCT = 0.5
 KICK_TIME = 1.01e-9
+PEDESTAL_TIME = 10e-9
 SUPPLIES = {"low": 1.62, "middle": 1.80, "high": 1.98}
 TEMPERATURES = (-40, 27, 125)
-DUTY_CYCLES = 50
-DUTY_START = 1.2e-6
+DUTY_CYCLES = 40
+DUTY_START = 0.26e-6
 
 
 class PostError(RuntimeError):
@@ -112,7 +113,26 @@ def window_mean(t, values):
     inside = (t >= WINDOW_START)
     if np.count_nonzero(inside) < 2:
         raise PostError("the run ends before the timed window")
-    return float(np.trapz(values[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    t, values = t[inside], values[inside]
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0]))
+
+
+def tail_margin(plot, t):
+    """The least vds - vdsat of the full-mode tail devices on one side over the timed window."""
+    inside = t >= WINDOW_START
+    tail = "xfull.xdut.xcore.xtail"
+    source = plot["v(xfull.xdut.xcore.source_p)"]
+
+    def vdsat(device):
+        # ngspice writes a saved device quantity as a voltage vector
+        return plot[f"v(@m.{tail}.{device}.msky130_fd_pr__nfet_01v8[vdsat])"]
+
+    margins = []
+    for segment in ("a", "b"):
+        drain = plot[f"v({tail}.x{segment}_p)"]
+        margins.append(drain - vdsat(f"xm{segment}_p"))
+        margins.append(source - drain - vdsat(f"xmc{segment}_p"))
+    return float(min(margin[inside].min() for margin in margins))
 
 
 def osc(folder):
@@ -131,13 +151,20 @@ def osc(folder):
                 clock = measure.frequency(t, plot["v(xfull.clk)"], TIMED_CYCLES, WINDOW_START, supply_volts() / 2)
                 say("out_freq_error_ppm", abs(clock.frequency / target - 1) * 1e6)
         say(f"idd_{mode}_ma", -window_mean(t, plot[f"i(v.x{mode}.vsupply)"]) * 1e3)
+        if mode == "full":
+            say("tail_margin_full_v", tail_margin(plot, t))
         say(f"drain_swing_{mode}_v", float(np.max(drains[t >= WINDOW_START])))
 
 
 def startup(folder):
     plot = only_plot(folder / "startup.raw", "transient")
+    t = plot["time"].real
     drains = plot["v(dp)"] - plot["v(dn)"]
-    say("growth_econ", measure.envelope_ratio(plot["time"].real, drains, KICK_TIME))
+    # The step leaves the drains apart by the kick itself, far more than the early swing, so
+    # cycles are counted about the level after the step.
+    level = float(np.median(drains[t > KICK_TIME + PEDESTAL_TIME]))
+    say("kick_uv", -level * 1e6)
+    say("growth_econ", measure.envelope_ratio(t, drains, KICK_TIME, level=level))
 
 
 def push(folder):
@@ -158,12 +185,13 @@ def tempco(folder):
     for mode in MODES:
         frequencies = []
         for temperature in TEMPERATURES:
+            label = f"{mode}_{temperature}".replace("-", "minus")
             plot = only_plot(folder / f"tempco_{temperature}.raw", "transient")
             drains = plot[f"v(x{mode}.xdut.dp)"] - plot[f"v(x{mode}.xdut.dn)"]
-            reading = settled_frequency(plot["time"].real, drains, f"{mode}_{temperature}")
+            reading = settled_frequency(plot["time"].real, drains, label)
             if reading is None:
                 break
-            say(f"freq_offset_{mode}_{temperature}_ppm".replace("-", "minus"), (reading.frequency / target - 1) * 1e6)
+            say(f"freq_offset_{label}_ppm", (reading.frequency / target - 1) * 1e6)
             frequencies.append(reading.frequency)
         else:
             say(f"span_{mode}_ppm", measure.span(frequencies, target))

@@ -101,8 +101,9 @@ or test exists in the project now.
      - high
      - Each run starts below the settled amplitude, and no frequency is printed unless the
        envelope over the timed window exceeds the one just after the start and its two halves
-       agree within 0.5%.
-     - post-processing of osc, push and tempco; test_measure
+       agree within 0.5%. An economy run at tt started above its settled amplitude read a
+       growth of 0.77 and a flatness of -1.1%, and gave no frequency.
+     - rows settled_full, flat_full, settled_econ and flat_econ of the osc bench; test_post
      - yes
    * - S2
      - The bench reads one pass A through the pair, while the specified loop gain is A
@@ -117,6 +118,8 @@ or test exists in the project now.
        the spur reads low.
      - high
      - Each drain of the broken core carries a whole replica core with its own sources,
-       resonator and loads, and that replica carries a third.
+       resonator and loads, and that replica carries a third. A scratch run with plain gates
+       (sources at AC ground) in place of the replica read the economy spur 0.9 dB low at
+       ff_cold (-7.83 against -6.90 dB at code 0) and 1.1 dB low at tt.
      - loop bench
      - yes

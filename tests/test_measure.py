@@ -210,6 +210,18 @@ def test_envelope_ratio_with_pedestal(tau):
     assert (reading > 1) == (tau > 0)
 
 
+@pytest.mark.parametrize("offset", [0.1, -0.1])
+def test_envelope_ratio_about_a_step(offset):
+    # A step kick leaves the signal offset by 100 times the sine, so only the level after the
+    # step gives crossings
+    growth = math.exp(260 * PERIOD / 0.5e-6)
+    t, v, kick = kicked(0.5e-6, pedestal=1.0)
+    stepped = np.where(t >= kick, v + offset, 0.0)
+    assert measure.envelope_ratio(t, stepped, kick, level=offset) == pytest.approx(growth, rel=0.01)
+    with pytest.raises(MeasurementError):
+        measure.envelope_ratio(t, stepped, kick)
+
+
 def test_envelope_ratio_of_steady_sine():
     t, v = sine(320)
     assert measure.envelope_ratio(t, v, kick=0.0) == pytest.approx(1.0, abs=1e-4)
