@@ -18,8 +18,8 @@ signoff:
 
 # SWEEPS LONGER THAN CI
 warp:
-	signoff sim $(CONFIG) osc --corner tt --at max_step=2.5e-12
-	signoff sim $(CONFIG) osc --corner tt --at max_step=5e-12
+	signoff sim $(CONFIG) osc --corner tt --at max_step=2.5e-12 --out build/warp_2p5
+	signoff sim $(CONFIG) osc --corner tt --at max_step=5e-12 --out build/warp_5
 
 loop-map:
 	signoff sim $(CONFIG) loop --corner tt,ss_cold,ss_hot,ff_cold
