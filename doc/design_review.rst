@@ -101,7 +101,7 @@ or test exists in the project now.
      - high
      - Each run starts below the settled amplitude, and no frequency is printed unless the
        envelope over the timed window exceeds the one just after the start and its two halves
-       agree within 0.5%. An economy run at tt started above its settled amplitude read a
+       agree within 2%. An economy run at tt started above its settled amplitude read a
        growth of 0.77 and a flatness of -1.1%, and gave no frequency.
      - rows settled_full, flat_full, settled_econ and flat_econ of the osc bench; test_post
      - yes

@@ -36,3 +36,29 @@ Slow transients from a bank of unit capacitors
 The first load bank was built from 50 fF units, each with its own switch and keeper, which put
 about 90 devices on the drains. The frequency benches then took about 10 minutes of CPU a
 microsecond. Each bit is now one capacitor with one switch and keeper, scaled with the bit.
+
+Frequency read from a still-moving envelope at ss_hot
+-----------------------------------------------------
+
+At ss_hot the loop gain is 1.28 in full mode and 1.08 in economy, so the envelope settles with
+a time constant near a microsecond and to a much smaller economy swing (0.16 V peak to peak
+against 0.52 V at tt). In the 1.1 us osc run the full-mode envelope still rose 0.95% across the
+timed window, and the economy envelope, kicked above its settled swing, fell 1.6%, so no
+economy frequency is given there. The cause is the low loop gain at ss_hot, and the
+fix belongs to the next loop attempt. Longer runs would also serve, once the benches are
+cheaper (the clock buffer takes about 60% of the transient time).
+
+Economy kick above the settled swing
+------------------------------------
+
+A kick of 40 mA, then 24 mA, into Cm started the economy oscillator above its settled swing at
+tt, so the envelope fell into the timed window (growth 0.77, then 0.94) and no frequency was
+given. The economy kick is now 18 mA (about 8 V on Cm), below the settled swing at tt.
+
+Settling bound tighter than the frequency needs
+-----------------------------------------------
+
+The settling rows first asked for an envelope flat within 0.5% across the timed window. At tt
+the economy envelope still rose 1.04% while the frequency drifted 0.6 ppm between the halves of
+the window, and a 19% rise of the swing after the kick moved the frequency by about 2 ppm. The
+bound was set to 2% before the rows ever ran in CI, which still refuses any envelope that falls.
