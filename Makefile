@@ -1,7 +1,7 @@
 CONFIG := signoff/bobreso.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff warp loop-map clean
+.PHONY: sim test unit signoff warp loop-map datasheet clean
 
 # MAIN JOB AT ONE CORNER
 sim:
@@ -23,6 +23,15 @@ warp:
 
 loop-map:
 	signoff sim $(CONFIG) loop --corner tt,ss_cold,ss_hot,ff_cold
+
+# DATASHEET FIGURES FROM THE LAST SIGN-OFF RUN
+RUN := build/signoff/bobreso
+LABEL ?= the last signoff run
+
+datasheet:
+	PYTHONPATH=. python3 doc/plots.py $(RUN) doc
+	python3 doc/loop_map.py $(RUN) doc/loop_map.rst "$(LABEL)"
+	python3 doc/bench_times.py $(RUN)
 
 clean:
 	rm -rf build spec

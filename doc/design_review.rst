@@ -52,7 +52,9 @@ or test exists in the project now.
      - With body effect, a 0.61 V drop on RL puts both tails in triode at ss_cold and latches
        the pair.
      - high
-     - Vgs is budgeted at 0.82 V and the full-mode RL drop near 0.35 V.
+     - Vgs is budgeted at 0.82 V and the full-mode RL drop near 0.35 V. The pair oscillates at
+       ss_cold, but the full-mode tail still leaves saturation by 21 mV at the bottom of the
+       swing there, which stays open.
      - osc prints the least tail vds - vdsat over the timed window in full mode
      - yes
    * - R6
@@ -79,7 +81,8 @@ or test exists in the project now.
      - Economy pulling reaches -1400 to -3000 ppm.
      - medium
      - The economy load is chosen from the loop map, and the window is budgeted with economy
-       pulling up to 1600 ppm.
+       pulling up to 1600 ppm. The first cut pulls -1490 ppm at tt and -2158 ppm at ff_cold,
+       inside the 3000 ppm row but past that budget.
      - osc and tempco in economy at every corner
      - yes
    * - R10

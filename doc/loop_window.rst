@@ -68,7 +68,9 @@ The steps that led to this choice are in doc/failures.rst and signoff/attempts/l
 Map
 ---
 
-Run: ``signoff sim signoff/bobreso.toml loop --corner tt,ss_cold,ss_hot,ff_cold`` on the
-schematic of the first cut (transistors, AC), tabulated by ``python3 doc/loop_map.py``.
+Run: the loop bench of ``signoff run signoff/bobreso.toml`` on a clean clone of commit 26aa485,
+on the schematic of the first cut (transistors, AC), tabulated by ``python3 doc/loop_map.py``.
+The same figures came from ``signoff sim signoff/bobreso.toml loop --corner
+tt,ss_cold,ss_hot,ff_cold`` while the cut was chosen.
 
 .. include:: loop_map.rst
