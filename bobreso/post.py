@@ -98,7 +98,7 @@ def loop(folder):
 
 
 # FREE-RUNNING OSCILLATOR
-def settled_frequency(t, v, mode, level=0.0, label=""):
+def settled_frequency(t, v, mode, level=0.0):
     """The frequency over the timed window, or None where the envelope has not grown into it and stopped."""
     settling = measure.settling(t, v, WINDOW_START, TIMED_CYCLES, REFERENCE_START)
     say(f"growth_{mode}", settling.growth)
@@ -170,12 +170,13 @@ def startup(folder):
 def push(folder):
     plot = only_plot(folder / "push.raw", "transient")
     t = plot["time"].real
+    target = computed_resonance()
     readings = {}
     for name, supply in SUPPLIES.items():
         reading = settled_frequency(t, plot[f"v(x{name}.xdut.dp)"] - plot[f"v(x{name}.xdut.dn)"], name)
         if reading is None:
             return
-        say(f"freq_offset_{name}_ppm", (reading.frequency / computed_resonance() - 1) * 1e6)
+        say(f"freq_offset_{name}_ppm", (reading.frequency / target - 1) * 1e6)
         readings[supply] = reading.frequency
     say("pushing_full_ppm_per_v", measure.pushing(readings))
 
