@@ -1,4 +1,3 @@
-* Bobreso with its supply, reference, straps, off-die resonator and clock load
 .subckt oscillator full=0 supply=1.8 kick=0
 vsupply supply_source 0 {supply}
 rsupply supply_source vdd 0.5

@@ -1,4 +1,3 @@
-* Off-die FBAR, alone and with its package
 .subckt fbar xa xb kick=0
 c0 xa xb 5.3p
 lm xa motional_1 530.51648n

@@ -1,4 +1,3 @@
-* Bobreso top level: core, clock buffer and the estimated wire loads
 .include wire_loads.spice
 
 .subckt bobreso vdd vss iref full cl2 cl1 cl0 xa xb clk

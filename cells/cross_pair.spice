@@ -1,4 +1,3 @@
-* Cross-coupled NMOS pair with per-mode drain loads
 .subckt cross_pair vdd vss full dp dn gp gn sp sn
 * PAIR
 * 400 um at minimum length sets gm per drain capacitance (econ 24 mS, full 59 mS at ss, 125 C)

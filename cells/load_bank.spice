@@ -1,4 +1,3 @@
-* Switched MIM load bank on both drains
 .subckt load_bank vdd vss full cl2 cl1 cl0 dp dn
 * BASE
 * 1.3 pF with the drain parasitics holds the spurious mode at code 0

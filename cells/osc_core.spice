@@ -1,4 +1,3 @@
-* Oscillator core: pair, series capacitors, load bank and tail mirror
 .include cross_pair.spice
 .include series_cap.spice
 .include load_bank.spice

@@ -1,4 +1,3 @@
-* Series capacitors of the capacitive transformer, with the pad bias resistors
 .subckt series_cap sp sn xa xb vss
 * C_S, 4 UNITS A SIDE
 * capm plate on the source, met3 plate on the pad side where the pad already loads the node

@@ -1,4 +1,3 @@
-* Cascoded NMOS tail mirror of the oscillator core, 20 uA in, one output per source node
 .subckt tail_mirror vdd vss iref full tail_p tail_n
 
 * REFERENCE BRANCH

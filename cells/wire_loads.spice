@@ -1,4 +1,3 @@
-* Estimated wire loads of the undrawn top level
 .subckt wire_loads dp dn xa xb clk vss
 * drains to the bank, the buffer and the opposite gate, about 150 um of met2 and met3
 cwire_dp dp vss 30f

@@ -1,5 +1,3 @@
-"""Prints the run time of every simulation run of a sign-off run folder, summed by bench, as a Markdown table."""
-
 import sys
 from collections import defaultdict
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Writes doc/loop_map.rst from the post-processing logs of a loop run at every corner."""
-
 import re
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Draws the datasheet's plots from the raw files of a sign-off run at the typical corner."""
-
 import sys
 from pathlib import Path
 
