@@ -43,8 +43,9 @@ The table below is spec/table.md of `signoff run signoff/bobreso.toml` on a clea
 commit 26aa485, copied as the command wrote it. Every figure comes from the schematic
 (transistors, kit passives and estimated wire loads). None comes from an extracted layout,
 because the core is not drawn yet, and none from the model, which does not exist yet. The
-verdict of that run was SIGNOFF FAIL, because the open items below were not yet listed in
-signoff/pending. They are now, so the same run ends SIGNOFF OPEN.
+verdict of that run was SIGNOFF FAIL, because the open items were not yet listed in
+signoff/pending. With them listed, the same CI run on a clean clone of commit dee170f gave the
+same figures and ended SIGNOFF OPEN (exit 0) in 48 minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
