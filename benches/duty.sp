@@ -6,8 +6,8 @@ Bobreso output duty cycle in both modes
 .include fixture.spice
 
 * No seed is set here, so each sample of a row draws its own mismatch.
-xfull oscillator full=1 supply={vdd} kick=115m
-xecon oscillator full=0 supply={vdd} kick=18m
+xfull oscillator full=1 supply={vdd}
+xecon oscillator full=0 supply={vdd}
 
 .save v(xfull.clk) v(xecon.clk) v(xfull.xdut.dp) v(xfull.xdut.dn) v(xecon.xdut.dp) v(xecon.xdut.dn)
 .save v(xfull.xa) v(xfull.xb)

@@ -5,10 +5,8 @@ Bobreso oscillation frequency and supply current in both modes
 .include ../cells/bobreso.spice
 .include fixture.spice
 
-* The kick puts about 50 V on Cm in full mode and 8 V in economy, below the settled motional
-* amplitude, so the timed window must show an envelope that has grown and stopped growing.
-xfull oscillator full=1 supply={vdd} kick=115m
-xecon oscillator full=0 supply={vdd} kick=18m
+xfull oscillator full=1 supply={vdd}
+xecon oscillator full=0 supply={vdd}
 
 .save v(xfull.xdut.dp) v(xfull.xdut.dn) v(xfull.clk) i(v.xfull.vsupply)
 .save v(xecon.xdut.dp) v(xecon.xdut.dn) v(xecon.clk) i(v.xecon.vsupply)

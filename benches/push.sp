@@ -6,9 +6,9 @@ Bobreso supply pushing in full mode
 .include fixture.spice
 
 * The supply is swept here at the corner's process and temperature.
-xlow oscillator full=1 supply=1.62 kick=115m
-xmiddle oscillator full=1 supply=1.80 kick=115m
-xhigh oscillator full=1 supply=1.98 kick=115m
+xlow oscillator full=1 supply=1.62
+xmiddle oscillator full=1 supply=1.80
+xhigh oscillator full=1 supply=1.98
 
 .save v(xlow.xdut.dp) v(xlow.xdut.dn) v(xmiddle.xdut.dp) v(xmiddle.xdut.dn) v(xhigh.xdut.dp) v(xhigh.xdut.dn)
 .save v(xmiddle.xa) v(xmiddle.xb)

@@ -6,8 +6,8 @@ Bobreso frequency over temperature in both modes
 .include fixture.spice
 
 * The temperature is swept here at the corner's process and supply.
-xfull oscillator full=1 supply={vdd} kick=115m
-xecon oscillator full=0 supply={vdd} kick=18m
+xfull oscillator full=1 supply={vdd}
+xecon oscillator full=0 supply={vdd}
 
 .save v(xfull.xdut.dp) v(xfull.xdut.dn) v(xecon.xdut.dp) v(xecon.xdut.dn)
 .save v(xfull.xa) v(xfull.xb)
