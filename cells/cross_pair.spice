@@ -1,19 +1,22 @@
 .subckt cross_pair vdd vss full dp dn gp gn sp sn
 * PAIR
-* 400 um at minimum length sets gm per drain capacitance (econ 24 mS, full 59 mS at ss, 125 C)
-xm_p dp gp sp vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.5 pd=23.2 ps=33.2
-xm_n dn gn sn vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.5 pd=23.2 ps=33.2
+* 400 um at minimum length gave the most economy gain per drain and source capacitance of 250 to
+* 600 um. The low-threshold device lifts the sources about 85 mV at ss, -40 C, which the full-mode
+* tail needs at the bottom of the swing.
+xm_p dp gp sp vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=80 ad=58 as=59.45 pd=23.2 ps=33.78
+xm_n dn gn sn vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=80 ad=58 as=59.45 pd=23.2 ps=33.78
 
 * FULL-MODE LOAD
-* four 243 ohm strips in parallel, about 61 ohm, plus the mode switch makes RL near 65 ohm
-xrl_p1 dp load_p vss sky130_fd_pr__res_high_po w=5.73 l=3.94
-xrl_p2 dp load_p vss sky130_fd_pr__res_high_po w=5.73 l=3.94
-xrl_p3 dp load_p vss sky130_fd_pr__res_high_po w=5.73 l=3.94
-xrl_p4 dp load_p vss sky130_fd_pr__res_high_po w=5.73 l=3.94
-xrl_n1 dn load_n vss sky130_fd_pr__res_high_po w=5.73 l=3.94
-xrl_n2 dn load_n vss sky130_fd_pr__res_high_po w=5.73 l=3.94
-xrl_n3 dn load_n vss sky130_fd_pr__res_high_po w=5.73 l=3.94
-xrl_n4 dn load_n vss sky130_fd_pr__res_high_po w=5.73 l=3.94
+* four 200 ohm strips in parallel plus the mode switch, about 50 ohm at tt and a drop of 0.36 V
+* at 5.2 mA
+xrl_p1 dp load_p vss sky130_fd_pr__res_high_po w=5.73 l=3.15
+xrl_p2 dp load_p vss sky130_fd_pr__res_high_po w=5.73 l=3.15
+xrl_p3 dp load_p vss sky130_fd_pr__res_high_po w=5.73 l=3.15
+xrl_p4 dp load_p vss sky130_fd_pr__res_high_po w=5.73 l=3.15
+xrl_n1 dn load_n vss sky130_fd_pr__res_high_po w=5.73 l=3.15
+xrl_n2 dn load_n vss sky130_fd_pr__res_high_po w=5.73 l=3.15
+xrl_n3 dn load_n vss sky130_fd_pr__res_high_po w=5.73 l=3.15
+xrl_n4 dn load_n vss sky130_fd_pr__res_high_po w=5.73 l=3.15
 
 * ECONOMY SEGMENT
 * two 180 ohm strips in parallel add RL_e, shorted by the pfet in full mode

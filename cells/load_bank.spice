@@ -1,8 +1,8 @@
 .subckt load_bank vdd vss full cl2 cl1 cl0 dp dn
 * BASE
-* 1.3 pF with the drain parasitics holds the spurious mode at code 0
-xbase_p dp vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-xbase_n dn vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
+* 1.5 pF with the drain parasitics holds the economy spurious mode at code 0
+xbase_p dp vss sky130_fd_pr__cap_mim_m3_1 w=27.22 l=27.22
+xbase_n dn vss sky130_fd_pr__cap_mim_m3_1 w=27.22 l=27.22
 
 * BINARY STEPS
 * 50, 100 and 200 fF a drain, switches scaled with the capacitor so every step has the same Q
@@ -14,9 +14,9 @@ xstep2_p dp bottom2_p vss select2 vdd switched_cap w=9.85 switch_width=12
 xstep2_n dn bottom2_n vss select2 vdd switched_cap w=9.85 switch_width=12
 
 * FULL-MODE SECTION
-* 400 fF a drain, switched in by the mode pin, holds the spurious mode at the full-mode gm
-xfull_p dp bottomf_p vss select_full vdd switched_cap w=13.99 switch_width=24
-xfull_n dn bottomf_n vss select_full vdd switched_cap w=13.99 switch_width=24
+* 250 fF a drain, switched in by the mode pin, holds the spurious mode at the full-mode gm
+xfull_p dp bottomf_p vss select_full vdd switched_cap w=11 switch_width=15
+xfull_n dn bottomf_n vss select_full vdd switched_cap w=11 switch_width=15
 
 * PIN BUFFERS
 xbuffer0 vdd vss cl0 select0 pin_buffer

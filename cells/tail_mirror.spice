@@ -23,35 +23,44 @@ xmp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 p
 xmp2 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 * One output cascode finger at the output density, so the output mirror drains sit just below vtri
 xmd vcas vcas vtri vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Triode device that sets vtri, which holds the output mirror drains 20 to 25 mV above their vdsat
-* over process and temperature
-xmt vtri vcas vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Triode device that sets vtri, and with it the output mirror drains. At 7 um the mirror and the
+* cascode keep about the same margin at the bottom of the full-mode swing at ss, -40 C, where the
+* sources dip to about 0.17 V.
+xmt vtri vcas vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 
 * OUTPUT P
-* 244 and 488 fingers against the reference's 3 deliver 225:1 in full (4.5 mA) and a third of it in
-* economy. The extra 8% makes up for the reference sitting deeper in saturation than the outputs.
-xma_p xa_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1220 l=0.3 nf=244 ad=177.5 as=177.5 pd=1296 ps=1296
-xmb_p xb_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2440 l=0.3 nf=488 ad=353.8 as=355.3 pd=2582 ps=2592
+* 358 and 488 fingers against the reference's 3 deliver 2.2 mA in economy and 5.2 mA in full. The
+* extra 8% makes up for the reference sitting deeper in saturation than the outputs.
+xma_p xa_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1790 l=0.3 nf=358 ad=259.6 as=261 pd=103.8 ps=114.4
+xmb_p xb_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2440 l=0.3 nf=488 ad=353.8 as=355.3 pd=141.5 ps=152.1
 * About 12 uA/um at L 0.18, the least width that keeps vdsat below 0.16 V at ss, 125 C, because
 * this drain loads the source node. L 0.18 rather than 0.15 gives the cascode enough gain that
-* less of the mirror drain capacitance shows through at 606 MHz.
-xmca_p tail_p vcas xa_p vss sky130_fd_pr__nfet_01v8 w=125 l=0.18 nf=25 ad=18.1 as=19.6 pd=132.3 ps=142.9
-xmcb_p tail_p vcasb xb_p vss sky130_fd_pr__nfet_01v8 w=260 l=0.18 nf=52 ad=37.7 as=39.2 pd=275.1 ps=285.7
+* less of the mirror drain capacitance shows through at 606 MHz. Perimeters leave out the gate
+* edges, as the models count them.
+xmca_p tail_p vcas xa_p vss sky130_fd_pr__nfet_01v8 w=190 l=0.18 nf=38 ad=27.55 as=29 pd=11.02 ps=21.6
+xmcb_p tail_p vcasb xb_p vss sky130_fd_pr__nfet_01v8 w=260 l=0.18 nf=52 ad=37.7 as=39.15 pd=15.08 ps=25.66
 
 * OUTPUT N
 * Own instances, so that each output draws its own mismatch
-xma_n xa_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1220 l=0.3 nf=244 ad=177.5 as=177.5 pd=1296 ps=1296
-xmb_n xb_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2440 l=0.3 nf=488 ad=353.8 as=355.3 pd=2582 ps=2592
-xmca_n tail_n vcas xa_n vss sky130_fd_pr__nfet_01v8 w=125 l=0.18 nf=25 ad=18.1 as=19.6 pd=132.3 ps=142.9
-xmcb_n tail_n vcasb xb_n vss sky130_fd_pr__nfet_01v8 w=260 l=0.18 nf=52 ad=37.7 as=39.2 pd=275.1 ps=285.7
+xma_n xa_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1790 l=0.3 nf=358 ad=259.6 as=261 pd=103.8 ps=114.4
+xmb_n xb_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2440 l=0.3 nf=488 ad=353.8 as=355.3 pd=141.5 ps=152.1
+xmca_n tail_n vcas xa_n vss sky130_fd_pr__nfet_01v8 w=190 l=0.18 nf=38 ad=27.55 as=29 pd=11.02 ps=21.6
+xmcb_n tail_n vcasb xb_n vss sky130_fd_pr__nfet_01v8 w=260 l=0.18 nf=52 ad=37.7 as=39.15 pd=15.08 ps=25.66
 
 * MODE SWITCH
 * Minimum devices, since they drive only gates
 xinvp full_b full vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn full_b full vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Transmission gate, because vcas near 1 V is too close to vdd - vt at 1.62 V for an nfet alone
-xswn vcasb full vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswp vcasb full_b vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Transmission gate, because vcas near 1 V is too close to vdd - vt at 1.62 V for an nfet alone.
+* At ss, -40 C both halves conduct weakly, and at 1 um the swing coupled through the cascode's
+* Cgd pumped vcasb 150 mV low, so both halves are 10 um wide.
+xswn vcasb full vcas vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+xswp vcasb full_b vcas vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 * Holds the full-only cascodes off in economy mode
 xmoff vcasb full_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CASCODE GATE DECOUPLING
+* 1.8 pF on each cascode gate holds it still while the sources swing at 606 MHz
+xdecouple vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecoupleb vcasb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends tail_mirror
