@@ -1,7 +1,7 @@
 CONFIG := signoff/bobreso.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff warp loop-map datasheet clean
+.PHONY: sim test unit signoff warp warp-push loop-map crossings datasheet clean
 
 # MAIN JOB AT ONE CORNER
 sim:
@@ -24,6 +24,36 @@ warp:
 loop-map:
 	signoff sim $(CONFIG) loop --corner tt,ss_cold,ss_hot,ff_cold
 
+# STEP OF THE DIFFERENCE BENCHES
+# push and tempco at tt with a maximum step of 5 and 10 ps, then their differences side by side
+WARP_OUT ?= build/warp_push
+
+warp-push:
+	signoff sim $(CONFIG) push --corner tt --at max_step=5e-12 --out $(WARP_OUT)/push_5
+	signoff sim $(CONFIG) push --corner tt --at max_step=10e-12 --out $(WARP_OUT)/push_10
+	signoff sim $(CONFIG) tempco --corner tt --at max_step=5e-12 --out $(WARP_OUT)/tempco_5
+	signoff sim $(CONFIG) tempco --corner tt --at max_step=10e-12 --out $(WARP_OUT)/tempco_10
+	grep -H -E "^(freq_offset_[a-z0-9_]+_ppm|pushing_full_ppm_per_v|span_[a-z]+_ppm) =" $(WARP_OUT)/*/spec/*/*/post.log
+
+# CROSSINGS OUTSIDE CI
+# The tables are written even where a run fails, so that the note shows the gap. The target still fails then.
+CROSSINGS := build/crossings
+CROSSING_BENCHES := block_cross_pair block_tail_mirror block_clock_buffer transformer loop
+
+crossings:
+	mkdir -p $(CROSSINGS)
+	status=0; \
+	run="make crossings (signoff sim crossings/bobreso.toml $(CROSSING_BENCHES) -j 3) on commit $$(git rev-parse --short HEAD)"; \
+	changed=$$(git status --porcelain -- cells benches bobreso crossings | cut -c4- | paste -sd ' ' -); \
+	if [ -n "$$changed" ]; then run="$$run, with uncommitted changes in $$changed"; fi; \
+	run="$$run, started $$(date -u '+%Y-%m-%d %H:%M') UTC"; \
+	signoff sim crossings/bobreso.toml $(CROSSING_BENCHES) -j 3 --out $(CROSSINGS)/runs \
+		> $(CROSSINGS)/sim.log 2>&1 || status=$$?; \
+	cat $(CROSSINGS)/sim.log; \
+	python3 -m crossings.tables $(CROSSINGS)/runs $(CROSSINGS)/sim.log doc/crossings_tables.rst \
+		--label "$$run" || status=1; \
+	exit $$status
+
 # DATASHEET FIGURES FROM THE LAST SIGN-OFF RUN
 RUN := build/signoff/bobreso
 LABEL ?= the last signoff run
@@ -35,3 +65,11 @@ datasheet:
 
 clean:
 	rm -rf build spec
+
+# LAYOUT OF THE CORE
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/osc_core.tcl
+	test -s build/layout/osc_core.gds -a -s build/layout/osc_core.spice
