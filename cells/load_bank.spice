@@ -1,8 +1,9 @@
 .subckt load_bank vdd vss full cl2 cl1 cl0 dp dn
 * BASE
-* 1.5 pF with the drain parasitics holds the economy spurious mode at code 0
-xbase_p dp vss sky130_fd_pr__cap_mim_m3_1 w=27.22 l=27.22
-xbase_n dn vss sky130_fd_pr__cap_mim_m3_1 w=27.22 l=27.22
+* 1.4 pF with the drain parasitics and wiring of the drawn core holds the economy spurious mode
+* at code 0
+xbase_p dp vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
+xbase_n dn vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
 
 * BINARY STEPS
 * 50, 100 and 200 fF a drain, switches scaled with the capacitor so every step has the same Q

@@ -58,9 +58,4 @@ xswn vcasb full vcas vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9
 xswp vcasb full_b vcas vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 * Holds the full-only cascodes off in economy mode
 xmoff vcasb full_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* CASCODE GATE DECOUPLING
-* 1.8 pF on each cascode gate holds it still while the sources swing at 606 MHz
-xdecouple vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecoupleb vcasb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends tail_mirror

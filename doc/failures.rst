@@ -41,8 +41,8 @@ Frequency read from a still-moving envelope at ss_hot
 -----------------------------------------------------
 
 At ss_hot the loop gain is 1.28 in full mode and 1.08 in economy, so the envelope settles with
-a time constant near a microsecond and to a much smaller economy swing (0.16 V peak to peak
-against 0.52 V at tt). In the 1.1 us osc run the full-mode envelope still rose 0.95% across the
+a time constant near a microsecond and to a much smaller economy swing (0.16 V peak of the
+differential drain voltage, about 0.31 V peak to peak, against 0.52 V peak at tt). In the 1.1 us osc run the full-mode envelope still rose 0.95% across the
 timed window, and the economy envelope, kicked above its settled swing, fell 1.6%, so no
 economy frequency is given there. The cause is the low loop gain at ss_hot, and the
 fix belongs to the next loop attempt. Longer runs would also serve, once the benches are
@@ -62,3 +62,47 @@ The settling rows first asked for an envelope flat within 0.5% across the timed 
 the economy envelope still rose 1.04% while the frequency drifted 0.6 ppm between the halves of
 the window, and a 19% rise of the swing after the kick moved the frequency by about 2 ppm. The
 bound was set to 2% before the rows ever ran in CI, which still refuses any envelope that falls.
+
+Economy mode dead at 125 C off the locked corners
+-------------------------------------------------
+
+The first crossings run (``make crossings`` on the first cut) found the economy loop gain below
+1 at all four crossings at 125 C and 1.62 V with tt or ff transistors, 0.74 at ff with res and
+cap high, while the locked ss_hot read 1.08. At 125 C the economy gm is about 22 mS at every
+process, and the pair's output conductance rises from ss to ff, which lowers the economy load
+from 130 to 117 ohm. The economy current went from 1.5 to 2.2 mA a side (loop attempt 3), which
+lifted the worst hot crossing to 1.20, and the case is kept as a row of crossings/bobreso.toml.
+
+Cascode gate pumped by the swing
+--------------------------------
+
+With 2.2 and 5.8 mA a side, a full-mode transient at ss_cold ran at 7 to 10 mA of supply current
+in place of 12 mA, and the full-only mirror's drain sat near 10 mV. The cascode gate vcasb is fed
+from vcas through the mode transmission gate, whose 1 um halves both conduct weakly at ss,
+-40 C, 1.62 V. The source swing, coupled through the cascode's Cgd, pumped vcasb about 150 mV
+below vcas, which starved the full-only segment. The gate halves are now 10 um, after which
+the same run drew 12.2 mA. A 1.8 pF MIM on each cascode gate was tried as well. It did not
+improve the tail margin, and a review found that, switched from economy to full while running,
+the uncharged vcasb capacitor shared charge with vcas and stopped the clock for about 57 ns, so
+the capacitors were taken out again.
+
+Full-mode tail at ss_cold
+-------------------------
+
+The first cut left the full-mode tail out of saturation by 21 mV at the bottom of the swing at
+ss_cold. More current made it worse, since the source dips by about 0.24 V at 5.8 mA. The pair
+is now a low-threshold device, which lifts the sources by about 85 mV, the full-mode current is
+5.2 mA, and the mirror's triode device went from 8 to 7 um, so that the mirror and the cascode
+share what is left. A 0.9 us full-mode transient at ss_cold, settled within 0.3%, gave a least
+margin of 17 mV (scratch run on the schematic, with the 1.4 pF bank base of the drawn core).
+
+Economy gain lost to the drawing
+--------------------------------
+
+The first extraction of the drawn core lowered the economy loop gain by 17 to 21% against the
+schematic (1.20 against 1.45 at ss_hot) and raised the spur margin by about 0.45 dB. Each drain
+carries about 115 fF of wiring, the crossed gate's wiring adds about 60 fF, and Magic counts the
+junction perimeter of every finger. Drain-to-source coupling (35 fF a side) and the
+source-to-source wiring (24 fF) cost 1 to 3% each. The bank base went from 1.5 to 1.4 pF to give
+back the drain capacitance, which brought the spur back to -6.6 dB and the economy gain at
+ss_hot to 1.30 on the extracted core.

@@ -22,7 +22,7 @@ set xrpad {0.35 210}
 set xrpad_segments 6
 
 # load_bank
-set xbase 27.22
+set xbase 26.2
 set xstep0 {4.85 3}             ;# capacitor side, switch width
 set xstep1 {6.92 6}
 set xstep2 {9.85 12}
@@ -58,8 +58,6 @@ set xinvn {0.5 0.15 1}
 set xswn {10 0.15 2}
 set xswp {10 0.15 2}
 set xmoff {1 0.15 1}
-set xdecouple 30
-set xdecoupleb 30
 
 # GEOMETRY HELPERS
 # Coordinates are in um on the 5 nm grid; Magic works in internal units of 5 nm.
@@ -784,13 +782,6 @@ lappend units [unit xinv_p $pfet $xinv_p full_b_pair vdd full]
 for {set k 0} {$k < $xsw_units} {incr k} { lappend units [list xsw_n$k $pfet $finger [lindex $xsw 1] [lindex $sw $k] load_n vdd full_b_pair] }
 set row_mode [stack_row $units 0 $load_top bottom]
 
-# CASCODE GATE DECOUPLING
-# Under the bias rows, vcas on the left and vcasb on the right, plates up to their tracks.
-set decouple_top [expr {[row_bottom $row_bias_n] - $space}]
-set decouple_height [expr {max($xdecouple, $xdecoupleb) + 0.4}]
-set decouple(vcas) [mim xdecouple [expr {-3 - $xdecouple - 2.25}] [expr {$decouple_top - $decouple_height / 2.0}] $xdecouple 0]
-set decouple(vcasb) [mim xdecoupleb 3 [expr {$decouple_top - $decouple_height / 2.0}] $xdecoupleb 0]
-
 # BIAS REFERENCE RESISTOR
 # cut short enough that its pads stay level with the ring of the bias row, clear of the tracks
 set rbias [series_resistor xrbias {*}$xrbias $xrbias_segments [expr {[dict get $row_bias_n left] - 4 - $xrbias_segments * 1.9}] [expr {([dict get $row_bias_n top] + [dict get $row_bias_n bottom]) / 2.0}]]
@@ -828,12 +819,6 @@ foreach net {xref xcopy vtri pbias full_bt vcas vcasb} {
     if {$net in {vcas vcasb}} { lappend list [track $row_cascode down:$net] }
     join_tracks $slot 0.8 $list
     set slot [expr {$slot + ($slot < -8 ? 2.5 : 5)}]
-}
-foreach net {vcas vcasb} key {down:vcas up:vcasb} {
-    lassign [dict get $decouple($net) plate] px0 py0 px1 py1
-    join_tracks [expr {($px0 + $px1) / 2.0}] 2.0 [list [track $row_bias_n $key]] [list [expr {($py0 + $py1) / 2.0}]]
-    lassign [dict get $decouple($net) strip] sx0 sy0 sx1 sy1
-    join_tracks [expr {($sx0 + $sx1) / 2.0}] 0.48 [list [track $row_bias_n down:vss]] [list [expr {($sy0 + $sy1) / 2.0}]]
 }
 set iref_pad [dict get $rbias last]
 join_tracks [expr {([lindex $iref_pad 0] + [lindex $iref_pad 2]) / 2.0}] 0.8 [list $iref_pad [track $row_bias_n up:iref]]

@@ -12,10 +12,11 @@ spends it on current, up to the supply-current budget.
   85 mV lower in gate voltage at ss, -40 C, so the sources rise by that much. The full-mode load
   is four 200 ohm strips with the mode pfet, about 50 ohm at tt.
 - tail_mirror: 2.2 mA a side in economy and 5.2 mA in full (358 and 488 fingers against the
-  reference's 3). The mode transmission gate is 10 um a half, each cascode gate carries
-  1.8 pF of MIM to vss, and the triode device that sets the mirror drains is 7 um in place of 8
-  (see doc/failures.rst, "Cascode gate pumped by the swing" and "Full-mode tail at ss_cold").
-- load_bank: base 1.5 pF a drain, C_full 250 fF, steps unchanged.
+  reference's 3). The mode transmission gate is 10 um a half, and the triode device that sets
+  the mirror drains is 7 um in place of 8 (see doc/failures.rst, "Cascode gate pumped by the
+  swing" and "Full-mode tail at ss_cold").
+- load_bank: base 1.5 pF a drain on the schematic, C_full 250 fF, steps unchanged. The drawn
+  core carries about 200 fF more a drain, so the drawn base is 1.4 pF (see below).
 - series_cap: unchanged.
 
 Economy takes 2.2 / 5.2 = 0.42 of the full-mode core current. 2.4 mA in economy gave 1.54 at
