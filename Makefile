@@ -38,7 +38,7 @@ warp-push:
 # CROSSINGS OUTSIDE CI
 # The tables are written even where a run fails, so that the note shows the gap. The target still fails then.
 CROSSINGS := build/crossings
-CROSSING_BENCHES := block_cross_pair block_tail_mirror block_clock_buffer transformer loop
+CROSSING_BENCHES := block_cross_pair block_tail_mirror block_clock_buffer transformer loop headroom
 
 crossings:
 	mkdir -p $(CROSSINGS)

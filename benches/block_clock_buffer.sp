@@ -1,5 +1,4 @@
 Clock buffer block testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../cells/clock_buffer.spice
 

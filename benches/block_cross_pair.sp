@@ -1,5 +1,4 @@
 Cross-coupled pair transconductance, load and drain capacitance in both modes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../cells/cross_pair.spice
 
@@ -21,13 +20,13 @@ csource_n sn 0 1
 iprobe 0 dp dc 0 ac 1
 .ends pair_probe
 
-xecon pair_probe full=0 tail=1.5m
-xfull pair_probe full=1 tail=4.5m
+xecon pair_probe full=0 tail=2.2m
+xfull pair_probe full=1 tail=5.2m
 
 .control
 op
-let gm_econ = @m.xecon.xpair.xm_p.msky130_fd_pr__nfet_01v8[gm] * 1e3
-let gm_full = @m.xfull.xpair.xm_p.msky130_fd_pr__nfet_01v8[gm] * 1e3
+let gm_econ = @m.xecon.xpair.xm_p.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e3
+let gm_full = @m.xfull.xpair.xm_p.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e3
 echo "gm_econ_ms = $&gm_econ"
 echo "gm_full_ms = $&gm_full"
 echo "drain_dc_econ_v = $&v(xecon.dp)"

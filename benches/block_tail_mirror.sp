@@ -1,5 +1,4 @@
 Tail mirror block bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param vsource=0.45
 .include ../cells/tail_mirror.spice

@@ -1,5 +1,4 @@
 Bobreso output duty cycle in both modes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include resonator.spice
 .include ../cells/bobreso.spice
@@ -10,18 +9,28 @@ xfull oscillator full=1 supply={vdd}
 xecon oscillator full=0 supply={vdd}
 
 .save v(xfull.clk) v(xecon.clk) v(xfull.xdut.dp) v(xfull.xdut.dn) v(xecon.xdut.dp) v(xecon.xdut.dn)
+.save i(v.xfull.vsupply) i(v.xecon.vsupply)
+.save i(l.xfull.xfbar.xfbar.lm) i(l.xecon.xfbar.xfbar.lm)
 .save v(xfull.xa) v(xfull.xb)
 
 * one integration method and a step of at most 5 ps in every frequency bench
 .param max_step=5e-12
-.tran 5p 0.35u 0 {max_step}
+.csparam max_step={max_step}
+* 40 ns of settling and 40 cycles down to 604.5 MHz
+.csparam stop_time=110n
 
 .control
 set filetype=binary
+set oscillators = ( full econ )
+* The duty cycle moves by 0.04% for a start 3% below the settled swing (osc at tt), so the
+* search stops at 5%.
+set tolerance = 0.05
+set suffix = ""
 op
 echo "xa_dc_v = $&v(xfull.xa)"
 echo "xb_dc_v = $&v(xfull.xb)"
-run
-write duty.raw
+
+set rawfile = duty.raw
 .endc
+.include kick_search.spice
 .end

@@ -1,5 +1,4 @@
 Bobreso broken-loop gain over C_L codes and modes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include resonator.spice
 

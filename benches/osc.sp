@@ -1,5 +1,4 @@
 Bobreso oscillation frequency and supply current in both modes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include resonator.spice
 .include ../cells/bobreso.spice
@@ -11,24 +10,29 @@ xecon oscillator full=0 supply={vdd}
 .save v(xfull.xdut.dp) v(xfull.xdut.dn) v(xfull.clk) i(v.xfull.vsupply)
 .save v(xecon.xdut.dp) v(xecon.xdut.dn) v(xecon.clk) i(v.xecon.vsupply)
 .save v(xfull.xa) v(xfull.xb) v(xecon.xa) v(xecon.xb)
-.save v(xfull.xdut.xcore.source_p) v(xfull.xdut.xcore.xtail.xa_p) v(xfull.xdut.xcore.xtail.xb_p)
-.save @m.xfull.xdut.xcore.xtail.xma_p.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xfull.xdut.xcore.xtail.xmb_p.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xfull.xdut.xcore.xtail.xmca_p.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xfull.xdut.xcore.xtail.xmcb_p.msky130_fd_pr__nfet_01v8[vdsat]
+.save i(l.xfull.xfbar.xfbar.lm) i(l.xecon.xfbar.xfbar.lm)
 
 * one integration method and a step of at most 5 ps in every frequency bench
 .param max_step=5e-12
-.tran 5p 1.1u 0 {max_step}
+.csparam max_step={max_step}
+* 150 ns of settling and 200 cycles down to 604.5 MHz. The envelope is flat by 40 ns, but at
+* the cold corners the tail bias still pulls the frequency. On the schematic core at ss_cold, a
+* window from 40 ns read 26 ppm (full) and 19 ppm (economy) away from one at 0.75 us in a
+* 1.1 us run, and a window from 150 ns 5 and 4 ppm.
+.csparam stop_time=485n
 
 .control
 set filetype=binary
+set oscillators = ( full econ )
+set tolerance = 0.01
+set suffix = ""
 op
 echo "xa_dc_full_v = $&v(xfull.xa)"
 echo "xb_dc_full_v = $&v(xfull.xb)"
 echo "xa_dc_econ_v = $&v(xecon.xa)"
 echo "xb_dc_econ_v = $&v(xecon.xb)"
-run
-write osc.raw
+
+set rawfile = osc.raw
 .endc
+.include kick_search.spice
 .end

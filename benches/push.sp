@@ -1,5 +1,4 @@
 Bobreso supply pushing in full mode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include resonator.spice
 .include ../cells/bobreso.spice
@@ -11,18 +10,31 @@ xmiddle oscillator full=1 supply=1.80
 xhigh oscillator full=1 supply=1.98
 
 .save v(xlow.xdut.dp) v(xlow.xdut.dn) v(xmiddle.xdut.dp) v(xmiddle.xdut.dn) v(xhigh.xdut.dp) v(xhigh.xdut.dn)
+.save i(v.xlow.vsupply) i(v.xmiddle.vsupply) i(v.xhigh.vsupply)
+.save i(l.xlow.xfbar.xfbar.lm) i(l.xmiddle.xfbar.xfbar.lm) i(l.xhigh.xfbar.xfbar.lm)
 .save v(xmiddle.xa) v(xmiddle.xb)
 
-* one integration method and a step of at most 5 ps in every frequency bench
-.param max_step=5e-12
-.tran 5p 1.1u 0 {max_step}
+* One integration method in every frequency bench. The pushing is a difference of frequencies,
+* in which the warp of the step cancels: 10 ps moves it by less than 0.1 ppm against 5 ps at tt
+* (make warp-push), while the absolute offsets printed here read about 90 ppm low.
+.param max_step=10e-12
+.csparam max_step={max_step}
+* 150 ns of settling and 200 cycles down to 604.5 MHz. The envelope is flat by 40 ns, but at
+* the cold corners the tail bias still pulls the frequency. On the schematic core at ss_cold, a
+* window from 40 ns read 26 ppm (full) and 19 ppm (economy) away from one at 0.75 us in a
+* 1.1 us run, and a window from 150 ns 5 and 4 ppm.
+.csparam stop_time=485n
 
 .control
 set filetype=binary
+set oscillators = ( low middle high )
+set tolerance = 0.01
+set suffix = ""
 op
 echo "xa_dc_v = $&v(xmiddle.xa)"
 echo "xb_dc_v = $&v(xmiddle.xb)"
-run
-write push.raw
+
+set rawfile = push.raw
 .endc
+.include kick_search.spice
 .end

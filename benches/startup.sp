@@ -1,5 +1,4 @@
 Bobreso start-up from a 100 uV differential kick in economy mode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include resonator.spice
 .include ../cells/wire_loads.spice

@@ -1,5 +1,4 @@
 Bobreso frequency over temperature in both modes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include resonator.spice
 .include ../cells/bobreso.spice
@@ -10,17 +9,43 @@ xfull oscillator full=1 supply={vdd}
 xecon oscillator full=0 supply={vdd}
 
 .save v(xfull.xdut.dp) v(xfull.xdut.dn) v(xecon.xdut.dp) v(xecon.xdut.dn)
+.save i(v.xfull.vsupply) i(v.xecon.vsupply)
+.save i(l.xfull.xfbar.xfbar.lm) i(l.xecon.xfbar.xfbar.lm)
 .save v(xfull.xa) v(xfull.xb)
+
+* One integration method in every frequency bench. The span is a difference of frequencies,
+* in which the warp of the step cancels: 10 ps moves it by less than 0.1 ppm against 5 ps at tt
+* (make warp-push), while the absolute offsets printed here read about 90 ppm low.
+.param max_step=10e-12
+.csparam max_step={max_step}
+* 150 ns of settling and 200 cycles down to 604.5 MHz. The envelope is flat by 40 ns, but at
+* the cold corners the tail bias still pulls the frequency. On the schematic core at ss_cold, a
+* window from 40 ns read 26 ppm (full) and 19 ppm (economy) away from one at 0.75 us in a
+* 1.1 us run, and a window from 150 ns 5 and 4 ppm.
+.csparam stop_time=485n
 
 .control
 set filetype=binary
+set oscillators = ( full econ )
+set tolerance = 0.01
 op
 echo "xa_dc_v = $&v(xfull.xa)"
 echo "xb_dc_v = $&v(xfull.xb)"
-foreach temperature -40 27 125
-  option temp=$temperature
-  tran 5p 1.1u 0 5p
-  write tempco_{$temperature}.raw
-end
+option temp=-40
+set suffix = "_minus40"
+set rawfile = tempco_-40.raw
 .endc
+.include kick_search.spice
+.control
+option temp=27
+set suffix = "_27"
+set rawfile = tempco_27.raw
+.endc
+.include kick_search.spice
+.control
+option temp=125
+set suffix = "_125"
+set rawfile = tempco_125.raw
+.endc
+.include kick_search.spice
 .end

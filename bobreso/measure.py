@@ -174,6 +174,24 @@ def settling(t, v, window_start, cycles, reference_start, reference_cycles=10):
     return Settling(window_mean / reference_mean, float((second - first) / window_mean * 100))
 
 
+def start_offset(t, v, reference_start, window_start, cycles, reference_cycles=10):
+    """The swing just after the kick against that at the end of the timed window, in percent."""
+    cycles = whole_count(cycles, "cycles", least=2)
+    reference_cycles = whole_count(reference_cycles, "reference cycles")
+    if reference_cycles > cycles:
+        raise MeasurementError("the end of the window is shorter than the reference")
+    if reference_start >= window_start:
+        raise MeasurementError("reference must come before the window")
+
+    _, start = cycle_amplitudes(t, v, reference_start)
+    _, window = cycle_amplitudes(t, v, window_start)
+    start_mean = mean_amplitude(start, 0, reference_cycles, "start")
+    end_mean = mean_amplitude(window, cycles - reference_cycles, cycles, "timed")
+    if end_mean <= 0:
+        raise MeasurementError("no swing at the end of the window")
+    return (start_mean / end_mean - 1) * 100
+
+
 # BROKEN LOOP
 def zero_phase_crossings(f, a, falling_only=False):
     f, a = waveform(f, a)

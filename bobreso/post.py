@@ -13,15 +13,15 @@ DEFAULT_CODE = 0
 CODES = range(8)
 MODES = ("econ", "full")
 TIMED_CYCLES = 200
-WINDOW_START = 0.75e-6
-REFERENCE_START = 0.1e-6
+WINDOW_START = 150e-9
+REFERENCE_START = 5e-9
 FLATNESS_LIMIT_PCT = 2.0
 KICK_TIME = 1.01e-9
 PEDESTAL_TIME = 10e-9
 SUPPLIES = {"low": 1.62, "middle": 1.80, "high": 1.98}
 TEMPERATURES = (-40, 27, 125)
 DUTY_CYCLES = 40
-DUTY_START = 0.26e-6
+DUTY_START = 40e-9
 
 
 class PostError(RuntimeError):
@@ -98,15 +98,27 @@ def loop(folder):
 
 
 # FREE-RUNNING OSCILLATOR
-def settled_frequency(t, v, mode, level=0.0):
+def motional_current(plot, instance):
+    return plot[f"i(l.{instance}.xfbar.xfbar.lm)"].real
+
+
+def start_figure(t, current, label, window_start=WINDOW_START, cycles=TIMED_CYCLES):
+    say(f"start_{label}_pct", measure.start_offset(t, current, REFERENCE_START, window_start, cycles))
+
+
+def settled_frequency(t, drains, current, mode, level=0.0):
     """The frequency over the timed window, or None where the envelope has not grown into it and stopped."""
-    settling = measure.settling(t, v, WINDOW_START, TIMED_CYCLES, REFERENCE_START)
-    say(f"growth_{mode}", settling.growth)
-    say(f"flatness_{mode}_pct", settling.flatness_pct)
-    if settling.growth <= 1 or abs(settling.flatness_pct) > FLATNESS_LIMIT_PCT:
+    # Growth is read on the motional current. The full-mode drain swing is compressed by the tail
+    # current, and after a start near the settled swing it runs 1 to 2% high for the first 30 ns
+    # or so, which would hide whether the resonator grows. Flatness stays on the drains.
+    growth = measure.settling(t, current, WINDOW_START, TIMED_CYCLES, REFERENCE_START).growth
+    flatness = measure.settling(t, drains, WINDOW_START, TIMED_CYCLES, REFERENCE_START).flatness_pct
+    say(f"growth_{mode}", growth)
+    say(f"flatness_{mode}_pct", flatness)
+    if growth <= 1 or abs(flatness) > FLATNESS_LIMIT_PCT:
         print(f"{mode} mode has not settled into the timed window, so no frequency is given")
         return None
-    return measure.frequency(t, v, TIMED_CYCLES, WINDOW_START, level)
+    return measure.frequency(t, drains, TIMED_CYCLES, WINDOW_START, level)
 
 
 def window_mean(t, values):
@@ -117,24 +129,6 @@ def window_mean(t, values):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0]))
 
 
-def tail_margin(plot, t):
-    """The least vds - vdsat of the full-mode tail devices on one side over the timed window."""
-    inside = t >= WINDOW_START
-    tail = "xfull.xdut.xcore.xtail"
-    source = plot["v(xfull.xdut.xcore.source_p)"]
-
-    def vdsat(device):
-        # ngspice writes a saved device quantity as a voltage vector
-        return plot[f"v(@m.{tail}.{device}.msky130_fd_pr__nfet_01v8[vdsat])"]
-
-    margins = []
-    for segment in ("a", "b"):
-        drain = plot[f"v({tail}.x{segment}_p)"]
-        margins.append(drain - vdsat(f"xm{segment}_p"))
-        margins.append(source - drain - vdsat(f"xmc{segment}_p"))
-    return float(min(margin[inside].min() for margin in margins))
-
-
 def osc(folder):
     plot = only_plot(folder / "osc.raw", "transient")
     t = plot["time"].real
@@ -142,7 +136,9 @@ def osc(folder):
 
     for mode in MODES:
         drains = plot[f"v(x{mode}.xdut.dp)"] - plot[f"v(x{mode}.xdut.dn)"]
-        reading = settled_frequency(t, drains, mode)
+        current = motional_current(plot, f"x{mode}")
+        start_figure(t, current, mode)
+        reading = settled_frequency(t, drains, current, mode)
         if reading is not None:
             say(f"freq_error_{mode}_ppm", abs(reading.frequency / target - 1) * 1e6)
             say(f"freq_offset_{mode}_ppm", (reading.frequency / target - 1) * 1e6)
@@ -151,8 +147,6 @@ def osc(folder):
                 clock = measure.frequency(t, plot["v(xfull.clk)"], TIMED_CYCLES, WINDOW_START, supply_volts() / 2)
                 say("out_freq_error_ppm", abs(clock.frequency / target - 1) * 1e6)
         say(f"idd_{mode}_ma", -window_mean(t, plot[f"i(v.x{mode}.vsupply)"]) * 1e3)
-        if mode == "full":
-            say("tail_margin_full_v", tail_margin(plot, t))
         say(f"drain_swing_{mode}_v", float(np.max(drains[t >= WINDOW_START])))
 
 
@@ -173,10 +167,13 @@ def push(folder):
     target = computed_resonance()
     readings = {}
     for name, supply in SUPPLIES.items():
-        reading = settled_frequency(t, plot[f"v(x{name}.xdut.dp)"] - plot[f"v(x{name}.xdut.dn)"], name)
+        current = motional_current(plot, f"x{name}")
+        start_figure(t, current, name)
+        reading = settled_frequency(t, plot[f"v(x{name}.xdut.dp)"] - plot[f"v(x{name}.xdut.dn)"], current, name)
         if reading is None:
             return
         say(f"freq_offset_{name}_ppm", (reading.frequency / target - 1) * 1e6)
+        say(f"drift_{name}_ppm", reading.drift_ppm)
         readings[supply] = reading.frequency
     say("pushing_full_ppm_per_v", measure.pushing(readings))
 
@@ -189,10 +186,13 @@ def tempco(folder):
             label = f"{mode}_{temperature}".replace("-", "minus")
             plot = only_plot(folder / f"tempco_{temperature}.raw", "transient")
             drains = plot[f"v(x{mode}.xdut.dp)"] - plot[f"v(x{mode}.xdut.dn)"]
-            reading = settled_frequency(plot["time"].real, drains, label)
+            current = motional_current(plot, f"x{mode}")
+            start_figure(plot["time"].real, current, label)
+            reading = settled_frequency(plot["time"].real, drains, current, label)
             if reading is None:
                 break
             say(f"freq_offset_{label}_ppm", (reading.frequency / target - 1) * 1e6)
+            say(f"drift_{label}_ppm", reading.drift_ppm)
             frequencies.append(reading.frequency)
         else:
             say(f"span_{mode}_ppm", measure.span(frequencies, target))
@@ -202,10 +202,39 @@ def duty(folder):
     plot = only_plot(folder / "duty.raw", "transient")
     t = plot["time"].real
     for mode in MODES:
+        start_figure(t, motional_current(plot, f"x{mode}"), mode, DUTY_START, DUTY_CYCLES)
         say(f"duty_{mode}_pct", measure.duty_cycle(t, plot[f"v(x{mode}.clk)"], supply_volts() / 2, DUTY_CYCLES, DUTY_START))
 
 
-BENCHES = {"loop": loop, "osc": osc, "startup": startup, "push": push, "tempco": tempco, "duty": duty}
+def tail_margin(plot):
+    """The least source voltage and the least vds - vdsat of the full-mode tail devices on one
+    side, over the timed window."""
+    t = plot["time"].real
+    inside = t >= WINDOW_START
+    if np.count_nonzero(inside) < 2:
+        raise PostError("the run ends before the timed window")
+    tail = "xfull.xdut.xcore.xtail"
+    source = plot["v(xfull.xdut.xcore.source_p)"].real
+
+    def vdsat(device):
+        # ngspice writes a saved device quantity as a voltage vector
+        return plot[f"v(@m.{tail}.{device}.msky130_fd_pr__nfet_01v8[vdsat])"].real
+
+    margins = []
+    for segment in ("a", "b"):
+        drain = plot[f"v({tail}.x{segment}_p)"].real
+        margins.append(drain - vdsat(f"xm{segment}_p"))
+        margins.append(source - drain - vdsat(f"xmc{segment}_p"))
+    return float(source[inside].min()), float(min(margin[inside].min() for margin in margins))
+
+
+def headroom(folder):
+    source_min, margin = tail_margin(only_plot(folder / "headroom.raw", "transient"))
+    say("source_min_full_v", source_min)
+    say("tail_margin_full_v", margin)
+
+BENCHES = {"loop": loop, "osc": osc, "startup": startup, "push": push, "tempco": tempco, "duty": duty,
+           "headroom": headroom}
 
 
 def main(arguments=None):

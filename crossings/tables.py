@@ -60,6 +60,10 @@ BLOCKS = (
         ("rs_error_pct", "R_s' error (%)"),
         ("fs_error_ppm", "f_s' error (ppm)"),
     )),
+    Block("headroom", "Full-mode tail at the bottom of the swing", (
+        ("tail_margin_full_v", "least vds - vdsat (V)"),
+        ("source_min_full_v", "least source voltage (V)"),
+    )),
     Block("loop", "Broken loop of the core", (
         ("gain_econ", "gain economy, code 0"),
         ("gain_full", "gain full, code 0"),

@@ -98,6 +98,18 @@ or test exists in the project now.
      - The pair is 400 um wide at minimum length, sized for gm per drain capacitance.
      - block_cross_pair at ss_hot; loop in economy at ss_hot, code 0
      - yes
+   * - R12
+     - CI on a 2-core machine. The first whole circuit took 365 CPU-minutes (48 minutes on 8
+       cores), about three hours on two cores, past CI's two-hour limit, before the drawn core
+       and the model add their runs. Each oscillator cost about 370 CPU-seconds a simulated
+       microsecond, and the runs took 1.1 us because a fixed kick lands far from a settled swing
+       that varies with the corner.
+     - high
+     - Each run starts near its own settled swing, found by short pilot runs from the operating
+       point, so the timed window moves to 40 ns. The whole CI is held to 200 CPU-minutes and
+       30 minutes on 8 cores.
+     - the timed CI run recorded in the README, with its 2-core estimate
+     - yes
    * - S1
      - A dying oscillation passes the frequency rows, because a frequency read from a set
        initial amplitude changes little while the amplitude decays over microseconds.

@@ -185,6 +185,30 @@ def test_cycle_amplitudes_of_flat_signal_raise():
         measure.cycle_amplitudes(t, np.full_like(t, 0.9), start=0.0)
 
 
+@pytest.mark.parametrize("first, expected", [(0.97, -3.0), (1.03, 3.0)])
+def test_start_offset_against_end_of_window(first, expected):
+    t, v = stepped_sine([first, 1.0, 1.0, 1.0], 20)
+    offset = measure.start_offset(t, v, reference_start=0.0, window_start=20.5 * PERIOD, cycles=50)
+    assert offset == pytest.approx(expected, abs=0.05)
+
+
+def test_start_offset_reads_end_not_middle_of_window():
+    t, v = stepped_sine([1.0, 1.0, 2.0, 1.0], 20)
+    offset = measure.start_offset(t, v, reference_start=0.0, window_start=20.5 * PERIOD, cycles=50)
+    assert offset == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("reference_start, window_start, cycles", [
+    (25 * PERIOD, 20.5 * PERIOD, 50),    # reference after the window
+    (0.0, 20.5 * PERIOD, 5),             # fewer cycles than the reference
+    (0.0, 20.5 * PERIOD, 70),            # window runs past the signal
+])
+def test_start_offset_refuses_bad_windows(reference_start, window_start, cycles):
+    t, v = stepped_sine([1.0, 1.0, 1.0, 1.0], 20)
+    with pytest.raises(MeasurementError):
+        measure.start_offset(t, v, reference_start, window_start, cycles)
+
+
 # ENVELOPE RATIO
 def kicked(tau, pedestal, cycles=340):
     # A 600 MHz sine with envelope exp(t / tau) under a drain pedestal that decays in 4 cycles.

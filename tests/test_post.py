@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bobreso import post, rawfile
+from bobreso import measure, post, rawfile
 
 FREQUENCY = 606e6
 STEP = 5e-12
@@ -26,11 +26,41 @@ def test_window_mean_needs_window():
         post.window_mean(t, t)
 
 
+def figures(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
 def test_settled_frequency_of_settled_oscillation(capsys):
-    t, v = envelope_sine(lambda t: 1 - 0.2 * np.exp(-t / 0.1e-6))
-    reading = post.settled_frequency(t, v, "full")
+    t, v = envelope_sine(lambda t: 1 - 0.05 * np.exp(-t / 20e-9))
+    reading = post.settled_frequency(t, v, v, "full")
     assert reading.frequency == pytest.approx(FREQUENCY, rel=1e-6)
     assert "growth_full" in capsys.readouterr().out
+
+
+def test_settled_frequency_reads_growth_on_current_and_flatness_on_drains(capsys):
+    # Up to 30 ns the drains run 2% high, while the current is 3% low
+    t, drains = envelope_sine(lambda t: np.where(t < 30e-9, 1.02, 1.0))
+    _, current = envelope_sine(lambda t: np.where(t < 30e-9, 0.97, 1.0))
+    reading = post.settled_frequency(t, drains, current, "full")
+    printed = figures(capsys.readouterr().out)
+    assert reading is not None
+    assert printed["growth_full"] == pytest.approx(1 / 0.97, rel=1e-3)
+    assert abs(printed["flatness_full_pct"]) < 0.01
+
+
+def test_settled_frequency_refuses_falling_current(capsys):
+    t, drains = envelope_sine(lambda t: np.ones_like(t))
+    _, current = envelope_sine(lambda t: 1 + 0.03 * np.exp(-t / 20e-9))
+    assert post.settled_frequency(t, drains, current, "econ") is None
+    assert figures(capsys.readouterr().out)["growth_econ"] < 1
+
+
+def test_settled_frequency_refuses_drifting_drains(capsys):
+    t, drains = envelope_sine(lambda t: 1 + 0.2 * t / 1e-6)
+    _, current = envelope_sine(lambda t: np.ones_like(t))
+    assert post.settled_frequency(t, drains, current, "full") is None
+    assert figures(capsys.readouterr().out)["flatness_full_pct"] > 2
 
 
 @pytest.mark.parametrize("envelope", [
@@ -39,8 +69,24 @@ def test_settled_frequency_of_settled_oscillation(capsys):
 ])
 def test_settled_frequency_refuses_unsettled(envelope, capsys):
     t, v = envelope_sine(envelope)
-    assert post.settled_frequency(t, v, "econ") is None
+    assert post.settled_frequency(t, v, v, "econ") is None
     assert "no frequency" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("start, expected", [(0.97, -3.0), (1.04, 4.0)])
+def test_start_figure_against_end_of_window(start, expected, capsys):
+    t, v = envelope_sine(lambda t: np.where(t < post.WINDOW_START, start, 1.0))
+    post.start_figure(t, v, "full")
+    name, value = capsys.readouterr().out.split(" = ")
+    assert name == "start_full_pct"
+    assert float(value) == pytest.approx(expected, abs=0.05)
+
+
+def test_start_figure_needs_whole_window(capsys):
+    t, v = envelope_sine(lambda t: np.ones_like(t))
+    inside = t < post.WINDOW_START + 100e-9
+    with pytest.raises(measure.MeasurementError):
+        post.start_figure(t[inside], v[inside], "full")
 
 
 def plot_of(vectors):
@@ -49,17 +95,12 @@ def plot_of(vectors):
     return plot
 
 
-def test_tail_margin_takes_least_device():
-    t = np.linspace(0, 1.1e-6, 1101)
-    tail = "xfull.xdut.xcore.xtail"
-    vectors = {"time": t, "v(xfull.xdut.xcore.source_p)": np.full_like(t, 0.5)}
-    for segment, drain in (("a", 0.20), ("b", 0.25)):
-        vectors[f"v({tail}.x{segment}_p)"] = np.full_like(t, drain)
-        vectors[f"v(@m.{tail}.xm{segment}_p.msky130_fd_pr__nfet_01v8[vdsat])"] = np.full_like(t, 0.1)
-        vectors[f"v(@m.{tail}.xmc{segment}_p.msky130_fd_pr__nfet_01v8[vdsat])"] = np.full_like(t, 0.15)
-    # mirror a 0.10, mirror b 0.15, cascode a 0.15, cascode b 0.10, with a dip of 30 mV on one
-    vectors[f"v({tail}.xb_p)"] = np.where(t > 0.9e-6, 0.28, 0.25)
-    assert post.tail_margin(plot_of(vectors), t) == pytest.approx(0.07)
+def test_motional_current_of_instance():
+    current = np.array([0.0, 1e-3, -1e-3])
+    plot = plot_of({"i(l.xlow.xfbar.xfbar.lm)": current})
+    assert post.motional_current(plot, "xlow") == pytest.approx(current)
+    with pytest.raises(rawfile.RawFileError):
+        post.motional_current(plot, "xhigh")
 
 
 def test_main_refuses_missing_folder(monkeypatch, capsys):
@@ -82,3 +123,40 @@ def test_main_refuses_unknown_bench():
 def test_computed_resonance_is_network_value():
     assert post.computed_resonance() == pytest.approx(606.431e6, rel=2e-6)
     assert math.isclose(post.SERIES_CAP, 1.75e-12)
+
+
+# TAIL HEADROOM
+TAIL = "xfull.xdut.xcore.xtail"
+
+
+def tail_plot(vdsat, drain=0.1):
+    t = np.arange(0, 300e-9, 50e-12)
+    source = 0.4 + 0.2 * np.sin(2 * np.pi * FREQUENCY * t)
+    # a deeper dip before the timed window must not count
+    source = np.where(t < post.WINDOW_START / 2, source - 0.1, source)
+    vectors = {"time": t, "v(xfull.xdut.xcore.source_p)": source}
+    for segment in ("a", "b"):
+        vectors[f"v({TAIL}.x{segment}_p)"] = np.full_like(t, drain)
+    for device, value in vdsat.items():
+        vectors[f"v(@m.{TAIL}.{device}.msky130_fd_pr__nfet_01v8[vdsat])"] = np.full_like(t, value)
+    return rawfile.Plot("tail", "Transient Analysis", False, vectors)
+
+
+@pytest.mark.parametrize("cascode_a, cascode_b, expected", [(0.09, 0.08, 0.01), (0.08, 0.09, 0.01),
+                                                             (0.05, 0.12, -0.02)])
+def test_tail_margin_picks_the_worst_device(cascode_a, cascode_b, expected):
+    plot = tail_plot({"xma_p": 0.06, "xmb_p": 0.05, "xmca_p": cascode_a, "xmcb_p": cascode_b})
+    source_min, margin = post.tail_margin(plot)
+    assert source_min == pytest.approx(0.2, abs=1e-3)
+    assert margin == pytest.approx(expected, abs=1e-3)
+
+
+def test_tail_margin_of_mirror_below_its_vdsat():
+    plot = tail_plot({"xma_p": 0.13, "xmb_p": 0.05, "xmca_p": 0.01, "xmcb_p": 0.01})
+    assert post.tail_margin(plot)[1] == pytest.approx(-0.03, abs=1e-3)
+
+
+def test_tail_margin_needs_every_device():
+    plot = tail_plot({"xma_p": 0.06, "xmb_p": 0.05, "xmca_p": 0.09})
+    with pytest.raises(rawfile.RawFileError):
+        post.tail_margin(plot)
