@@ -13,8 +13,16 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# The drawn core's own configuration runs beside the whole IP on one core, since its DRC, LVS
+# and four loop runs take about as long on one core as the rest takes on seven.
+signoff: layout
+	mkdir -p build
+	status=0; \
+	signoff run signoff/osc_core.toml -j 1 > build/osc_core.signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) -j 7 || status=1; \
+	wait $$core || status=1; \
+	cat build/osc_core.signoff.log; \
+	exit $$status
 
 # SWEEPS LONGER THAN CI
 warp:
