@@ -16,7 +16,7 @@ xfull oscillator full=1 supply={vdd}
 
 .param max_step=5e-12
 .csparam max_step={max_step}
-.csparam stop_time=485n
+.csparam stop_time=435n
 
 .control
 set filetype=binary

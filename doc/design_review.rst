@@ -138,3 +138,63 @@ or test exists in the project now.
        ff_cold (-7.83 against -6.90 dB at code 0) and 1.1 dB low at tt.
      - loop bench
      - yes
+
+Review of the changed core
+--------------------------
+
+The third loop attempt changed the pair to a low-threshold device, raised the tail currents to
+2.2 and 5.2 mA a side, shortened the full-mode load, resized the bank and widened the tail's
+mode switch. One reviewer who had no part in it was given the specification and the changed
+cells alone (commit e20719b, with 1.8 pF on each cascode gate at the time) and asked for failing
+cases. The reviewer ran the loop bench at the locked corners and at tt at -40 and 125 C, the
+tail mirror bench at ss_cold, and transients of its own on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - C1
+     - The economy loop gain stays below 2 at every locked corner, 1.45 at ss_hot, and falls
+       to 1.16 at code 7 there.
+     - high
+     - None in this release. The reviewer's proposal, a larger economy load, was mapped in
+       attempt 2 and lowered the gain, because the drain pole dominates. The row stays pending
+       after three attempts.
+     - loop bench; signoff/attempts
+     - yes
+   * - C2
+     - The full-mode gain fell with the shorter load. At ff, 125 C, 1.62 V with res and cap low
+       it is 1.065 at code 0 and 0.995 at code 7, so the full mode cannot start at code 7
+       there.
+     - high
+     - Not mended. The load is bound by the tail's headroom at ss_cold, where the least margin
+       is 16 mV. On the extracted core the same case reads 1.085 at code 0 and 1.022 at code 7
+       (scratch loop runs). The case is kept as row full_starts of crossings/bobreso.toml at
+       code 0. The economy mode fails the same test at code 7 at 125 C, which is listed in
+       signoff/pending (economy_codes_hot).
+     - make crossings
+     - yes
+   * - C3
+     - Switched from economy to full while running, the uncharged capacitor on vcasb shared
+       charge with vcas. At ss_cold the tail current fell to a few microamperes for about 20 ns
+       and clk stopped for 57 ns, and at ff_cold the current overshot to twice its value.
+     - medium
+     - Both cascode gate capacitors were removed. The wider mode switch alone holds vcasb, and
+       the full-mode tail margin at ss_cold rose from 5 to 17 mV without them. The mode pin is
+       a static strap, as the datasheet states.
+     - headroom bench in make crossings
+     - yes
+   * - C4
+     - Economy draws 0.42 of the full-mode core current (2.31 and 5.46 mA at ss_cold), not about
+       a third.
+     - low
+     - Kept, because the economy gain needs the current and more full-mode current costs the
+       tail its headroom. The datasheet states the ratio.
+     - block_tail_mirror
+     - yes

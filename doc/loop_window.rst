@@ -22,11 +22,10 @@ dB, at any other zero-phase crossing from 100 MHz to 20 GHz.
 Choice
 ------
 
-No window exists for the two rows together. The estimate below, and the map, show that a loop
-gain of 2 in economy mode with the spur at -6 dB needs about 55 mS per device, where the
-economy current gives 22 mS at ss_hot. Following the priority of the plan, the design holds the
-spurious loop gain below -6 dB everywhere and keeps the economy gain above 1 at every corner at
-the default code, and loop_gain_econ goes through recorded attempts (signoff/attempts).
+No window exists for the two rows together. Following the priority of the plan, the design
+holds the spurious loop gain below -6 dB everywhere and keeps the economy gain above 1 at every
+corner at the default code, and loop_gain_econ went through three recorded attempts
+(signoff/attempts). It stays pending with its best figure.
 
 With a drain capacitance C_d, load R and series-capacitor half C_h (about 1.5 pF), a linear
 half-circuit gives
@@ -34,11 +33,14 @@ half-circuit gives
 - at the main crossing, A = gm R / ((1 + gm R_s'/2)(1 + (w R C_d)^2)),
 - at the spurious crossing, A = gm R / (1 + gm R C_d / C_h).
 
-With the spur held at -6 dB, the best economy A is about 0.71 G / (2 (1 + k)), with
-G = gm / (w C_h) and k = gm R_s' / 2, which reaches 1.41 (a loop gain of 2) only near
-gm = 55 mS.
+The spur binds at the cold corners, where gm is highest, and the economy gain at the hot ones,
+where it is lowest. With the drain capacitance that holds the spur at ss_cold, the economy gain
+at ss_hot is about 1/1.3 of that at ss_cold, and a gain of 2 there needs about 45 to 55 mS per
+device. The drain pole dominates the main crossing, so a larger economy load lowers the gain,
+and current is the one lever that pays. The supply-current budget and the full-mode tail's
+headroom at ss_cold cap it.
 
-The chosen first cut:
+The release:
 
 .. list-table::
    :header-rows: 1
@@ -46,31 +48,34 @@ The chosen first cut:
    * - Parameter
      - Full mode
      - Economy mode
+   * - Pair
+     - nfet_01v8_lvt, 400 um, L 0.15 um
+     - same
    * - Tail current a side
-     - 4.5 mA
-     - 1.5 mA
-   * - Drain load
-     - about 78 ohm
-     - about 170 ohm
+     - 5.2 mA
+     - 2.2 mA
+   * - Drain load at tt
+     - about 50 ohm
+     - about 110 ohm
    * - Drain capacitance from the bank at code 0
-     - 1.3 pF + 0.4 pF (C_full)
-     - 1.3 pF
+     - 1.4 pF + 250 fF (C_full)
+     - 1.4 pF
    * - Code step
      - 50 fF
      - 50 fF
 
 The default C_L code is 0. Higher codes add capacitance above a base that already holds the
-spur, so they trade loop gain for margin and pull the frequency down. At ss_hot the economy
-loop gain falls below 1 from code 3 up, which limits the useful economy codes to 0 to 2 there.
+spur, so they trade loop gain for margin and pull the frequency down. On the drawn core at
+125 C the economy loop gain falls below 1 at code 7 with tt or ff transistors, which limits the
+useful economy codes there (signoff/pending, economy_codes_hot).
 
-The steps that led to this choice are in doc/failures.rst and signoff/attempts/loop_1.md.
+The steps that led to this choice are in doc/failures.rst and signoff/attempts/loop_1.md to
+loop_3.md.
 
 Map
 ---
 
-Run: the loop bench of ``signoff run signoff/bobreso.toml`` on a clean clone of commit 26aa485,
-on the schematic of the first cut (transistors, AC), tabulated by ``python3 doc/loop_map.py``.
-The same figures came from ``signoff sim signoff/bobreso.toml loop --corner
-tt,ss_cold,ss_hot,ff_cold`` while the cut was chosen.
+Run: the loop bench of the signoff run named in the README, on the extracted core (transistors,
+AC), tabulated by ``python3 doc/loop_map.py``.
 
 .. include:: loop_map.rst

@@ -25,7 +25,7 @@ def loop_plot(run, output):
     phase.axhline(0, color="grey", linestyle=":")
     phase.set_ylabel("phase of A (deg)")
     phase.set_xlabel("frequency (MHz)")
-    figure.suptitle("Broken loop, tt, schematic")
+    figure.suptitle("Broken loop, tt, extracted core")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -43,7 +43,7 @@ def envelope_plot(run, output):
     axis.set_xlabel("time after the kick (us)")
     axis.set_ylabel("drain swing, peak to peak (V)")
     axis.legend()
-    figure.suptitle("Differential drain swing, tt, schematic")
+    figure.suptitle("Differential drain swing, tt, extracted core")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

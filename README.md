@@ -1,13 +1,15 @@
 # Bobreso
 
 Bobreso is a 600 MHz series-resonance FBAR oscillator for SKY130, the quartz-free clock of an
-automotive sensor-interface chip. An NMOS cross-coupled pair is degenerated at its sources by an
-off-die FBAR, reached through on-die series MIM capacitors. The series capacitors work as a
-capacitive transformer: they lift the compound motional resistance from 1 ohm to about 51 ohm
-and the series resonance to f_s' = 606.431 MHz, so a pair of a few milliamperes loads the
+automotive sensor-interface chip. A low-threshold NMOS cross-coupled pair is degenerated at its
+sources by an off-die FBAR, reached through on-die series MIM capacitors. The series capacitors
+work as a capacitive transformer: they lift the compound motional resistance from 1 ohm to about
+51 ohm and the series resonance to f_s' = 606.431 MHz, so a pair of a few milliamperes loads the
 resonator to about half its unloaded Q. A switched MIM bank on the drains holds down the
-spurious mode above f_p, a cascoded mirror sets the tail current and carries the mode pin, and a
-CML-to-CMOS buffer drives the clock.
+spurious mode above f_p, a cascoded mirror sets the tail current (2.2 mA a side in economy,
+5.2 mA in full) and carries the mode pin, and a CML-to-CMOS buffer drives the clock. The core
+(pair, series capacitors, bank and mirror) is drawn in Magic, and every bench simulates its
+extraction.
 
 ```
         vdd ----+--------------------------+---- vdd
@@ -122,29 +124,41 @@ transient step, and tempco runs three 1.1 us transients of two oscillators for e
 
 ## Use
 
-The project needs ngspice, Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`,
-and the sign-off command `signoff`. The last line that `signoff run` prints decides the state of
-the design: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-the list of open items, `signoff/pending`.
+The project needs ngspice, Magic, Netgen and KLayout, Python 3 with numpy and pytest, the SKY130
+kit under `$PDK_ROOT`, and the sign-off command `signoff`. The last line that `signoff run`
+prints decides the state of the design: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is on the list of open items, `signoff/pending`. `make test` runs both
+configurations, so the last line it prints is the verdict of signoff/osc_core.toml, and the
+verdict of signoff/bobreso.toml stands above it.
 
 ```
-make sim     # the whole IP at the typical corner, both modes (signoff sim, bench osc)
-make test    # unit tests of the measurement code, then signoff run over every corner
+make sim       # the whole IP at the typical corner, both modes (signoff sim, bench osc)
+make layout    # draws osc_core and writes build/layout/osc_core.gds and its extraction
+make test      # unit tests, the layout, then signoff run on signoff/bobreso.toml and signoff/osc_core.toml
 ```
 
-Other targets: `make warp` runs the osc bench at 2.5 and 5 ps of maximum step (the integration
-warp, too long for CI), and `make loop-map` maps the broken loop at every corner.
+Targets outside CI, whose results are recorded in doc/:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | each block's shortest bench and the tail headroom at ten crossings of process, supply, temperature and passives (doc/crossings.rst) |
+| `make warp` | osc at 2.5 and 5 ps of maximum step |
+| `make warp-push` | push and tempco at 5 and 10 ps, whose differences the step must not move |
+| `make loop-map` | the broken loop at the four corners |
+| `make datasheet` | the datasheet plots, loop map and bench times from the last sign-off run |
 
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
-| cells/ | one block a file: cross_pair, series_cap, load_bank, tail_mirror, clock_buffer, osc_core, bobreso and the estimated wire loads |
-| benches/ | ngspice decks, the shared resonator with its package, and the block benches |
+| cells/ | one block a file: cross_pair, series_cap, load_bank, tail_mirror, clock_buffer, osc_core, bobreso and the estimated wire loads outside the drawn core |
+| layout/ | the Magic script that draws osc_core |
+| benches/ | ngspice decks, the shared resonator with its package, the kick search, and the block benches |
 | bobreso/ | Python: the transformer computation and the measurements of the benches |
+| crossings/ | the configuration of the crossings and the script that tabulates them |
 | tests/ | pytest, with the inputs it writes itself in tests/cases |
-| signoff/ | the configuration, the locked limits, the open items and the recorded attempts |
-| doc/ | design notes: loop window, design review, failures |
+| signoff/ | the configurations, the locked limits, the open items and the recorded attempts |
+| doc/ | datasheet and design notes: loop window, crossings, design review, failures |
 
-The core is not drawn yet, and the Verilog-A model does not exist yet. Their rows are open
-items, as are the planted faults.
+The Verilog-A model, the noise estimate and the planted faults do not exist yet. Their rows are
+open items.

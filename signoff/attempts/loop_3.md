@@ -35,7 +35,18 @@ schematic (transistors, AC), code 0:
 | ss_hot | 1.45 | 1.15 | -8.21 dB |
 | ff_cold | 1.84 | 2.21 | -7.34 dB |
 
-The same cells at the hot crossings (scratch runs of the loop deck at code 0, 1.62 V, 125 C):
+On the extracted core of the release (bank base 1.4 pF, no cascode gate capacitors), from the
+loop bench of `signoff run signoff/bobreso.toml` on a clean clone of commit 6168c90:
+
+| corner | economy loop gain | full loop gain | highest other crossing |
+|---|---|---|---|
+| tt | 1.57 | 1.68 | -7.32 dB |
+| ss_cold | 1.68 | 2.34 | -6.49 dB |
+| ss_hot | 1.30 | 1.16 | -7.95 dB |
+| ff_cold | 1.66 | 2.20 | -7.04 dB |
+
+The schematic of this attempt at the hot crossings (scratch runs of the loop deck at code 0,
+1.62 V, 125 C):
 
 | crossing | economy loop gain | full loop gain |
 |---|---|---|
@@ -45,8 +56,10 @@ The same cells at the hot crossings (scratch runs of the loop deck at code 0, 1.
 | tt, res low, cap high | 1.37 | 1.55 |
 | ss, res and cap high | 1.26 | 2.01 |
 
-spurious_mode is met at every corner, code and mode, with 0.73 dB to spare. loop_gain_econ is
-missed, with 1.45 at ss_hot, 1.4 dB short, and 1.20 at the worst hot crossing.
+spurious_mode is met at every corner, code and mode, with 0.49 dB to spare on the extracted
+core. loop_gain_econ is missed, with 1.30 at ss_hot on the extracted core (1.45 on the
+schematic), and 1.05 at the worst hot crossing (ff, res and cap high) in a scratch run of the
+extracted core.
 
 ## Why the row is out of reach here
 
