@@ -47,15 +47,16 @@ warp-push:
 # The tables are written even where a run fails, so that the note shows the gap. The target still fails then.
 CROSSINGS := build/crossings
 CROSSING_BENCHES := block_cross_pair block_tail_mirror block_clock_buffer transformer loop headroom
+JOBS ?= 3
 
 crossings:
 	mkdir -p $(CROSSINGS)
 	status=0; \
-	run="make crossings (signoff sim crossings/bobreso.toml $(CROSSING_BENCHES) -j 3) on commit $$(git rev-parse --short HEAD)"; \
+	run="make crossings (signoff sim crossings/bobreso.toml $(CROSSING_BENCHES) -j $(JOBS)) on commit $$(git rev-parse --short HEAD)"; \
 	changed=$$(git status --porcelain -- cells benches bobreso crossings | cut -c4- | paste -sd ' ' -); \
 	if [ -n "$$changed" ]; then run="$$run, with uncommitted changes in $$changed"; fi; \
 	run="$$run, started $$(date -u '+%Y-%m-%d %H:%M') UTC"; \
-	signoff sim crossings/bobreso.toml $(CROSSING_BENCHES) -j 3 --out $(CROSSINGS)/runs \
+	signoff sim crossings/bobreso.toml $(CROSSING_BENCHES) -j $(JOBS) --out $(CROSSINGS)/runs \
 		> $(CROSSINGS)/sim.log 2>&1 || status=$$?; \
 	cat $(CROSSINGS)/sim.log; \
 	python3 -m crossings.tables $(CROSSINGS)/runs $(CROSSINGS)/sim.log doc/crossings_tables.rst \
