@@ -21,11 +21,12 @@ We run ten crossings of process, supply, temperature and the resistor and MIM co
 
 The benches are those of the sign-off configuration. The pair, the tail mirror and the clock
 buffer have their block benches, series_cap has the transformer command bench, and the core with
-its load bank and series capacitors has the loop bench. ``crossings/bobreso.toml`` holds these
-corners and benches (kind models, kit sky130) and no row, so it judges nothing, and CI never runs
-it. ``make crossings`` runs the 50 runs with ``signoff sim -j 3`` into ``build/crossings/runs``,
-then writes the tables below with ``crossings/tables.py``. The whole target takes about nine
-minutes on three cores, most of it in the loop bench.
+its load bank and series capacitors has the loop bench. The full-mode tail has a headroom bench
+of its own. ``crossings/bobreso.toml`` holds these corners and benches (kind models, kit sky130)
+and the cases found here as rows (economy_starts, full_starts, spurious_mode_crossings and
+tail_headroom), which signoff judges. CI never runs it. ``make crossings`` runs the 60 runs with ``signoff sim -j $(JOBS)`` into
+``build/crossings/runs``, then writes the tables below with ``crossings/tables.py``. The whole
+target took about eleven minutes on five cores, most of it in the loop and headroom benches.
 
 signoff accepts a sky130 corner with the resistor and the MIM on different sides, although its
 help page reads "sky130: res and cap both low or high". It refuses only a corner that leaves one
@@ -37,73 +38,53 @@ sections. No stand-in check was needed.
 Results
 -------
 
-Every figure quoted here is from the schematic, in the run named at the head of the tables (commit
-b6a211b, started 2026-12-21 00:42 UTC).
+Every figure quoted here is from the schematic, in the run named at the head of the tables
+(commit 54fc1fc, started 2026-12-21 03:42 UTC). Note that the loop bench on the schematic has no
+wiring on the drains, while the drawn core carries about 175 fF a drain, for which the bank base
+was trimmed from 1.5 to 1.4 pF. The schematic therefore reads the spur about 0.6 dB high and the
+economy gain about 20% high against the extracted core (compare doc/extraction.rst).
 
 Loop
 ^^^^
 
-- The economy gain at code 0 is below the specification's 2 at every crossing, as at the locked
-  corners, where the row is pending. The best is 1.55 (res_high_cap_low_cold).
-- At every 125 C crossing the economy gain is below 1, so the economy mode does not start:
-  0.93 at fast_hot_low, 0.74 at fast_hot_high, 0.97 at res_high_cap_low_hot and 0.90 at
-  res_low_cap_high_hot. The locked ss_hot corner read 1.08 in the signoff run on a clean clone
-  of commit 26aa485, so it is not the worst hot case.
-- The full mode starts everywhere. Its least gain is 1.03 at fast_hot_low, where the low resistor
-  gives a 54 ohm load and the low MIM raises R_s' to 64 ohm. Low passives are the weak side of
-  the full mode (1.24 at typical_low, 1.36 at slow_cold_low).
-- The mixed passives are not the worst case. At 125 C the resistor high with the MIM low gives
-  0.97 and the reverse 0.90, while both high with ff transistors give 0.74.
-- The spur meets its row at every crossing. The highest is -6.70 dB at slow_cold_high, which is
-  the locked ss_cold corner.
+- The economy mode starts at every crossing (row economy_starts of crossings/bobreso.toml). The
+  least economy gain at code 0 is 1.35 at fast_hot_high. On the extracted core a scratch run of
+  the loop deck at the same crossing read 1.05, and 0.76 at code 7, which is listed in
+  signoff/pending (economy_codes_hot).
+- The first cut did not start in economy mode at any 125 C crossing (0.74 at fast_hot_high,
+  see doc/failures.rst). The economy current went from 1.5 to 2.2 mA a side and the pair to a
+  low-threshold device, and the case is kept as the row economy_starts.
+- The full mode starts everywhere (row full_starts). Its least gain is 1.09 at fast_hot_low,
+  where the low resistor gives a 47 ohm load and the low MIM raises R_s' to 64 ohm.
+- The spur misses its row on the schematic at slow_cold_high, -5.91 dB. These are the
+  conditions of the locked ss_cold corner, where the extracted core reads -6.49 dB and meets
+  the row. Every other crossing meets it on the schematic as well, the highest being -6.14 dB
+  at slow_cold_low.
 
-Two effects meet in the hot failure. At 125 C the economy gm is about 22 mS a device at every
-process, against 27 mS at 27 C and 32 mS at -40 C. The pair's output conductance then grows from
-ss to ff, which lowers the economy drain load. Operating points of the block_cross_pair run deck
-of fast_hot_low with only the process swapped (125 C, 1.62 V, resistor and MIM low, scratch runs
-that are not kept) give:
+Full-mode tail
+^^^^^^^^^^^^^^
 
-.. list-table::
-   :header-rows: 1
-
-   * - process
-     - pair gds (mS)
-     - economy load at 606 MHz (ohm)
-     - gm (mS)
-   * - ss
-     - 0.91
-     - 130.4
-     - 22.1
-   * - tt
-     - 1.31
-     - 124.3
-     - 21.8
-   * - ff
-     - 1.86
-     - 116.5
-     - 21.9
-
-Taking the pair's gds out leaves about 148 ohm in all three, and the economy switch leaks under
-6 uS. The high passives then add phase at the drains. At fast_hot_high the economy crossing sits
-2965 ppm below f_s', against 823 ppm at fast_hot_low, and the gain there falls from 0.93 to 0.74.
+The headroom bench starts the full-mode oscillator near its settled swing and reads the least
+vds - vdsat of the tail devices over the timed window (row tail_headroom). It is 16 mV at
+slow_cold_high, the locked ss_cold corner, and 15 to 47 mV at the other crossings but one. At
+res_high_cap_low_hot (tt, 125 C, 1.62 V) it is -7 mV: the high resistor drops most across the
+full-mode load while the hot pair needs more gate voltage. This case is listed in
+signoff/pending (tail_headroom_hot). The bench probes the tail's devices by name, so it runs on
+the schematic only.
 
 Cross-coupled pair
 ^^^^^^^^^^^^^^^^^^
 
-The bench feeds the pair from ideal tails of 1.5 and 4.5 mA. The economy gm spans 21.8 to
-32.3 mS and the full gm 51.6 to 74.0 mS, and the drain capacitance stays within 198 to 294 fF.
-With the high resistor the full-mode drop is 0.40 to 0.42 V (highest at fast_hot_high and
-res_high_cap_low_hot), above the 0.35 V held in the headroom budget. The mirror gives 2 to 5% more
-than these tails, so the drop in the core is larger still. The full-mode source node (drain level
-less vgs) is lowest at slow_cold_high, 0.34 V, which again is the locked ss_cold corner.
+The bench feeds the pair from ideal tails of 2.2 and 5.2 mA. The economy gm spans 33.4 to
+47.9 mS and the full gm 64.7 to 89.1 mS, and the drain capacitance stays within 181 to 283 fF.
+With the high resistor the full-mode drain sits at 1.20 to 1.23 V, a drop of 0.40 to 0.42 V.
 
 Tail mirror
 ^^^^^^^^^^^
 
-The mirror works at every crossing. It gives 4.60 to 4.72 mA in full mode and 1.53 to 1.57 mA in
-economy, its least saturation margin with the outputs at 0.3 V is 16 mV (slow_cold_low), and it
-starts within 5.6 us. These margins are static. Under the full-mode swing the tail leaves
-saturation at ss_cold, which is listed as tail_headroom_ss_cold.
+The mirror works at every crossing. It gives 5.40 to 5.52 mA in full mode and 2.28 to 2.34 mA in
+economy, its least static saturation margin with the outputs at 0.3 V is 15 mV
+(res_high_cap_low_hot), and it starts within 4.4 us.
 
 Clock buffer
 ^^^^^^^^^^^^
@@ -124,14 +105,16 @@ frequency budget allots to the MIM spread. The resistor corner moves only the pa
 Open points
 -----------
 
-- The economy mode does not start at 125 C and 1.62 V with tt or ff transistors, with every
-  pairing of the passives run there. No locked corner covers this.
-- The full-mode gain at fast_hot_low is 3% above 1.
-- The full-mode drop with the high resistor is 0.40 to 0.42 V on ideal 4.5 mA tails.
+- The full-mode tail leaves saturation by 7 mV at tt, 125 C, 1.62 V with res high and cap low.
+- On the extracted core the economy mode does not start at code 7 at 125 C with tt or ff
+  transistors.
+- The spur reads -5.91 dB on the schematic at slow_cold_high, which the drawn core's wiring
+  brings to -6.49 dB.
+- The full-mode gain at fast_hot_low is 9% above 1.
 - The MIM spread moves f_s' by up to 196 ppm.
 
-Not run at the crossings: the osc, startup, push, tempco and duty benches, mismatch, and any
-extracted layout.
+Not run at the crossings: the osc, startup, push, tempco and duty benches, mismatch, and the
+extracted core (but for the scratch loop runs named above).
 
 Figures
 -------

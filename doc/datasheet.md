@@ -2,12 +2,26 @@
 
 Bobreso is a 600 MHz series-resonance FBAR oscillator for SKY130. It holds its frequency to the
 off-die resonator's compound series resonance, f_s' = 606.431 MHz with the drawn 1.75 pF series
-capacitors, from -40 to 125 C and over 1.62 to 1.98 V.
+capacitors, from -40 to 125 C and over 1.62 to 1.98 V. A mode pin selects the full mode, for the
+lowest phase noise, or the economy mode.
 
-Every figure here comes from the schematic (transistors, kit passives, estimated wire loads),
-simulated by `signoff run signoff/bobreso.toml` on a clean clone of commit 26aa485, unless it
-names another run. The core is not drawn yet, so no figure comes from an extracted layout, and
-the Verilog-A model does not exist yet, so no figure comes from the model.
+The core (pair, series capacitors, load bank and tail mirror) is drawn, and every figure below
+comes from its C-only extraction, with the clock buffer as a schematic and estimated wire loads
+outside the core, simulated by RUN_LABEL. signoff prints such rows as "on the schematic"
+because the clock buffer is not drawn. The rows of the broken loop hold the core alone and are
+wholly extracted. No figure comes from the model, which does not exist yet.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | |
+| iref | input | 20 uA reference current, sunk by the pin |
+| full | input | static strap: 1 selects full mode, 0 economy mode |
+| cl[2:0] | input | static strap: C_L code, 50 fF a step on each drain; 0 is the default |
+| xa, xb | analog | resonator terminals, behind the on-die C_s |
+| clk | output | CMOS clock into 50 fF |
 
 ## Operating conditions
 
@@ -18,41 +32,37 @@ the Verilog-A model does not exist yet, so no figure comes from the model.
 | Reference current | 20 uA into iref |
 | Resonator | mBVD, C0 = 5.3 pF, Rm = 1 ohm, Q = 2000 at 600 MHz, with 0.5 nH and 0.2 pF per pin |
 | Output load | 50 fF |
-| C_L code | 0 (default) to 7, 50 fF a step on each drain |
+| C_L code | 0 (default) to 7; see the known limits for economy mode at 125 C |
+| Core current | 2.2 mA a side in economy, 5.2 mA in full (0.42 of the full-mode core current) |
+| Core area | 75,366 um2 (drawn osc_core) |
 
-## Main figures
+## Specification
 
-| Figure | Value | Where | Source |
-|---|---|---|---|
-| Output frequency against f_s', full mode | -312 to -940 ppm | ss_hot to ff_cold; not settled at ss_cold | schematic |
-| Oscillation against f_s', economy mode | -1490 ppm (tt), -2158 ppm (ff_cold) | not settled at ss_cold and ss_hot | schematic |
-| Supply pushing, full mode | 38 to 60 ppm/V | tt, ss_hot, ff_cold | schematic |
-| Span over -40 to 125 C, full mode | 59 ppm | tt | schematic |
-| Broken-loop gain, economy mode, code 0 | 1.08 to 1.59 | ss_hot to ff_cold | schematic |
-| Highest other zero-phase crossing | -6.70 dB | ss_cold, economy, code 0 | schematic |
-| Start-up growth, cycles 280 to 300 over 20 to 40 | 1.05 to 2.41 | ss_hot to ff_cold | schematic |
-| Duty cycle | 49.3 to 51.4% | every corner and 16 mismatch samples at tt | schematic |
-| Supply current at 1.8 V, 27 C | 10.05 mA full, 3.96 mA economy | tt | schematic |
-| R_s' and f_s' of the network, computed against ngspice | 0.074%, 3.7 ppm | ss_cold (worst) | schematic |
-| Integration warp at a 5 ps step | 20 to 23 ppm below a 2.5 ps step | tt, `make warp` | schematic |
+TABLE
 
 ## Curves
 
 ![Broken-loop gain and phase at tt, code 0, both modes](loop_gain.png)
 
 The broken-loop gain |A|^2 peaks at the compound series resonance, where the phase of A falls
-through zero. The other zero-phase crossing lies near 1 GHz in economy mode and 1.9 GHz in full
-mode. Near 5 GHz the full-mode gain rises to about -5 dB where the bond wires resonate with the
-series capacitors, but the phase there is near -100 degrees.
+through zero. The other zero-phase crossing lies near 1.1 GHz in economy mode and 2 GHz in full
+mode.
 
-![Differential drain swing after the kick at tt](drain_swing.png)
+![Differential drain swing after the start at tt](drain_swing.png)
 
-The kick charges Cm below the settled swing, so the envelope grows into the timed window of 200
-cycles, where the frequency is read.
+Each run starts a few percent below its own settled swing, found by short pilot runs from the
+operating point, so the envelope is flat well before the timed window of 200 cycles.
+
+![Layout of osc_core](osc_core_layout.png)
 
 ## Known limits of this release
 
-- The economy loop gain is 1.08 at ss_hot, against the required 2 (doc/loop_window.rst).
-- At ss_hot the economy oscillation settles slowly to a small swing, and at ss_cold the
-  full-mode envelope is still rising in the timed window, so those frequencies are not given.
-- At ss_cold the full-mode tail leaves saturation by about 21 mV at the bottom of the swing.
+- The economy loop gain is below the required 2: 1.30 at ss_hot on the extracted core, after
+  three recorded attempts (doc/loop_window.rst).
+- On the extracted core at 125 C with tt or ff transistors, the economy loop gain at C_L code 7
+  falls below 1 (0.76 at ff with res and cap high), so the economy mode should be used at the
+  lower codes there. Code 0 stays above 1 (1.05).
+- The tail headroom is checked on the schematic only (16 mV at ss, -40 C, 1.62 V), because the
+  extracted netlist does not keep the tail's device names.
+- The mode pin is a static strap. A mode change while the clock runs is not characterised.
+- The Verilog-A model, the phase-noise estimate and the planted faults are not built yet.
