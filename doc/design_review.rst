@@ -52,10 +52,11 @@ or test exists in the project now.
      - With body effect, a 0.61 V drop on RL puts both tails in triode at ss_cold and latches
        the pair.
      - high
-     - Vgs is budgeted at 0.82 V and the full-mode RL drop near 0.35 V. The pair oscillates at
-       ss_cold, but the full-mode tail still leaves saturation by 21 mV at the bottom of the
-       swing there, which stays open.
-     - osc prints the least tail vds - vdsat over the timed window in full mode
+     - The pair is a low-threshold device, which lifts the sources by about 85 mV, and the
+       full-mode drop is about 0.36 V at tt. The least tail vds - vdsat at the bottom of the
+       full-mode swing is 16 mV at ss_cold. At tt, 125 C, 1.62 V with res high and cap low it
+       is -7 mV, which stays open.
+     - headroom bench (schematic) in make crossings, row tail_headroom
      - yes
    * - R6
      - The pad nodes touch only capacitors, so the operating point is singular.
@@ -106,8 +107,9 @@ or test exists in the project now.
        that varies with the corner.
      - high
      - Each run starts near its own settled swing, found by short pilot runs from the operating
-       point, so the timed window moves to 40 ns. The whole CI is held to 200 CPU-minutes and
-       30 minutes on 8 cores.
+       point, so the timed window moves to 100 ns, and every run uses KLU. The whole CI is held to
+       200 CPU-minutes and 30 minutes on 8 cores. It took 130 CPU-minutes and 18 minutes with the
+       drawn core.
      - the timed CI run recorded in the README, with its 2-core estimate
      - yes
    * - S1

@@ -25,7 +25,7 @@ def main(schematic_run, extracted_run, output, label):
              "   * - row", "     - corner", "     - schematic", "     - extracted", "     - unit"]
     for row in ROWS:
         for corner in CORNERS:
-            if (row, corner) not in extracted and (row, corner) not in schematic:
+            if (row, corner) not in extracted:
                 continue
             unit = (extracted.get((row, corner)) or schematic.get((row, corner)))[1]
             cells = [f"{table[row, corner][0]:.4g}" if (row, corner) in table else "not run"

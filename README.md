@@ -34,93 +34,88 @@ extraction.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 | iref | input | 20 uA reference current, sunk by the pin |
-| full | input | 1 selects full mode, 0 economy mode |
+| full | input | static strap: 1 selects full mode, 0 economy mode |
 | cl[2:0] | input | C_L code, 50 fF a step on each drain; 0 is the default |
 | xa, xb | analog | resonator terminals, behind the on-die C_s |
 | clk | output | CMOS clock into 50 fF |
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/bobreso.toml` on a clean clone of
-commit 26aa485, copied as the command wrote it. Every figure comes from the schematic
-(transistors, kit passives and estimated wire loads). None comes from an extracted layout,
-because the core is not drawn yet, and none from the model, which does not exist yet. The
-verdict of that run was SIGNOFF FAIL, because the open items were not yet listed in
-signoff/pending. With them listed, the same CI run on a clean clone of commit dee170f gave the
-same figures and ended SIGNOFF OPEN (exit 0) in 48 minutes.
+The table below is spec/table.md of `signoff run signoff/bobreso.toml` in the .ci/run on a clean
+clone of commit 92c3585, with an empty HOME and shared/ beside it, copied as the command wrote
+it. Every bench simulates the extracted core (the C-only extraction of the drawn osc_core). The
+clock buffer is not drawn and stays a schematic with its estimated wire loads, so signoff marks
+each row whose bench holds the buffer as "on the schematic". No figure comes from the model,
+which does not exist yet. The run ended SIGNOFF OPEN for signoff/bobreso.toml, every failing
+item being on signoff/pending, and SIGNOFF PASS for signoff/osc_core.toml (zero DRC errors in
+Magic and KLayout, LVS matched, spurious_mode_drawn -6.49 dB at ss_cold).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 614.77 | ppm | tt | 614.77 | 614.77 | met on the schematic |
-| output clock frequency against the computed f_s', full mode | at most 3000 |  | ppm |  |  |  | not measured |
-| oscillation frequency against the computed f_s', full mode | at most 3000 |  | ppm |  |  |  | not measured |
-| oscillation frequency against the computed f_s', economy mode | at most 3000 |  | ppm |  |  |  | not measured |
-| supply pushing over 1.62 to 1.98 V, full mode | at most 500 |  | ppm/V |  |  |  | not measured |
-| frequency span over -40 to 125 C, full mode | at most 1000 |  | ppm |  |  |  | not measured |
-| frequency span over -40 to 125 C, economy mode | at most 1000 |  | ppm |  |  |  | not measured |
-| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.0826 |  | ss_hot | 1.0826 | 1.5943 | missed on the schematic |
-| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.6971 | dB | ss_cold | -8.6883 | -6.6971 | met on the schematic |
+| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 580.96 | ppm | tt | 580.96 | 580.96 | met on the schematic |
+| output clock frequency against the computed f_s', full mode | at most 3000 | 959.3 | ppm | ss_cold | 302.73 | 959.3 | met on the schematic |
+| oscillation frequency against the computed f_s', full mode | at most 3000 | 959.2 | ppm | ss_cold | 303.86 | 959.2 | met on the schematic |
+| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2171.8 | ppm | ss_cold | 916.57 | 2171.8 | met on the schematic |
+| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 110.18 | ppm/V | ss_cold | 24.42 | 110.18 | met on the schematic |
+| frequency span over -40 to 125 C, full mode | at most 1000 | 94.157 | ppm | ss_cold | 30.445 | 94.157 | met on the schematic |
+| frequency span over -40 to 125 C, economy mode | at most 1000 | 193.07 | ppm | ss_cold | 88.847 | 193.07 | met on the schematic |
+| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.3 |  | ss_hot | 1.3 | 1.6811 | missed |
+| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4875 | dB | ss_cold | -7.944 | -6.4875 | met |
 | model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 |  | us |  |  |  | not measured |
-| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.0476 |  | ss_hot | 1.0476 | 2.4059 | missed on the schematic |
-| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 51.055 | % | tt sample 6 | 49.923 | 51.055 | met on the schematic |
-| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 51.423 | % | tt sample 10 | 49.287 | 51.423 | met on the schematic |
-| output duty cycle, full mode | at least 45, at most 55 | 50.904 | % | ss_hot | 49.726 | 50.904 | met on the schematic |
-| output duty cycle, economy mode | at least 45, at most 55 | 50.961 | % | ss_hot | 49.78 | 50.961 | met on the schematic |
-| supply current at 1.8 V, 27 C, full mode | at most 13 | 10.052 | mA | tt | 10.052 | 10.052 | met on the schematic |
-| supply current at 1.8 V, 27 C, economy mode | at most 6 | 3.9575 | mA | tt | 3.9575 | 3.9575 | met on the schematic |
+| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.3145 |  | ss_hot | 1.3145 | 2.6407 | met on the schematic |
+| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.507 | % | tt sample 15 | 48.544 | 52.507 | met on the schematic |
+| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 53.997 | % | tt sample 15 | 48.002 | 53.997 | met on the schematic |
+| output duty cycle, full mode | at least 45, at most 55 | 50.885 | % | ss_hot | 49.603 | 50.885 | met on the schematic |
+| output duty cycle, economy mode | at least 45, at most 55 | 50.908 | % | ss_hot | 49.653 | 50.908 | met on the schematic |
+| supply current at 1.8 V, 27 C, full mode | at most 13 | 11.646 | mA | tt | 11.646 | 11.646 | met on the schematic |
+| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.4389 | mA | tt | 5.4389 | 5.4389 | met on the schematic |
 | model frequency against the transistors, full mode | at most 200 |  | ppm |  |  |  | not measured |
 | model frequency against the transistors, economy mode | at most 200 |  | ppm |  |  |  | not measured |
 | computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | 0.0533 | 0.07413 | met |
 | computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | 2.683 | 3.678 | met |
 | Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.005 |  | ff_cold | 1.005 | 1.6386 | met on the schematic |
-| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 9.0961 | % | ss_cold | 0.001835 | 9.0961 | missed on the schematic |
-| envelope over the timed window over that just after the kick, economy mode | at least 1 | 0.90539 |  | ss_hot | 0.90539 | 1.1366 | missed on the schematic |
-| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | -1.6495 | % | ss_hot | -1.6495 | 1.0394 | met on the schematic |
+| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0051 |  | ss_hot | 1.0051 | 1.0278 | met on the schematic |
+| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.48243 | % | tt | 0.090816 | 0.48243 | met on the schematic |
+| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0197 |  | ss_hot | 1.0197 | 1.0412 | met on the schematic |
+| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1761 | % | tt | 0.74899 | 1.1761 | met on the schematic |
 
-A row that misses a value at one corner is shown as not measured. The frequencies that were
-measured, from the post-processing logs of the same run:
+loop_gain_econ stays missed after three recorded attempts (signoff/attempts, doc/loop_window.rst).
+The frequencies per corner, from the post-processing logs of the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| output clock against f_s', full mode (ppm) | -615 | not settled | -312 | -940 |
-| oscillation against f_s', full mode (ppm) | -617 | not settled | -316 | -940 |
-| oscillation against f_s', economy mode (ppm) | -1490 | not settled | not settled | -2158 |
-| supply pushing, full mode (ppm/V) | 60 | not settled | 38 | 38 |
-| span over -40 to 125 C, full mode (ppm) | 59 | not settled | not settled | not settled |
-| broken-loop gain, economy, code 0 | 1.31 | 1.40 | 1.08 | 1.59 |
-| broken-loop gain, full, code 0 | 1.72 | 2.30 | 1.28 | 2.30 |
+| output clock against f_s', full mode (ppm) | -581 | -959 | -303 | -911 |
+| oscillation against f_s', economy mode (ppm) | -1438 | -2172 | -917 | -2026 |
+| supply pushing, full mode (ppm/V) | 47 | 110 | 26 | 24 |
+| span over -40 to 125 C, full / economy (ppm) | 45 / 117 | 94 / 193 | 30 / 89 | 51 / 124 |
+| broken-loop gain, economy / full, code 0 | 1.57 / 1.68 | 1.68 / 2.34 | 1.30 / 1.16 | 1.66 / 2.20 |
 
-"Not settled" means that the envelope was still moving in the timed window, so no frequency
-was given (see doc/failures.rst). The open items are listed in signoff/pending, with their
-figures.
-
-### Integration warp
-
-The osc bench at tt with a maximum step of 2.5 ps (`make warp`) reads -596.6 ppm in full mode
-and -1466.9 ppm in economy, against -616.9 ppm and -1489.5 ppm at 5 ps. The 5 ps step lowers
-the frequency by 20 to 23 ppm against 2.5 ps, about 27 to 30 ppm against a vanishing step.
+doc/extraction.rst sets these figures beside the schematic. doc/crossings.rst holds each block's
+shortest bench at ten crossings of process, supply, temperature and passives, run outside CI,
+with the full-mode tail headroom (16 mV at ss, -40 C, 1.62 V on the schematic).
 
 ### CI time
 
-The whole CI run on the 8-core machine took 48 minutes of wall time (2,899 s for `make test`)
-and 348 minutes of CPU. Each bench's simulation time, summed over its runs (single-threaded
-ngspice, so close to its CPU time), from the run folder by `python3 doc/bench_times.py`:
+The .ci/run above took 1,092 s of wall time (18 minutes) and 130 CPU-minutes on the 8-core
+machine, as the script prints them. `signoff run signoff/osc_core.toml` ran on one core beside
+the other configuration on seven. Each bench's run time, summed over its runs, from the run
+folders by `python3 doc/bench_times.py` (ngspice runs single-threaded, so each is close to its CPU
+time):
 
-| Bench | Runs | Run time (s) |
-|---|---|---|
-| duty | 20 | 3875 |
-| loop | 4 | 435 |
-| osc | 4 | 3274 |
-| push | 4 | 5333 |
-| startup | 4 | 506 |
-| tempco | 4 | 7923 |
-| transformer | 4 | 3 |
-| all | 44 | 21348 |
+| Configuration | Bench | Runs | Run time (s) |
+|---|---|---|---|
+| bobreso | duty | 20 | 1762 |
+| bobreso | loop | 4 | 644 |
+| bobreso | osc | 4 | 1104 |
+| bobreso | push | 4 | 1180 |
+| bobreso | startup | 4 | 364 |
+| bobreso | tempco | 4 | 1971 |
+| bobreso | transformer | 4 | 3 |
+| osc_core | loop | 4 | 895 |
+| osc_core | DRC, extraction and LVS | 1 | 183 |
 
-The CI time is above the 30 minutes aimed at. The clock buffer takes about 60% of every
-transient step, and tempco runs three 1.1 us transients of two oscillators for each corner.
-
+On a 2-core machine the same 130 CPU-minutes take about 65 minutes, inside CI's two hours. The
+longest single run is tempco at one corner, about 8 minutes.
 
 ## Use
 

@@ -7,7 +7,7 @@ lowest phase noise, or the economy mode.
 
 The core (pair, series capacitors, load bank and tail mirror) is drawn, and every figure below
 comes from its C-only extraction, with the clock buffer as a schematic and estimated wire loads
-outside the core, simulated by RUN_LABEL. signoff prints such rows as "on the schematic"
+outside the core, simulated by `signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit 92c3585 (2026-12-21). signoff prints such rows as "on the schematic"
 because the clock buffer is not drawn. The rows of the broken loop hold the core alone and are
 wholly extracted. No figure comes from the model, which does not exist yet.
 
@@ -38,7 +38,43 @@ wholly extracted. No figure comes from the model, which does not exist yet.
 
 ## Specification
 
-TABLE
+The table is spec/table.md of that run, as signoff wrote it. "met" alone marks a row whose
+bench holds the extracted core only, and "met on the schematic" one whose bench also holds the
+clock buffer's schematic.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 580.96 | ppm | tt | 580.96 | 580.96 | met on the schematic |
+| output clock frequency against the computed f_s', full mode | at most 3000 | 959.3 | ppm | ss_cold | 302.73 | 959.3 | met on the schematic |
+| oscillation frequency against the computed f_s', full mode | at most 3000 | 959.2 | ppm | ss_cold | 303.86 | 959.2 | met on the schematic |
+| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2171.8 | ppm | ss_cold | 916.57 | 2171.8 | met on the schematic |
+| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 110.18 | ppm/V | ss_cold | 24.42 | 110.18 | met on the schematic |
+| frequency span over -40 to 125 C, full mode | at most 1000 | 94.157 | ppm | ss_cold | 30.445 | 94.157 | met on the schematic |
+| frequency span over -40 to 125 C, economy mode | at most 1000 | 193.07 | ppm | ss_cold | 88.847 | 193.07 | met on the schematic |
+| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.3 |  | ss_hot | 1.3 | 1.6811 | missed |
+| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4875 | dB | ss_cold | -7.944 | -6.4875 | met |
+| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 |  | us |  |  |  | not measured |
+| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.3145 |  | ss_hot | 1.3145 | 2.6407 | met on the schematic |
+| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.507 | % | tt sample 15 | 48.544 | 52.507 | met on the schematic |
+| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 53.997 | % | tt sample 15 | 48.002 | 53.997 | met on the schematic |
+| output duty cycle, full mode | at least 45, at most 55 | 50.885 | % | ss_hot | 49.603 | 50.885 | met on the schematic |
+| output duty cycle, economy mode | at least 45, at most 55 | 50.908 | % | ss_hot | 49.653 | 50.908 | met on the schematic |
+| supply current at 1.8 V, 27 C, full mode | at most 13 | 11.646 | mA | tt | 11.646 | 11.646 | met on the schematic |
+| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.4389 | mA | tt | 5.4389 | 5.4389 | met on the schematic |
+| model frequency against the transistors, full mode | at most 200 |  | ppm |  |  |  | not measured |
+| model frequency against the transistors, economy mode | at most 200 |  | ppm |  |  |  | not measured |
+| computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | 0.0533 | 0.07413 | met |
+| computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | 2.683 | 3.678 | met |
+| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0051 |  | ss_hot | 1.0051 | 1.0278 | met on the schematic |
+| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.48243 | % | tt | 0.090816 | 0.48243 | met on the schematic |
+| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0197 |  | ss_hot | 1.0197 | 1.0412 | met on the schematic |
+| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1761 | % | tt | 0.74899 | 1.1761 | met on the schematic |
+
+The drawn core's own configuration, signoff/osc_core.toml, ends SIGNOFF PASS in the same run:
+zero DRC errors in Magic and KLayout, LVS matched, and spurious_mode_drawn met with -6.49 dB at
+ss_cold. How each main figure moved from the schematic to the extracted core is tabulated in
+doc/extraction.rst.
 
 ## Curves
 
@@ -62,7 +98,8 @@ operating point, so the envelope is flat well before the timed window of 200 cyc
 - On the extracted core at 125 C with tt or ff transistors, the economy loop gain at C_L code 7
   falls below 1 (0.76 at ff with res and cap high), so the economy mode should be used at the
   lower codes there. Code 0 stays above 1 (1.05).
-- The tail headroom is checked on the schematic only (16 mV at ss, -40 C, 1.62 V), because the
-  extracted netlist does not keep the tail's device names.
+- The full-mode tail headroom is checked on the schematic only, because the extracted netlist
+  does not keep the tail's device names. It is 16 mV at ss, -40 C, 1.62 V, and the tail leaves
+  saturation by 7 mV at tt, 125 C, 1.62 V with res high and cap low (doc/crossings.rst).
 - The mode pin is a static strap. A mode change while the clock runs is not characterised.
 - The Verilog-A model, the phase-noise estimate and the planted faults are not built yet.
