@@ -19,9 +19,9 @@ xecon oscillator full=0 supply={vdd}
 .param max_step=10e-12
 .csparam max_step={max_step}
 * 100 ns of settling and 200 cycles down to 604.5 MHz. The envelope is flat by 40 ns, but the tail
-* bias still pulls the frequency, with a time constant near 100 ns. On the
-* schematic core at ss_cold, a window from 40 ns read 26 ppm (full) and 19 ppm (economy) away
-* from one at 0.75 us in a 1.1 us run, and a window from 150 ns 5 and 4 ppm.
+* bias still pulls the frequency, with a time constant near 100 ns. On the schematic core at
+* ss_cold, a window from 40 ns read 26 ppm (full) and 19 ppm (economy) away from one at 0.75 us
+* in a 1.1 us run, and a window from 150 ns 5 and 4 ppm.
 .csparam stop_time=435n
 
 .control
