@@ -114,8 +114,9 @@ time):
 | osc_core | loop | 4 | 895 |
 | osc_core | DRC, extraction and LVS | 1 | 183 |
 
-On a 2-core machine the same 130 CPU-minutes take about 65 minutes, inside CI's two hours. The
-longest single run is tempco at one corner, about 8 minutes.
+On a 2-core machine the same 130 CPU-minutes would take about 65 minutes (an estimate, the CPU
+time over two cores, not a run), inside CI's two hours. The longest single run is tempco at one
+corner, about 8 minutes.
 
 ## Use
 
