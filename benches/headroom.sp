@@ -23,6 +23,7 @@ set filetype=binary
 set oscillators = ( full )
 set tolerance = 0.01
 set suffix = ""
+op
 set rawfile = headroom.raw
 .endc
 .include kick_search.spice

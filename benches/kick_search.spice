@@ -1,8 +1,5 @@
 .control
-* OPERATING POINT
-* Each run of this block takes its own, so that the bound follows the temperature.
-op
-
+* The deck runs op before this block, at the temperature of the search, for the bound.
 * KICK SEARCH
 * Pilots of 7 ns read the growth rate of the motional current after a kick. The kick that neither
 * grows nor decays is bracketed by the bound from the operating point and an eighth of it, then

@@ -32,18 +32,21 @@ op
 echo "xa_dc_v = $&v(xfull.xa)"
 echo "xb_dc_v = $&v(xfull.xb)"
 option temp=-40
+op
 set suffix = "_minus40"
 set rawfile = tempco_-40.raw
 .endc
 .include kick_search.spice
 .control
 option temp=27
+op
 set suffix = "_27"
 set rawfile = tempco_27.raw
 .endc
 .include kick_search.spice
 .control
 option temp=125
+op
 set suffix = "_125"
 set rawfile = tempco_125.raw
 .endc
