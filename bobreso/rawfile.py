@@ -140,9 +140,10 @@ def read_binary_values(data, position, count, points, is_complex, path):
     if position + size > len(data):
         raise RawFileError(f"{path}: binary data is cut short")
 
-    values = np.frombuffer(data, dtype="<f8", count=size // 8, offset=position)
-    if is_complex:
-        values = values[0::2] + 1j * values[1::2]
+    # Complex words are taken as they stand, because building them by arithmetic turns an
+    # imaginary -0.0 into +0.0 and flips np.angle of a negative real value from -pi to pi.
+    dtype = "<c16" if is_complex else "<f8"
+    values = np.frombuffer(data, dtype=dtype, count=count * points, offset=position)
     values = values.reshape(points, count)
     if not np.all(np.isfinite(values)):
         raise RawFileError(f"{path}: binary data holds nan or inf")

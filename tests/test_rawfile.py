@@ -90,6 +90,19 @@ def test_ascii_and_binary_agree(written):
             assert binary_plot[name] == pytest.approx(vector, rel=1e-12, abs=1e-300)
 
 
+def test_binary_complex_keeps_every_bit(tmp_path):
+    header = ("Title: signed zeros\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 2\n"
+              "No. Points: 2\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tv(n)\tvoltage\nBinary:\n")
+    values = np.array([[1e6, complex(-0.5, -0.0)], [2e6, complex(-0.5, 0.0)]])
+    path = tmp_path / "zeros.raw"
+    path.write_bytes(header.encode() + values.astype("<c16").tobytes())
+
+    node = rawfile.read(path)[0]["v(n)"]
+    assert node.tobytes() == values[:, 1].tobytes()
+    assert list(np.signbit(node.imag)) == [True, False]
+    assert np.angle(node) == pytest.approx([-np.pi, np.pi])
+
+
 def test_missing_vector_raises(written):
     with pytest.raises(RawFileError):
         rawfile.read(written / "binary.raw")[0]["v(c)"]
