@@ -1,15 +1,12 @@
 import argparse
 import math
-import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from bobreso import network, rawfile
+from bobreso import command, network, rawfile
+from bobreso.command import BenchError
 from bobreso.measure import MeasurementError, cycle_amplitudes, zero_phase_crossings
 
 BOLTZMANN = 1.380649e-23
@@ -99,37 +96,9 @@ write probe_noise.raw onoise_spectrum
 .end
 """
 
-CARRIER_DECK = """\
-Bobreso carrier amplitude, full mode, C_L code 0
-.include "{header}"
-.include "{netlist}"
-.include "{resonator}"
-.include "{bobreso}"
-.include "{fixture}"
-
-xfull oscillator full=1 supply={{vdd}}
-.save v(xfull.xdut.dp) v(xfull.xdut.dn) i(l.xfull.xfbar.xfbar.lm) i(v.xfull.vsupply)
-
-.param max_step=5e-12
-.csparam max_step={{max_step}}
-.csparam stop_time={stop}
-{kick_parameters}
-.control
-set num_threads=1
-set filetype=binary
-set oscillators = ( full )
-set tolerance = 0.01
-set suffix = ""
-set rawfile = carrier.raw
-op
-{kick_search}
-.endc
-.end
-"""
-
-
-class BenchError(RuntimeError):
-    pass
+CARRIER_CIRCUIT = """\
+xfull oscillator full=1 supply={vdd}
+.save v(xfull.xdut.dp) v(xfull.xdut.dn) i(l.xfull.xfbar.xfbar.lm) i(v.xfull.vsupply)"""
 
 
 # LOOP FIGURES
@@ -275,16 +244,6 @@ def device_share(plot, f0, prefixes):
 
 
 # SIMULATION
-def kick_search_parts(path):
-    lines = path.read_text().splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise BenchError(f"{path} must hold exactly one .control block")
-    outside = lines[:starts[0]] + lines[ends[0] + 1:]
-    return "\n".join(outside), "\n".join(lines[starts[0] + 1:ends[0]])
-
-
 def write_decks(folder, header, netlist, root):
     files = {"header": header, "netlist": netlist, "resonator": root / RESONATOR_FILE,
              "bobreso": root / BOBRESO_FILE, "fixture": root / FIXTURE_FILE}
@@ -298,10 +257,8 @@ def write_decks(folder, header, netlist, root):
         points=SWEEP_POINTS, start=SWEEP_START, stop=SWEEP_STOP, probe=PROBE_FREQUENCY,
         probe_width=PROBE_WIDTH, probe_length=PROBE_LENGTH))
 
-    parameters, search = kick_search_parts(root / KICK_FILE)
-    carrier = folder / "carrier.sp"
-    carrier.write_text(CARRIER_DECK.format(
-        stop=CARRIER_STOP, kick_parameters=parameters, kick_search=search, **files))
+    carrier = command.kicked_deck(folder / "carrier.sp", "Bobreso carrier amplitude, full mode, C_L code 0",
+                                  header, netlist, root, CARRIER_CIRCUIT, ["full"], CARRIER_STOP)
 
     for name in ("loop_ac", "loop_noise", "probe_ac", "probe_noise", "carrier"):
         stale = folder / f"{name}.raw"
@@ -311,18 +268,7 @@ def write_decks(folder, header, netlist, root):
 
 
 def run_ngspice(deck, folder):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(log)
-
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit code {result.returncode}"
-        raise BenchError(f"ngspice failed on {deck}: {detail}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return command.run_ngspice(deck, folder)[1]
 
 
 def only_plot(path, kind):
@@ -370,18 +316,8 @@ def carrier_figures(folder):
 
 
 def environment():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set") from None
-    except ValueError:
-        raise BenchError("SIGNOFF_TEMP is not a number") from None
-    if not folder.is_dir():
-        raise BenchError(f"run folder {folder} does not exist")
-    return header, netlist, folder, temperature
+    values = command.settings("header", "netlist", "dir", "temp")
+    return values["header"], values["netlist"], values["dir"], values["temp"]
 
 
 def say(name, value, digits=5):

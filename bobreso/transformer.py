@@ -1,14 +1,12 @@
 import argparse
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from bobreso import network, rawfile
+from bobreso import command, network, rawfile
+from bobreso.command import BenchError, run_ngspice
 from bobreso.measure import MeasurementError, crossings
 
 SWEEP_CS_PF = (0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 4.0, 5.0)
@@ -57,10 +55,6 @@ write {raw} v(sp) v(sn)
 """
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # NETWORK FIGURES
 def print_network(cs):
     frequency, resistance = network.series_resonance(cs)
@@ -91,18 +85,6 @@ def write_deck(folder, header, cell, resonator):
     if raw.exists():
         raw.unlink()
     return deck, raw
-
-
-def run_ngspice(deck, folder):
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "transformer.log").write_text(log)
-
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit code {result.returncode}"
-        raise BenchError(f"ngspice failed on {deck}: {detail}")
 
 
 # FIGURES FROM THE RUN
@@ -150,13 +132,8 @@ def read_run(raw):
 
 
 def bench():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set") from None
-    if not folder.is_dir():
-        raise BenchError(f"run folder {folder} does not exist")
+    values = command.settings("header", "dir")
+    header, folder = values["header"], values["dir"]
 
     root = Path.cwd()
     deck, raw = write_deck(folder, header, root / CELL_FILE, root / RESONATOR_FILE)

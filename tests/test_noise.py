@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bobreso import noise
+from bobreso import command, noise
 from bobreso.measure import MeasurementError
 from bobreso.rawfile import RawFileError
 
@@ -183,7 +183,7 @@ def test_drain_resistors_missing():
 
 
 def test_kick_search_splits_into_parameters_and_control():
-    parameters, control = noise.kick_search_parts(noise.KICK_FILE)
+    parameters, control = command.kick_search_parts(noise.KICK_FILE)
     assert "foreach name $oscillators" in control
     assert "write $rawfile" in control
     for part in (parameters, control):
@@ -194,7 +194,7 @@ def test_kick_search_with_two_control_blocks_raises(tmp_path):
     path = tmp_path / "kick.spice"
     path.write_text(".control\nop\n.endc\n.control\nop\n.endc\n")
     with pytest.raises(noise.BenchError):
-        noise.kick_search_parts(path)
+        command.kick_search_parts(path)
 
 
 # RUN FOLDER
