@@ -1,21 +1,21 @@
 CONFIG := signoff/bobreso.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff warp warp-push loop-map crossings datasheet clean
+.PHONY: sim test unit model signoff warp warp-push loop-map crossings datasheet clean
 
 # MAIN JOB AT ONE CORNER
 sim:
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: unit signoff
+test: model unit signoff
 
 unit:
 	python3 -m pytest -q tests
 
 # The drawn core's own configuration runs beside the whole IP on one core, since its DRC, LVS
 # and four loop runs take about as long on one core as the rest takes on seven.
-signoff: layout
+signoff: layout model
 	mkdir -p build
 	status=0; \
 	signoff run signoff/osc_core.toml -j 1 > build/osc_core.signoff.log 2>&1 & core=$$!; \
@@ -23,6 +23,13 @@ signoff: layout
 	wait $$core || status=1; \
 	cat build/osc_core.signoff.log; \
 	exit $$status
+
+# VERILOG-A MODEL
+model: build/model/bobreso_core.osdi
+
+build/model/bobreso_core.osdi: model/bobreso_core.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # SWEEPS LONGER THAN CI
 warp:

@@ -80,9 +80,14 @@ end
 
 * START
 * The start aims 5.5% below the settled swing, because the pilots read it 1 to 4.3% high against
-* the end of the timed run (osc, push and tempco at every corner).
+* the end of the timed run (osc, push and tempco at every corner). A deck whose oscillators read
+* otherwise sets start_share before the search.
+if $?start_share
+else
+  set start_share = 0.945
+end
 foreach name $oscillators
-  let level = estimate_$name * 0.945
+  let level = estimate_$name * $start_share
   let shown = level * 1000
   echo "kick_{$name}{$suffix}_ma = $&shown"
   let shown = level / {$operating}.bound_$name

@@ -106,19 +106,19 @@ def start_figure(t, current, label, window_start=WINDOW_START, cycles=TIMED_CYCL
     say(f"start_{label}_pct", measure.start_offset(t, current, REFERENCE_START, window_start, cycles))
 
 
-def settled_frequency(t, drains, current, mode, level=0.0):
+def settled_frequency(t, drains, current, mode, level=0.0, window_start=WINDOW_START):
     """The frequency over the timed window, or None where the envelope has not grown into it and stopped."""
     # Growth is read on the motional current. The full-mode drain swing is compressed by the tail
     # current, and after a start near the settled swing it runs 1 to 2% high for the first 30 ns
     # or so, which would hide whether the resonator grows. Flatness stays on the drains.
-    growth = measure.settling(t, current, WINDOW_START, TIMED_CYCLES, REFERENCE_START).growth
-    flatness = measure.settling(t, drains, WINDOW_START, TIMED_CYCLES, REFERENCE_START).flatness_pct
+    growth = measure.settling(t, current, window_start, TIMED_CYCLES, REFERENCE_START).growth
+    flatness = measure.settling(t, drains, window_start, TIMED_CYCLES, REFERENCE_START).flatness_pct
     say(f"growth_{mode}", growth)
     say(f"flatness_{mode}_pct", flatness)
     if growth <= 1 or abs(flatness) > FLATNESS_LIMIT_PCT:
         print(f"{mode} mode has not settled into the timed window, so no frequency is given")
         return None
-    return measure.frequency(t, drains, TIMED_CYCLES, WINDOW_START, level)
+    return measure.frequency(t, drains, TIMED_CYCLES, window_start, level)
 
 
 def window_mean(t, values):

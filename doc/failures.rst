@@ -106,3 +106,27 @@ junction perimeter of every finger. Drain-to-source coupling (35 fF a side) and 
 source-to-source wiring (24 fF) cost 1 to 3% each. The bank base went from 1.5 to 1.4 pF to give
 back the drain capacitance, which brought the spur back to -6.6 dB and the economy gain at
 ss_hot to 1.30 on the extracted core.
+
+Model read the economy mode 600 ppm low
+---------------------------------------
+
+The first model took its load and drain capacitance from a single-ended drain probe, with the
+opposite drain at AC ground. In the running oscillator the drains swing in antiphase, so the
+Miller capacitance between them and the crossed gate load each drain about twice as much as in
+that probe. At tt the model oscillated 594 ppm below the transistors in economy mode, and its full
+mode beat at 47 MHz (sidebands 37 dB down). The drain probe is now differential, with both pads
+at AC ground, which brought the model within 62 to 209 ppm of the transistors (scratch refits of
+the model from the probes of ``signoff sim signoff/bobreso.toml model`` at each corner).
+
+Output conductance lumped into the load
+---------------------------------------
+
+With the differential drain probe the model still read 62 to 209 ppm below the transistors, over
+the limit of 200 ppm at ss_cold in full mode, and its pad reactance was 5 to 9 ohm less negative.
+The pair's output conductance sat half in the load and half in the source conductance. The real
+g_ds carries the drain swing into the source node, which neither place does. The model now has
+g_ds of its own, from the pair's operating point, between drain and source. This brought the pad
+reactance error to 0 to 5.5 ohm and the frequency to within 11 to 103 ppm of the transistors
+(``signoff sim signoff/bobreso.toml model --corner tt,ss_cold,ss_hot,ff_cold``, one corner a
+run). A gate-source capacitance (0.2 and 0.4 pF) and a lossy bank branch at the drains were tried
+on the way and moved the frequency by at most 8 ppm, so the model holds neither.

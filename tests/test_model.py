@@ -1,0 +1,133 @@
+import math
+
+import numpy as np
+import pytest
+
+from bobreso import model, network
+from bobreso.measure import MeasurementError
+
+OMEGA = 2 * math.pi * 606.43e6
+
+
+def pad_impedance(omega, series, conductance, capacitance):
+    return 1 / (1j * omega * series) + 1 / (conductance + 1j * omega * capacitance)
+
+
+# ECHOED VALUES
+def test_echoed_reads_named_values():
+    text = "noise line\ngm_econ = 0.0426874\n  i_tail_econ = 2.28638e-03  \nother = 1\n"
+    assert model.echoed(text, ["gm_econ", "i_tail_econ"]) == {"gm_econ": 0.0426874, "i_tail_econ": 2.28638e-3}
+
+
+@pytest.mark.parametrize("text", ["gm_econ = \n", "gm_econ = nan\n", "gm_econ = 1e999\n", "gm = 1\n", ""])
+def test_echoed_refuses_missing_or_garbled(text):
+    with pytest.raises(model.BenchError):
+        model.echoed(text, ["gm_econ"])
+
+
+# SOURCE NETWORK
+@pytest.mark.parametrize("series, conductance, capacitance", [
+    (1.82e-12, 50e-3, 1.32e-12), (1.75e-12, 94e-3, 2.1e-12), (1.6e-12, 20e-3, 0.4e-12)])
+def test_source_network_known_answer(series, conductance, capacitance):
+    omegas = (OMEGA, 2 * OMEGA)
+    readings = [pad_impedance(omega, series, conductance, capacitance) for omega in omegas]
+    found = model.source_network(*readings, *omegas)
+    assert found == pytest.approx((conductance, capacitance, series), rel=1e-9)
+
+
+def test_source_network_needs_the_frequencies_in_order():
+    omegas = (OMEGA, 2 * OMEGA)
+    readings = [pad_impedance(omega, 1.8e-12, 50e-3, 1.3e-12) for omega in omegas]
+    with pytest.raises(MeasurementError):
+        model.source_network(readings[1], readings[0], *omegas)
+
+
+@pytest.mark.parametrize("first, second", [(-20 - 146j, 19 - 75j), (20 - 146j, -19 - 75j), (20 - 146j, 20 - 75j)])
+def test_source_network_refuses_other_networks(first, second):
+    with pytest.raises(MeasurementError):
+        model.source_network(first, second, OMEGA, 2 * OMEGA)
+
+
+# DRAIN LOAD
+def test_drain_load_known_answer():
+    load, capacitance = 139.8, 2.31e-12
+    y_transistor = 1 / load + 1j * OMEGA * capacitance
+    y_model = 1 / 100 + 1j * OMEGA * 0.1e-12
+    assert model.drain_load(100, 0.1e-12, y_transistor, y_model, OMEGA) == pytest.approx((load, capacitance))
+
+
+def test_drain_load_in_both_orders():
+    small = 1 / 60 + 1j * OMEGA * 2.4e-12
+    large = 1 / 140 + 1j * OMEGA * 2.3e-12
+    assert model.drain_load(140, 2.3e-12, small, large, OMEGA) == pytest.approx((60, 2.4e-12))
+    assert model.drain_load(60, 2.4e-12, large, small, OMEGA) == pytest.approx((140, 2.3e-12))
+
+
+@pytest.mark.parametrize("y_transistor", [-1 / 50 + 1j * OMEGA * 2e-12, 1 / 50 - 1j * OMEGA * 2e-12])
+def test_drain_load_refuses_negative_elements(y_transistor):
+    with pytest.raises(MeasurementError):
+        model.drain_load(100, 0, y_transistor, 1 / 100, OMEGA)
+
+
+# START-UP
+def logistic(t, amplitude, middle, time_constant, floor=1e-9):
+    return floor + amplitude / (1 + np.exp(-(t - middle) / time_constant))
+
+
+def test_motional_amplitude_is_flat_over_a_cycle():
+    t = np.linspace(0, 5e-9, 2001)
+    current = 3e-3 * np.cos(OMEGA * t)
+    voltage = 3e-3 / (OMEGA * network.CM) * np.sin(OMEGA * t)
+    assert model.motional_amplitude(current, voltage, OMEGA) == pytest.approx(np.full(t.size, 3e-3))
+
+
+@pytest.mark.parametrize("middle, time_constant", [(4e-6, 0.4e-6), (9e-6, 1.1e-6)])
+def test_rise_time_known_answer(middle, time_constant):
+    t = np.linspace(0, 24e-6, 240001)
+    amplitude = logistic(t, 5e-3, middle, time_constant)
+    expected = middle + time_constant * math.log(9) - model.STARTUP_KICK_TIME
+    assert model.rise_time(t, amplitude, model.STARTUP_KICK_TIME) == pytest.approx(expected, rel=1e-3)
+
+
+def test_rise_time_none_without_a_start():
+    t = np.linspace(0, 24e-6, 24001)
+    amplitude = 1e-6 * np.exp(-t / 3e-6)
+    assert model.rise_time(t, amplitude, model.STARTUP_KICK_TIME) is None
+
+
+def test_rise_time_none_while_still_growing():
+    t = np.linspace(0, 24e-6, 24001)
+    amplitude = logistic(t, 5e-3, 23e-6, 1e-6)
+    assert model.rise_time(t, amplitude, model.STARTUP_KICK_TIME) is None
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "backwards"])
+def test_rise_time_refuses_garbled_runs(bad):
+    t = np.linspace(0, 24e-6, 24001)
+    amplitude = logistic(t, 5e-3, 4e-6, 0.4e-6)
+    if bad == "nan":
+        amplitude[100] = np.nan
+    elif bad == "short":
+        t, amplitude = t[:1000], amplitude[:1000]
+    else:
+        t = t[::-1]
+    with pytest.raises(MeasurementError):
+        model.rise_time(t, amplitude, model.STARTUP_KICK_TIME)
+
+
+# FREQUENCY DELTA
+def test_frequency_delta_in_both_orders():
+    assert model.frequency_delta(606.0e6, 606.1e6) == pytest.approx(165.0, rel=1e-3)
+    assert model.frequency_delta(606.1e6, 606.0e6) == pytest.approx(165.0, rel=1e-3)
+
+
+def test_frequency_delta_refuses_a_missing_frequency():
+    with pytest.raises(MeasurementError):
+        model.frequency_delta(0.0, 606e6)
+
+
+# PAD SHUNT
+def test_pad_shunt_known_answer():
+    shunt = 1j * OMEGA * 20e-15
+    network = pad_impedance(OMEGA, 1.8e-12, 50e-3, 1.3e-12)
+    assert model.pad_shunt(1 / (1 / network + shunt), 50e-3, 1.3e-12, 1.8e-12, OMEGA) == pytest.approx(shunt)
