@@ -13,12 +13,13 @@ test: model unit signoff
 unit:
 	python3 -m pytest -q tests
 
-# The drawn core's own configuration runs beside the whole IP on one core, since its DRC, LVS
-# and four loop runs take about as long on one core as the rest takes on seven.
+# The drawn core's own configuration, with every planted fault, runs beside the whole IP on two
+# cores. Its DRC, LVS, four loop runs and faults take about as long there as the rest takes on
+# seven.
 signoff: layout model
 	mkdir -p build
 	status=0; \
-	signoff run signoff/osc_core.toml -j 1 > build/osc_core.signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/osc_core.toml -j 2 > build/osc_core.signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) -j 7 || status=1; \
 	wait $$core || status=1; \
 	cat build/osc_core.signoff.log; \
@@ -76,6 +77,7 @@ LABEL ?= the last signoff run
 
 datasheet:
 	PYTHONPATH=. python3 doc/plots.py $(RUN) doc
+	python3 doc/spec_table.py $(RUN) doc/datasheet.md
 	python3 doc/loop_map.py $(RUN) doc/loop_map.rst "$(LABEL)"
 	python3 doc/bench_times.py $(RUN)
 

@@ -12,7 +12,7 @@ MODES = ("econ", "full")
 PROBE_FREQUENCY = 606.43e6
 TRIAL_LOAD = 100.0                # ohm, before the drain fit
 
-STARTUP_STOP = 40e-6
+STARTUP_STOP = 32e-6
 GROWTH_SPAN = 580e-9              # the transistors' start-up run
 STARTUP_KICK_TIME = 1.01e-9
 SETTLED_SPAN = 1e-6               # settled amplitude is the mean over the last microsecond
