@@ -13,8 +13,9 @@ zero to twice the tail current,
 where every voltage is a swing about the operating point. Each drain has its load R_L and drain
 capacitance C_d to the supply and ground, each source an ideal tail I_T and the source-node
 capacitance C_src, and C_s joins each source to its pad. The model holds no kit device, so it runs
-about a hundred times faster than the transistors and serves the runs that are too long for them,
-such as the start-up from a 100 uV kick.
+over a hundred times faster than the transistors (about 2 s against 250 s a simulated microsecond
+and oscillator in the run named below) and serves the runs that are too long for them, such as
+the start-up from a 100 uV kick.
 
 Parameters
 ----------
@@ -35,20 +36,29 @@ own corner before it runs the model:
   makes the model read exactly as the transistors do. The drains are driven differentially
   because the gate and Miller capacitances load a drain twice as much as in a single-ended probe.
 - The impedance between the pads, which the resonator sees, is left as a check. The bench prints
-  its reactance error, which is 5 to 9 ohm (model less negative) at every corner, or about 25 to
-  45 ppm of frequency.
+  its reactance error, which is 0 to 5.5 ohm at every corner (model less negative), or at most
+  about 27 ppm of frequency.
+
+The g_mb found this way holds what the source adds beyond g_m and g_ds, mostly the body effect.
+The swing terms of g_mb and g_ds are read against 1 ms averages inside the model, so that the
+operating point stays where the tail current puts it.
 
 Agreement with the transistors
 ------------------------------
 
 ``model`` runs the transistors (the osc fixture, both modes, 435 ns from a kick search) and the
-model (both modes, 1.5 us, timed from 1.1 us) with one integration method and a maximum step of
-5 ps, and prints the difference of the two frequencies. The model sits below the transistors at
-every corner. About a third of it is the pad reactance above; the rest grows with the swing, so
-it comes from the tanh shape, whose harmonics differ from those of the transistors.
+model (both modes, 1.5 us, timed from 1.1 us) in two decks with one integration method and a
+maximum step of 5 ps, and prints the difference of the two frequencies. ``model_startup`` kicks
+the economy model with the startup bench's 0.3 uA step between the drains (about 100 uV), runs
+32 us, and gives the time from the kick to 90% of the settled motional current. It also prints
+the startup bench's growth figure over the same 580 ns, for comparison with the transistors.
 
-``model_startup`` kicks the economy model with the startup bench's 0.3 uA step between the drains
-(about 100 uV), runs 30 us, and gives the time from the kick to 90% of the settled motional
-current. It also prints the startup bench's growth figure over the same 580 ns, which agrees with
-the transistors (1.32 against 1.31 at ss_hot), so the model's start-up rate is that of the
-transistors.
+The table is written by doc/model_table.py from the logs of the .ci/run on a clean clone of
+commit f2d08a1.
+
+.. include:: model_table.rst
+
+The model's frequency sits within 11 to 103 ppm of the transistors. Its drain swing is 38 to 50%
+below theirs, which was not traced further, so the model serves frequency and start-up time but
+not amplitude. Its start-up grows at nearly the transistors' rate, which at ss_hot is slow enough
+that the 90% point comes at 27.2 us.

@@ -3,13 +3,15 @@
 Bobreso is a 600 MHz series-resonance FBAR oscillator for SKY130. It holds its frequency to the
 off-die resonator's compound series resonance, f_s' = 606.431 MHz with the drawn 1.75 pF series
 capacitors, from -40 to 125 C and over 1.62 to 1.98 V. A mode pin selects the full mode, for the
-lowest phase noise, or the economy mode.
+lowest phase noise, or the economy mode, which takes 0.42 of the full-mode core current.
 
-The core (pair, series capacitors, load bank and tail mirror) is drawn, and every figure below
-comes from its C-only extraction, with the clock buffer as a schematic and estimated wire loads
-outside the core, simulated by `signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit 92c3585 (2026-12-21). signoff prints such rows as "on the schematic"
-because the clock buffer is not drawn. The rows of the broken loop hold the core alone and are
-wholly extracted. No figure comes from the model, which does not exist yet.
+The core (pair, series capacitors, load bank and tail mirror) is drawn. Every figure below comes
+from `signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit f2d08a1
+(2026-12-21), on the core's C-only extraction, with the clock buffer as a schematic and
+estimated wire loads outside the core. The Source column of the table says where each figure
+comes from: the extracted core, the extracted core with the buffer schematic (which signoff
+prints as "on the schematic"), or the Verilog-A model, whose parameters are taken from the pair,
+the tail mirror and the extracted core at each corner (doc/model.rst).
 
 ## Pins
 
@@ -33,48 +35,57 @@ wholly extracted. No figure comes from the model, which does not exist yet.
 | Resonator | mBVD, C0 = 5.3 pF, Rm = 1 ohm, Q = 2000 at 600 MHz, with 0.5 nH and 0.2 pF per pin |
 | Output load | 50 fF |
 | C_L code | 0 (default) to 7; see the known limits for economy mode at 125 C |
-| Core current | 2.2 mA a side in economy, 5.2 mA in full (0.42 of the full-mode core current) |
+| Core current | 2.2 mA a side in economy, 5.2 mA in full |
 | Core area | 75,366 um2 (drawn osc_core) |
 
 ## Specification
 
-The table is spec/table.md of that run, as signoff wrote it. "met" alone marks a row whose
-bench holds the extracted core only, and "met on the schematic" one whose bench also holds the
-clock buffer's schematic.
+Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 125 C, res
+and cap low) and ff_cold (1.98 V, -40 C, res and cap high). The supply current rows hold at tt,
+and the mismatch rows over 16 fixed-seed samples at tt.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 580.96 | ppm | tt | 580.96 | 580.96 | met on the schematic |
-| output clock frequency against the computed f_s', full mode | at most 3000 | 959.3 | ppm | ss_cold | 302.73 | 959.3 | met on the schematic |
-| oscillation frequency against the computed f_s', full mode | at most 3000 | 959.2 | ppm | ss_cold | 303.86 | 959.2 | met on the schematic |
-| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2171.8 | ppm | ss_cold | 916.57 | 2171.8 | met on the schematic |
-| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 110.18 | ppm/V | ss_cold | 24.42 | 110.18 | met on the schematic |
-| frequency span over -40 to 125 C, full mode | at most 1000 | 94.157 | ppm | ss_cold | 30.445 | 94.157 | met on the schematic |
-| frequency span over -40 to 125 C, economy mode | at most 1000 | 193.07 | ppm | ss_cold | 88.847 | 193.07 | met on the schematic |
-| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.3 |  | ss_hot | 1.3 | 1.6811 | missed |
-| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4875 | dB | ss_cold | -7.944 | -6.4875 | met |
-| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 |  | us |  |  |  | not measured |
-| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.3145 |  | ss_hot | 1.3145 | 2.6407 | met on the schematic |
-| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.507 | % | tt sample 15 | 48.544 | 52.507 | met on the schematic |
-| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 53.997 | % | tt sample 15 | 48.002 | 53.997 | met on the schematic |
-| output duty cycle, full mode | at least 45, at most 55 | 50.885 | % | ss_hot | 49.603 | 50.885 | met on the schematic |
-| output duty cycle, economy mode | at least 45, at most 55 | 50.908 | % | ss_hot | 49.653 | 50.908 | met on the schematic |
-| supply current at 1.8 V, 27 C, full mode | at most 13 | 11.646 | mA | tt | 11.646 | 11.646 | met on the schematic |
-| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.4389 | mA | tt | 5.4389 | 5.4389 | met on the schematic |
-| model frequency against the transistors, full mode | at most 200 |  | ppm |  |  |  | not measured |
-| model frequency against the transistors, economy mode | at most 200 |  | ppm |  |  |  | not measured |
-| computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | 0.0533 | 0.07413 | met |
-| computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | 2.683 | 3.678 | met |
-| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0051 |  | ss_hot | 1.0051 | 1.0278 | met on the schematic |
-| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.48243 | % | tt | 0.090816 | 0.48243 | met on the schematic |
-| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0197 |  | ss_hot | 1.0197 | 1.0412 | met on the schematic |
-| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1761 | % | tt | 0.74899 | 1.1761 | met on the schematic |
+<!-- specification table: written by doc/spec_table.py -->
+| Row | Limit | Worst | Unit | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 580.96 | ppm | tt | extracted core with the buffer schematic | met on the schematic |
+| output clock frequency against the computed f_s', full mode | at most 3000 | 959.3 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| oscillation frequency against the computed f_s', full mode | at most 3000 | 959.2 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2171.8 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 110.18 | ppm/V | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| frequency span over -40 to 125 C, full mode | at most 1000 | 94.157 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| frequency span over -40 to 125 C, economy mode | at most 1000 | 193.07 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.3 |  | ss_hot | extracted core | missed |
+| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4875 | dB | ss_cold | extracted core | met |
+| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 27.212 | us | ss_hot | model, parameters from the extracted core | missed on the schematic |
+| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.3145 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.507 | % | tt sample 15 | extracted core with the buffer schematic | met on the schematic |
+| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 53.997 | % | tt sample 15 | extracted core with the buffer schematic | met on the schematic |
+| output duty cycle, full mode | at least 45, at most 55 | 50.885 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| output duty cycle, economy mode | at least 45, at most 55 | 50.908 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| supply current at 1.8 V, 27 C, full mode | at most 13 | 11.646 | mA | tt | extracted core with the buffer schematic | met on the schematic |
+| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.4389 | mA | tt | extracted core with the buffer schematic | met on the schematic |
+| model frequency against the transistors, full mode | at most 200 | 62.428 | ppm | ss_cold | model and transistors, extracted core with the buffer schematic | met on the schematic |
+| model frequency against the transistors, economy mode | at most 200 | 103.22 | ppm | ff_cold | model and transistors, extracted core with the buffer schematic | met on the schematic |
+| computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | series capacitors, schematic | met |
+| computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | series capacitors, schematic | met |
+| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -153.18 | dBc/Hz | ss_hot | extracted core with the buffer schematic, estimate from .noise | met on the schematic (stretch) |
+| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0051 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.48243 | % | tt | extracted core with the buffer schematic | met on the schematic |
+| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0197 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1761 | % | tt | extracted core with the buffer schematic | met on the schematic |
+<!-- end of specification table -->
+
+The phase-noise row is an estimate, not a periodic noise analysis, which ngspice does not have.
+It is Leeson's formula over the white noise of a .noise run of the opened loop at the
+zero-phase crossing, with the loaded Q from the phase slope of the same loop and the carrier
+from a short transient of the full-mode oscillator. The flicker corner is left out. The poly
+load resistors make their full thermal noise in that run (a lone res_high_po reads 1.000 of
+4kTR), and they give about 10% of the output noise at tt.
 
 The drawn core's own configuration, signoff/osc_core.toml, ends SIGNOFF PASS in the same run:
-zero DRC errors in Magic and KLayout, LVS matched, and spurious_mode_drawn met with -6.49 dB at
-ss_cold. How each main figure moved from the schematic to the extracted core is tabulated in
-doc/extraction.rst.
+zero DRC errors in Magic and KLayout, LVS matched, spurious_mode_drawn met with -6.49 dB at
+ss_cold, and the three planted faults caught. How each main figure moved from the schematic to
+the extracted core is tabulated in doc/extraction.rst.
 
 ## Curves
 
@@ -89,17 +100,33 @@ mode.
 Each run starts a few percent below its own settled swing, found by short pilot runs from the
 operating point, so the envelope is flat well before the timed window of 200 cycles.
 
+![Drains and clock at tt](waveforms.png)
+
+![Frequency against temperature and supply](frequency.png)
+
+The frequency of each corner at -40, 27 and 125 C (tempco bench) and, in full mode, at 1.62,
+1.8 and 1.98 V (push bench), as offsets from the computed f_s'.
+
+![Start-up of the economy mode from a 100 uV kick, model and transistors, tt](startup.png)
+
+Over the 580 ns of the transistors' start-up run the model grows at nearly the same rate. The
+model then runs on to its settled swing, which it reaches 90% of 11.7 us after the kick at tt.
+
 ![Layout of osc_core](osc_core_layout.png)
 
 ## Known limits of this release
 
 - The economy loop gain is below the required 2: 1.30 at ss_hot on the extracted core, after
   three recorded attempts (doc/loop_window.rst).
+- For the same reason the economy start-up at ss_hot takes 27.2 us to 90% of the settled
+  swing on the model, above the required 20 us. The model grows there at the rate of the
+  transistors (growth over 300 cycles 1.26 against 1.31).
 - On the extracted core at 125 C with tt or ff transistors, the economy loop gain at C_L code 7
   falls below 1 (0.76 at ff with res and cap high), so the economy mode should be used at the
   lower codes there. Code 0 stays above 1 (1.05).
 - The full-mode tail headroom is checked on the schematic only, because the extracted netlist
   does not keep the tail's device names. It is 16 mV at ss, -40 C, 1.62 V, and the tail leaves
   saturation by 7 mV at tt, 125 C, 1.62 V with res high and cap low (doc/crossings.rst).
+- The model's drain swing is 30 to 50% below that of the transistors, so it serves frequency
+  and start-up time but not amplitude.
 - The mode pin is a static strap. A mode change while the clock runs is not characterised.
-- The Verilog-A model, the phase-noise estimate and the planted faults are not built yet.
