@@ -127,6 +127,9 @@ model then runs on to its settled swing, which it reaches 90% of 11.7 us after t
 - The full-mode tail headroom is checked on the schematic only, because the extracted netlist
   does not keep the tail's device names. It is 16 mV at ss, -40 C, 1.62 V, and the tail leaves
   saturation by 7 mV at tt, 125 C, 1.62 V with res high and cap low (doc/crossings.rst).
-- The model's drain swing is 30 to 50% below that of the transistors, so it serves frequency
+- The schematic of the core, which has no drain wiring, reads the spurious mode at -5.91 dB at
+  ss, -40 C, 1.62 V with res and cap high, above the -6 dB limit. The drawn core reads -6.49 dB
+  there (doc/crossings.rst).
+- The model's drain swing is 38 to 50% below that of the transistors, so it serves frequency
   and start-up time but not amplitude.
 - The mode pin is a static strap. A mode change while the clock runs is not characterised.
