@@ -14,7 +14,6 @@ TRIAL_LOAD = 100.0                # ohm, before the drain fit
 
 STARTUP_STOP = 32e-6
 GROWTH_SPAN = 580e-9              # the transistors' start-up run
-STARTUP_KICK_TIME = 1.01e-9
 SETTLED_SPAN = 1e-6               # settled amplitude is the mean over the last microsecond
 SETTLED_TOLERANCE = 0.01
 START_GROWTH = 10.0               # least growth from the kick that counts as a start
@@ -476,7 +475,7 @@ def startup(folder):
         post.say("growth_econ", measure.envelope_ratio(t[early], drains, post.KICK_TIME, level=level))
     except measure.MeasurementError as failure:
         print(f"no growth figure over the first {GROWTH_SPAN * 1e9:.0f} ns: {failure}")
-    rise = rise_time(t, amplitude, STARTUP_KICK_TIME)
+    rise = rise_time(t, amplitude, post.KICK_TIME)
     if rise is None:
         print(f"the model has not started and settled within {STARTUP_STOP * 1e6:g} us, "
               "so the run length stands as its time")

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bobreso import model, network
+from bobreso import model, network, post
 from bobreso.measure import MeasurementError
 
 OMEGA = 2 * math.pi * 606.43e6
@@ -85,20 +85,20 @@ def test_motional_amplitude_is_flat_over_a_cycle():
 def test_rise_time_known_answer(middle, time_constant):
     t = np.linspace(0, 24e-6, 240001)
     amplitude = logistic(t, 5e-3, middle, time_constant)
-    expected = middle + time_constant * math.log(9) - model.STARTUP_KICK_TIME
-    assert model.rise_time(t, amplitude, model.STARTUP_KICK_TIME) == pytest.approx(expected, rel=1e-3)
+    expected = middle + time_constant * math.log(9) - post.KICK_TIME
+    assert model.rise_time(t, amplitude, post.KICK_TIME) == pytest.approx(expected, rel=1e-3)
 
 
 def test_rise_time_none_without_a_start():
     t = np.linspace(0, 24e-6, 24001)
     amplitude = 1e-6 * np.exp(-t / 3e-6)
-    assert model.rise_time(t, amplitude, model.STARTUP_KICK_TIME) is None
+    assert model.rise_time(t, amplitude, post.KICK_TIME) is None
 
 
 def test_rise_time_none_while_still_growing():
     t = np.linspace(0, 24e-6, 24001)
     amplitude = logistic(t, 5e-3, 23e-6, 1e-6)
-    assert model.rise_time(t, amplitude, model.STARTUP_KICK_TIME) is None
+    assert model.rise_time(t, amplitude, post.KICK_TIME) is None
 
 
 @pytest.mark.parametrize("bad", ["nan", "short", "backwards"])
@@ -112,7 +112,7 @@ def test_rise_time_refuses_garbled_runs(bad):
     else:
         t = t[::-1]
     with pytest.raises(MeasurementError):
-        model.rise_time(t, amplitude, model.STARTUP_KICK_TIME)
+        model.rise_time(t, amplitude, post.KICK_TIME)
 
 
 # FREQUENCY DELTA
