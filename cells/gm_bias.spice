@@ -1,0 +1,29 @@
+.subckt gm_bias vdd vss iref full reference
+
+* INPUT
+* Every current of the block is copied from this device, so an open iref pin leaves it dead
+xmin iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+
+* FULL MODE: IREF COPIED 1:1
+xmcopy_f switched_f iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+xmsw_f copy_f full switched_f vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpf_d copy_f copy_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpf_o reference copy_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* ECONOMY MODE: PTAT CORE
+* The wide device runs at a sixteenth of the density of xma, so the resistor carries the
+* difference of their gate voltages, about n kT/q ln 16 less the log of the current ratio.
+xmcopy_a copy_a iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmpa_d copy_a copy_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpa_o gate_a copy_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma gate_a gate_a vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32
+xmc ptat gate_a degenerated vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=32 ad=69.6 as=71.05 pd=499.3 ps=518.86
+xrptat degenerated source_e vss sky130_fd_pr__res_high_po w=0.35 l=12
+xmsw_e source_e full_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=11.16
+xmpe_d ptat ptat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpe_o reference ptat vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=1.74 as=3.48 pd=13.16 ps=26.32
+
+* MODE INVERTER
+xinv_p full_b full vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n full_b full vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends gm_bias
