@@ -1,23 +1,24 @@
 .subckt load_bank vdd vss full cl2 cl1 cl0 dp dn
 * BASE
-* 1.4 pF with the drain parasitics and wiring of the drawn core holds the economy spurious mode
-* at code 0
-xbase_p dp vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
-xbase_n dn vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
+* 1.33 pF with the drain parasitics and wiring of the drawn core holds the spurious mode at code 0,
+* where the cold economy current is lowest
+xbase_p dp vss sky130_fd_pr__cap_mim_m3_1 w=25.54 l=25.54
+xbase_n dn vss sky130_fd_pr__cap_mim_m3_1 w=25.54 l=25.54
 
 * BINARY STEPS
-* 50, 100 and 200 fF a drain, switches scaled with the capacitor so every step has the same Q
-xstep0_p dp bottom0_p vss select0 vdd switched_cap w=4.85 switch_width=3
-xstep0_n dn bottom0_n vss select0 vdd switched_cap w=4.85 switch_width=3
-xstep1_p dp bottom1_p vss select1 vdd switched_cap w=6.92 switch_width=6
-xstep1_n dn bottom1_n vss select1 vdd switched_cap w=6.92 switch_width=6
-xstep2_p dp bottom2_p vss select2 vdd switched_cap w=9.85 switch_width=12
-xstep2_n dn bottom2_n vss select2 vdd switched_cap w=9.85 switch_width=12
+* 6.25, 12.5 and 25 fF a drain. Each step lowers the economy gain through the drain pole, so the
+* whole range is held to 44 fF. Switches scale with the capacitor, the smallest at the least width.
+xstep0_p dp bottom0_p vss select0 vdd switched_cap w=1.715 switch_width=0.42
+xstep0_n dn bottom0_n vss select0 vdd switched_cap w=1.715 switch_width=0.42
+xstep1_p dp bottom1_p vss select1 vdd switched_cap w=2.447 switch_width=0.75
+xstep1_n dn bottom1_n vss select1 vdd switched_cap w=2.447 switch_width=0.75
+xstep2_p dp bottom2_p vss select2 vdd switched_cap w=3.483 switch_width=1.5
+xstep2_n dn bottom2_n vss select2 vdd switched_cap w=3.483 switch_width=1.5
 
 * FULL-MODE SECTION
-* 250 fF a drain, switched in by the mode pin, holds the spurious mode at the full-mode gm
-xfull_p dp bottomf_p vss select_full vdd switched_cap w=11 switch_width=15
-xfull_n dn bottomf_n vss select_full vdd switched_cap w=11 switch_width=15
+* 210 fF a drain, switched in by the mode pin, holds the spurious mode at the full-mode gm
+xfull_p dp bottomf_p vss select_full vdd switched_cap w=10.14 switch_width=13
+xfull_n dn bottomf_n vss select_full vdd switched_cap w=10.14 switch_width=13
 
 * PIN BUFFERS
 xbuffer0 vdd vss cl0 select0 pin_buffer

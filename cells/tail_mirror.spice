@@ -29,23 +29,23 @@ xmd vcas vcas vtri vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 p
 xmt vtri vcas vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 
 * OUTPUT P
-* 358 and 488 fingers against the reference's 3 deliver 2.2 mA in economy and 5.2 mA in full. The
-* extra 8% makes up for the reference sitting deeper in saturation than the outputs.
+* 358 and 291 fingers against the reference's 3 deliver 2.3 mA in economy at tt and 3.9 mA in full.
+* The extra 8% makes up for the reference sitting deeper in saturation than the outputs.
 xma_p xa_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1790 l=0.3 nf=358 ad=259.6 as=261 pd=103.8 ps=114.4
-xmb_p xb_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2440 l=0.3 nf=488 ad=353.8 as=355.3 pd=141.5 ps=152.1
+xmb_p xb_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1455 l=0.3 nf=291 ad=211 as=212.4 pd=84.4 ps=95
 * About 12 uA/um at L 0.18, the least width that keeps vdsat below 0.16 V at ss, 125 C, because
 * this drain loads the source node. L 0.18 rather than 0.15 gives the cascode enough gain that
 * less of the mirror drain capacitance shows through at 606 MHz. Perimeters leave out the gate
 * edges, as the models count them.
 xmca_p tail_p vcas xa_p vss sky130_fd_pr__nfet_01v8 w=190 l=0.18 nf=38 ad=27.55 as=29 pd=11.02 ps=21.6
-xmcb_p tail_p vcasb xb_p vss sky130_fd_pr__nfet_01v8 w=260 l=0.18 nf=52 ad=37.7 as=39.15 pd=15.08 ps=25.66
+xmcb_p tail_p vcasb xb_p vss sky130_fd_pr__nfet_01v8 w=155 l=0.18 nf=31 ad=22.48 as=23.34 pd=8.99 ps=19.57
 
 * OUTPUT N
 * Own instances, so that each output draws its own mismatch
 xma_n xa_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1790 l=0.3 nf=358 ad=259.6 as=261 pd=103.8 ps=114.4
-xmb_n xb_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2440 l=0.3 nf=488 ad=353.8 as=355.3 pd=141.5 ps=152.1
+xmb_n xb_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1455 l=0.3 nf=291 ad=211 as=212.4 pd=84.4 ps=95
 xmca_n tail_n vcas xa_n vss sky130_fd_pr__nfet_01v8 w=190 l=0.18 nf=38 ad=27.55 as=29 pd=11.02 ps=21.6
-xmcb_n tail_n vcasb xb_n vss sky130_fd_pr__nfet_01v8 w=260 l=0.18 nf=52 ad=37.7 as=39.15 pd=15.08 ps=25.66
+xmcb_n tail_n vcasb xb_n vss sky130_fd_pr__nfet_01v8 w=155 l=0.18 nf=31 ad=22.48 as=23.34 pd=8.99 ps=19.57
 
 * MODE SWITCH
 * Minimum devices, since they drive only gates
