@@ -28,9 +28,10 @@ def run_ngspice(deck, folder):
 
 # BLOCK BENCHES
 BLOCK_DECK = """\
-Pair with its tail mirror
+Pair with its bias and tail mirror
 .include "{header}"
 .include "{cells}/cross_pair.spice"
+.include "{cells}/gm_bias.spice"
 .include "{cells}/tail_mirror.spice"
 
 * PAIR AND TAIL
@@ -42,7 +43,8 @@ vfull full 0 {{full*vdd}}
 iref vdd iref 20u
 rref vdd iref 5meg
 xpair vdd 0 full dp dn gp gn sp sn cross_pair
-xtail vdd 0 iref full sp sn tail_mirror
+xbias vdd 0 iref full reference gm_bias
+xtail vdd 0 reference full sp sn tail_mirror
 lbias_p dn gp 1k
 lbias_n dp gn 1k
 .ends pair_with_tail

@@ -60,6 +60,15 @@ def supply_volts():
 
 
 # BROKEN LOOP
+def least_code_gain(gains):
+    """The least loop gain over every C_L code and the code that gives it; a code left out fails."""
+    missing = [code for code in CODES if code not in gains]
+    if missing:
+        raise PostError(f"no loop gain for C_L codes {missing}")
+    code = min(CODES, key=lambda code: gains[code])
+    return gains[code], code
+
+
 def broken_loop_transfer(fine, wide, instance):
     def transfer(plot):
         drain = plot[f"v({instance}.dn_a)"] - plot[f"v({instance}.dp_a)"]
@@ -81,8 +90,10 @@ def loop(folder):
 
     spurs = []
     for mode in MODES:
+        gains = {}
         for code in CODES:
             reading = measure.loop_reading(*broken_loop_transfer(fine, wide, f"x{mode}{code}"), target)
+            gains[code] = reading.gain
             say(f"gain_{mode}_code{code}", reading.gain)
             say(f"main_offset_{mode}_code{code}_ppm", (reading.frequency / target - 1) * 1e6)
             if code == DEFAULT_CODE:
@@ -93,6 +104,9 @@ def loop(folder):
             say(f"spur_db_{mode}_code{code}", reading.spur_db)
             say(f"spur_mhz_{mode}_code{code}", reading.spur_frequency / 1e6)
             spurs.append(reading.spur_db)
+        least, code = least_code_gain(gains)
+        say(f"gain_{mode}_least", least)
+        say(f"gain_{mode}_least_code", code)
     if spurs:
         say("spur_db", max(spurs))
 

@@ -21,7 +21,7 @@ xmc ptat gate_a degenerated vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=32 ad=69.6 
 xrptat degenerated source_e vss sky130_fd_pr__res_high_po w=0.35 l=12
 xmsw_e source_e full_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=11.16
 xmpe_d ptat ptat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpe_o reference ptat vdd vdd sky130_fd_pr__pfet_01v8 w=11.4 l=2 nf=3 ad=1.65 as=3.31 pd=12.58 ps=25.16
+xmpe_o reference ptat vdd vdd sky130_fd_pr__pfet_01v8 w=10.1 l=2 nf=3 ad=1.46 as=2.93 pd=11.32 ps=22.63
 
 * MODE INVERTER
 xinv_p full_b full vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -160,3 +160,16 @@ def test_tail_margin_needs_every_device():
     plot = tail_plot({"xma_p": 0.06, "xmb_p": 0.05, "xmca_p": 0.09})
     with pytest.raises(rawfile.RawFileError):
         post.tail_margin(plot)
+
+
+def test_least_code_gain_picks_the_least_either_way():
+    rising = {code: 1.0 + 0.1 * code for code in post.CODES}
+    falling = {code: 2.0 - 0.1 * code for code in post.CODES}
+    assert post.least_code_gain(rising) == (pytest.approx(1.0), 0)
+    assert post.least_code_gain(falling) == (pytest.approx(1.3), 7)
+
+
+def test_least_code_gain_needs_every_code():
+    gains = {code: 1.5 for code in post.CODES if code != 4}
+    with pytest.raises(post.PostError, match="4"):
+        post.least_code_gain(gains)
