@@ -19,9 +19,20 @@ xmpa_o gate_a copy_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.1
 xma gate_a gate_a vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32
 xmc ptat gate_a degenerated vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=32 ad=69.6 as=71.05 pd=499.3 ps=518.86
 xrptat degenerated source_e vss sky130_fd_pr__res_high_po w=0.35 l=12
-xmsw_e source_e full_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=11.16
+xmsw_e source_e full_b enabled vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=11.16
+* With iref open the wide device still leaks about 20 nA at 125 C, which the tail would multiply
+* by 200, so its path is also opened by the pin itself.
+xmen enabled iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 xmpe_d ptat ptat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpe_o reference ptat vdd vdd sky130_fd_pr__pfet_01v8 w=10.1 l=2 nf=3 ad=1.46 as=2.93 pd=11.32 ps=22.63
+
+* OPEN-PIN CLAMP
+* Junction leakage of the PTAT core reaches the reference at 125 C even with iref open, and the
+* tail multiplies it by about 200. A pin left low turns on the clamp, and any current on the
+* pin turns it off. The long pull-up costs about 1 uA.
+xmsense_p absent vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsense_n absent iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmclamp reference absent vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MODE INVERTER
 xinv_p full_b full vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
