@@ -7,16 +7,15 @@ Bias block and tail mirror start-up from a supply ramp, both modes, with and wit
 * BIAS BLOCK INTO THE TAIL MIRROR
 * As wired in osc_core, with a probe on the block's own branch and on each tail output
 .subckt bias_tail supply pin full source
-vsupply supply supply_in 0
-xbias supply_in 0 pin full reference gm_bias
+xbias supply 0 pin full reference gm_bias
 vreference reference tail_reference 0
-xtail supply_in 0 tail_reference full tail_p tail_n tail_mirror
+xtail supply 0 tail_reference full tail_p tail_n tail_mirror
 vtail_p source tail_p 0
 vtail_n source tail_n 0
 .ends bias_tail
 
 * SUPPLY, MODE STRAPS AND SOURCE NODE
-* The deck's control block writes the ramp into this source before each run.
+* The supply holds {vdd} for the operating point, and the control block writes each ramp into it.
 vramp ramp 0 pwl(0 {vdd} 1 {vdd})
 vsource source 0 {vsource}
 rfull_high ramp full_high 1k
@@ -37,11 +36,10 @@ xecon ramp pin_econ full_low source bias_tail
 xfull_open ramp pin_full_open full_high source bias_tail
 xecon_open ramp pin_econ_open full_low source bias_tail
 
-.save v(ramp)
-.save i(v.xfull.vsupply) i(v.xfull.vreference) i(v.xfull.vtail_p) i(v.xfull.vtail_n)
-.save i(v.xecon.vsupply) i(v.xecon.vreference) i(v.xecon.vtail_p) i(v.xecon.vtail_n)
-.save i(v.xfull_open.vsupply) i(v.xfull_open.vreference) i(v.xfull_open.vtail_p) i(v.xfull_open.vtail_n)
-.save i(v.xecon_open.vsupply) i(v.xecon_open.vreference) i(v.xecon_open.vtail_p) i(v.xecon_open.vtail_n)
+.save i(v.xfull.vreference) i(v.xfull.vtail_p) i(v.xfull.vtail_n)
+.save i(v.xecon.vreference) i(v.xecon.vtail_p) i(v.xecon.vtail_n)
+.save i(v.xfull_open.vreference) i(v.xfull_open.vtail_p) i(v.xfull_open.vtail_n)
+.save i(v.xecon_open.vreference) i(v.xecon_open.vtail_p) i(v.xecon_open.vtail_n)
 
 * RAMPS
 * The fast ramp runs to 5 us and the slow one to 240 us, each settled over its last tenth.
