@@ -289,7 +289,7 @@ def test_report_gives_no_margin_for_dying_oscillator(capsys):
     assert "econ mode has not settled" in text
 
 
-def test_saved_vdsat_read_as_voltage_vector():
+def test_margin_reads_vdsat_only_as_voltage_vector():
     plot = margin_plot(vdsat_form="{}")
     with pytest.raises(RawFileError):
         headroom.margins(plot, devices(), "full")
