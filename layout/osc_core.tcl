@@ -6,9 +6,9 @@
 set xm {400 0.15 80}
 set xm_model sky130_fd_pr__nfet_01v8_lvt
 set xm_units 4                  ;# a side, placed a b b a
-set xrl {5.73 3.15}
+set xrl {5.73 4.95}
 set xrl_count 4
-set xrle {5.73 1.96}
+set xrle {5.73 1.04}
 set xrle_count 2
 set xsw {600 0.15 60}
 set xsw_units 2
@@ -22,17 +22,39 @@ set xrpad {0.35 210}
 set xrpad_segments 6
 
 # load_bank
-set xbase 26.2
-set xstep0 {4.85 3}             ;# capacitor side, switch width
-set xstep1 {6.92 6}
-set xstep2 {9.85 12}
-set xfull {11 15}
+set xbase 25.54
+set xstep0 {1.715 0.42}         ;# capacitor side, switch width
+set xstep1 {2.447 0.75}
+set xstep2 {3.483 1.5}
+set xfull {10.14 13}
 set xswitch_l 0.15
 set xkeeper {0.42 1 1}
 set xinverter1_p {1 0.15 1}
 set xinverter1_n {0.5 0.15 1}
 set xinverter2_p {2 0.15 1}
 set xinverter2_n {1 0.15 1}
+
+# gm_bias, by instance name within xbias
+array set xbias {
+    xmin     {12 2 2}
+    xmcopy_f {12 2 2}
+    xmcopy_a {6 2 1}
+    xmsw_f   {4 0.15 1}
+    xmpf_d   {8 2 2}
+    xmpf_o   {8 2 2}
+    xmpa_d   {4 2 1}
+    xmpa_o   {4 2 1}
+    xma      {30 1 2}
+    xmc      {480 1 32}
+    xmsw_e   {10 0.15 2}
+    xmpe_d   {4 2 1}
+    xmpe_o   {11.4 2 3}
+    xinv_p   {1 0.15 1}
+    xinv_n   {0.5 0.15 1}
+    xrptat   {0.35 12}
+}
+set xrptat_segments 4
+set xmc_units 2                 ;# placed either side of xma
 
 # tail_mirror
 set xrbias {0.35 11}
@@ -46,12 +68,13 @@ set xmp2 {28 1 4}
 set xmd {5 0.18 1}
 set xmt {7 1 2}
 set xma {1790 0.3 358}
-set xmb {2440 0.3 488}
+set xmb {1455 0.3 291}
 set xmca {190 0.18 38}
-set xmcb {260 0.18 52}
+set xmcb {155 0.18 31}
 # Output units of xma (a) and xmb (b) on the p and n sides, lower half of the array; the upper
-# half is the same turned 180 degrees. Every occurrence is one parallel group.
-set mirror_pattern {{ap bn bp an} {bn bp bn bp} {an bp bn ap}}
+# half is the same turned 180 degrees. Every occurrence is one parallel group, so each device
+# has one group in every row.
+set mirror_pattern {{ap bn bp an} {an bp bn ap}}
 set cascode_units 2             ;# groups of xmca and of xmcb a side, even
 set xinvp {1 0.15 1}
 set xinvn {0.5 0.15 1}
@@ -109,7 +132,7 @@ proc device {type name x0 ycentre settings} {
     select cell $name
     lassign [select bbox] bx0 by0 bx1 by1
     set def [instance list celldef $name]
-    set result [dict create def $def x0 [real $bx0] y0 [real $by0] x1 [real $bx1] y1 [real $by1]]
+    set result [dict create name $name def $def x0 [real $bx0] y0 [real $by0] x1 [real $bx1] y1 [real $by1]]
     select clear
     if {[string match *fet* $type]} {
         load $def
@@ -331,7 +354,10 @@ proc mos_row {units x0 yc gap {gate_side top}} {
 # Returns the box, the met4 top plate and the met4 strip on the met3 bottom plate.
 proc mim {name x0 yc side flip} {
     global mim_cover
-    set d [device sky130_fd_pr__cap_mim_m3_1 $name $x0 $yc [list w $side l $side ccov $mim_cover]]
+    set settings [list w $side l $side ccov $mim_cover]
+    # the generator stops at 2 um, above the 1 um of capm.1, so a smaller step lowers its limit
+    if {$side < 2} { lappend settings wmin 1 lmin 1 }
+    set d [device sky130_fd_pr__cap_mim_m3_1 $name $x0 $yc $settings]
     if {$flip} {
         select clear
         select cell $name
@@ -379,6 +405,19 @@ proc resistor {name width length count x0 yc} {
     dict set d head $head
     dict set d top [list [expr {[real $my1] + $shift_y - 1.9}] [expr {[real $my1] + $shift_y - 0.05}]]
     dict set d bottom [list [expr {[real $my0] + $shift_y + 0.05}] [expr {[real $my0] + $shift_y + 1.9}]]
+    return $d
+}
+
+# moves a placed resistor down by drop um, with its heads
+proc move_down {d drop} {
+    select clear
+    select cell [dict get $d name]
+    lassign [select bbox] bx0 by0 bx1 by1
+    box values $bx0 $by0 $bx1 $by1
+    move to [um [real $bx0]] [um [expr {[real $by0] - $drop}]]
+    select clear
+    foreach key {y0 y1} { dict set d $key [expr {[dict get $d $key] - $drop}] }
+    foreach key {top bottom} { dict set d $key [lmap y [dict get $d $key] {expr {$y - $drop}}] }
     return $d
 }
 
@@ -481,6 +520,14 @@ proc label_at {name layer x y} {
     port make [expr {[lsearch $ports $name] + 1}]
 }
 
+# plain label on a track, for an inner net that a bench probes by name
+proc net_label {name t} {
+    lassign $t x0 y0 x1 y1
+    set y [expr {($y0 + $y1) / 2.0}]
+    box values [um [expr {$x0 + 0.4}]] [um [expr {$y - 0.1}]] [um [expr {$x0 + 0.6}]] [um [expr {$y + 0.1}]]
+    label $name c m3
+}
+
 # SETUP
 set topcell osc_core
 set nfet sky130_fd_pr__nfet_01v8
@@ -554,20 +601,66 @@ proc stack_row {units x floor {gate_side top}} {
 }
 proc track {row key} { return [dict get $row tracks $key] }
 
+# GM BIAS
+# The L 2 mirrors sit in two rows, nfet copies either side of their diode and each pfet mirror
+# with its diode beside it. xmc is split either side of xma, so that the PTAT pair shares one
+# centroid, with dummies of the same finger at both ends of each matched group.
+proc bias_unit {name drain source gate} {
+    global xbias nfet pfet
+    set type [expr {[string match xmp* $name] || $name eq "xinv_p" ? $pfet : $nfet}]
+    return [unit xbias_$name $type $xbias($name) $drain $source $gate]
+}
+
+set units [list [dummy gdn0 $nfet $xbias(xmin)]]
+lappend units [bias_unit xmcopy_a copy_a vss iref]
+lappend units [bias_unit xmin iref vss iref]
+lappend units [bias_unit xmcopy_f switched_f vss iref]
+lappend units [dummy gdn1 $nfet $xbias(xmin)]
+lappend units [bias_unit xmsw_f copy_f switched_f full]
+lappend units [bias_unit xmsw_e source_e vss full_b]
+lappend units [bias_unit xinv_n full_b vss full]
+set row_gm_copy [stack_row $units 0 0]
+
+set units [list [dummy gdc0 $nfet $xbias(xma)]]
+lassign $xbias(xmc) w l nf
+set xmc_fingers [share $nf $xmc_units]
+set xmc_finger [expr {$w / double($nf)}]
+for {set k 0} {$k < $xmc_units} {incr k} {
+    if {$k == $xmc_units / 2} { lappend units [bias_unit xma gate_a vss gate_a] }
+    lappend units [list xbias_xmc$k $nfet $xmc_finger $l [lindex $xmc_fingers $k] ptat degenerated gate_a]
+}
+lappend units [dummy gdc1 $nfet $xbias(xma)]
+set row_gm_core [stack_row $units 0 [expr {[row_top $row_gm_copy] + $space}]]
+
+set units [list [dummy gdp0 $pfet $xbias(xmpf_d)]]
+lappend units [bias_unit xmpa_o gate_a vdd copy_a]
+lappend units [bias_unit xmpa_d copy_a vdd copy_a]
+lappend units [bias_unit xmpf_d copy_f vdd copy_f]
+lappend units [bias_unit xmpf_o reference vdd copy_f]
+lappend units [bias_unit xmpe_d ptat vdd ptat]
+lappend units [bias_unit xmpe_o reference vdd ptat]
+lappend units [dummy gdp1 $pfet $xbias(xmpf_d)]
+lappend units [bias_unit xinv_p full_b vdd full]
+set row_gm_p [stack_row $units 0 [expr {[row_top $row_gm_core] + $space}]]
+set gm_rows [list $row_gm_copy $row_gm_core $row_gm_p]
+
+# PTAT resistor level with the ring of the core row, both ends at its bottom
+set rptat [series_resistor xbias_xrptat {*}$xbias(xrptat) $xrptat_segments [expr {[dict get $row_gm_core left] - 4 - $xrptat_segments * 1.9}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
+
 # BIAS
 set bias_n {}
 lappend bias_n [dummy bdn0 $nfet $xmref]
 lappend bias_n [unit xmref $nfet $xmref xref vss vbn]
 lappend bias_n [unit xmcref $nfet $xmcref vbn xref vcas]
 lappend bias_n [unit xmcopy $nfet $xmcopy xcopy vss vbn]
-lappend bias_n [unit xmccopy $nfet $xmccopy pbias xcopy iref]
+lappend bias_n [unit xmccopy $nfet $xmccopy pbias xcopy reference]
 lappend bias_n [unit xmd $nfet $xmd vcas vtri vcas]
 lappend bias_n [unit xmt $nfet $xmt vtri vss vcas]
 lappend bias_n [unit xinvn $nfet $xinvn full_bt vss full]
 lappend bias_n [unit xswn $nfet $xswn vcasb vcas full]
 lappend bias_n [unit xmoff $nfet $xmoff vcasb vss full_bt]
 lappend bias_n [dummy bdn1 $nfet $xmref]
-set row_bias_n [stack_row $bias_n 0 0]
+set row_bias_n [stack_row $bias_n 0 [expr {[row_top $row_gm_p] + $space}]]
 
 set bias_p {}
 lappend bias_p [dummy bdp0 $pfet $xmp1]
@@ -761,13 +854,16 @@ set row_buffer_p [stack_row $buffer_p 0 [expr {[row_top $row_buffer_n] + $space}
 
 # LOAD RESISTORS
 # RL beside the pair at each end, so that the drain reaches it over a few microns; RL_e further
-# out, on the way to vdd.
+# out, on the way to vdd. The drain track runs out over RL to the columns of the outer bank steps,
+# so RL drops until its upper heads, on load_p and load_n, stay below that track.
 set pair_yc [expr {([dict get $row_pair top] + [dict get $row_pair bottom]) / 2.0}]
 foreach side {p n} sign {-1 1} {
     set rl_width [expr {$xrl_count * ([lindex $xrl 0] + 0.73) + 1}]
     set rle_width [expr {$xrle_count * ([lindex $xrle 0] + 0.73) + 1}]
     set x0 [expr {$sign < 0 ? [dict get $row_pair left] - 3 - $rl_width : [dict get $row_pair right] + 3}]
     set rl($side) [resistor xrl_$side {*}$xrl $xrl_count $x0 $pair_yc]
+    set drop [expr {[lindex [dict get $rl($side) top] 1] - [lindex [track $row_pair up:dp] 1] + 0.4}]
+    if {$drop > 0} { set rl($side) [move_down $rl($side) $drop] }
     set x0 [expr {$sign < 0 ? [dict get $rl($side) x0] - 3 - $rle_width : [dict get $rl($side) x1] + 3}]
     set rle($side) [resistor xrle_$side {*}$xrle $xrle_count $x0 $pair_yc]
 }
@@ -795,7 +891,7 @@ proc tracks_of {rows key} {
     }
     return $result
 }
-set all_rows [list $row_bias_n $row_bias_p {*}$mirror_rows $row_cascode $row_pair $row_switch $row_keeper $row_buffer_n $row_buffer_p $row_mode]
+set all_rows [list {*}$gm_rows $row_bias_n $row_bias_p {*}$mirror_rows $row_cascode $row_pair $row_switch $row_keeper $row_buffer_n $row_buffer_p $row_mode]
 
 # tail mirror: output nodes and vbn along the array sides
 set array_left 1e9
@@ -820,9 +916,22 @@ foreach net {xref xcopy vtri pbias full_bt vcas vcasb} {
     join_tracks $slot 0.8 $list
     set slot [expr {$slot + ($slot < -8 ? 2.5 : 5)}]
 }
-set iref_pad [dict get $rbias last]
-join_tracks [expr {([lindex $iref_pad 0] + [lindex $iref_pad 2]) / 2.0}] 0.8 [list $iref_pad [track $row_bias_n up:iref]]
-label_at iref m3 [expr {[lindex [track $row_bias_n up:iref] 2] - 0.5}] [expr {([lindex [track $row_bias_n up:iref] 1] + [lindex [track $row_bias_n up:iref] 3]) / 2.0}]
+set reference_pad [dict get $rbias last]
+join_tracks [expr {([lindex $reference_pad 0] + [lindex $reference_pad 2]) / 2.0}] 0.8 [list [track $row_gm_p up:reference] $reference_pad [track $row_bias_n up:reference]]
+
+# gm_bias nets between its rows
+set slot -15
+foreach net {switched_f copy_a copy_f full_b gate_a ptat} {
+    set list {}
+    foreach key [list up:$net down:$net] { lappend list {*}[tracks_of $gm_rows $key] }
+    join_tracks $slot 0.8 $list
+    set slot [expr {$slot + 3}]
+}
+foreach net {source_e degenerated} end {last first} {
+    join_tracks [expr {([lindex [dict get $rptat $end] 0] + [lindex [dict get $rptat $end] 2]) / 2.0}] 0.8 [concat [tracks_of $gm_rows up:$net] [tracks_of $gm_rows down:$net] [list [dict get $rptat $end]]]
+}
+set t [track $row_gm_copy up:iref]
+label_at iref m3 [expr {[lindex $t 2] - 0.5}] [expr {([lindex $t 1] + [lindex $t 3]) / 2.0}]
 
 # sources: one wide column over each column of C_s units
 foreach x $cs_columns side {p p n n} {
@@ -835,7 +944,8 @@ dict for {name d} $bank_caps {
     lassign [dict get $d plate] px0 py0 px1 py1
     set x [expr {($px0 + $px1) / 2.0}]
     set net [expr {$side eq "p" ? "dp" : "dn"}]
-    join_tracks $x [expr {min(2.0, $px1 - $px0)}] [list [track $row_pair up:$net]] [list [expr {($py0 + $py1) / 2.0}]]
+    # at least 0.5 um, so that the via3 on the track is wide enough for a cut in the GDS
+    join_tracks $x [expr {max(0.5, min(2.0, $px1 - $px0))}] [list [track $row_pair up:$net]] [list [expr {($py0 + $py1) / 2.0}]]
     lassign [dict get $d strip] sx0 sy0 sx1 sy1
     set x [expr {($sx0 + $sx1) / 2.0}]
     set y [expr {($sy0 + $sy1) / 2.0}]
@@ -881,6 +991,11 @@ foreach side {p n} sign {-1 1} net {dp dn} {
     join_tracks $x 0.8 [list [head_pad $rl($side) top] [head_pad $rle($side) bottom] [track $row_mode up:load_$side]]
     set vdd_pad($side) [head_pad $rle($side) top]
 }
+
+# inner nets kept by name in the extraction
+foreach net {xa_p xb_p xa_n xb_n} { net_label $net [track $row_cascode down:$net] }
+foreach net {source_p source_n} { net_label $net [track $row_cascode up:$net] }
+foreach net {vcas vcasb vbn reference} { net_label $net [track $row_bias_n up:$net] }
 
 # SUPPLIES AND MODE PIN
 # Columns outside everything; each row's supply track runs out to both sides.
