@@ -34,8 +34,8 @@ xmpe_o reference ptat vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=2 nf=1 ad=1.57 as=
 * OPEN-PIN CLAMP
 * Junction leakage of the PTAT core reaches the reference at 125 C even with iref open, and the
 * tail multiplies it by about 200. A pin left low turns on the clamp, and any current on the
-* pin turns it off. The long pull-up costs about 1 uA.
-xmsense_p absent vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pin turns it off. The long pull-up, diode-connected so that it needs no bias, costs about 1 uA.
+xmsense_p absent absent vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsense_n absent iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmclamp reference absent vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -38,8 +38,14 @@ set xinverter2_n {1 0.15 1}
 array set xbias {
     xmin     {12 2 2}
     xmcopy_f {12 2 2}
+    xmcopy_h {6.4 2 1}
     xmcopy_a {6 2 1}
     xmsw_f   {4 0.15 1}
+    xmsw_h   {4 0.15 1}
+    xmen     {20 0.15 2}
+    xmsense_n {1 0.15 1}
+    xmclamp  {1 0.15 1}
+    xmsense_p {0.42 8 1}
     xmpf_d   {8 2 2}
     xmpf_o   {8 2 2}
     xmpa_d   {4 2 1}
@@ -48,7 +54,7 @@ array set xbias {
     xmc      {480 1 32}
     xmsw_e   {10 0.15 2}
     xmpe_d   {4 2 1}
-    xmpe_o   {11.4 2 3}
+    xmpe_o   {5.4 2 1}
     xinv_p   {1 0.15 1}
     xinv_n   {0.5 0.15 1}
     xrptat   {0.35 12}
@@ -607,7 +613,7 @@ proc track {row key} { return [dict get $row tracks $key] }
 # centroid, with dummies of the same finger at both ends of each matched group.
 proc bias_unit {name drain source gate} {
     global xbias nfet pfet
-    set type [expr {[string match xmp* $name] || $name eq "xinv_p" ? $pfet : $nfet}]
+    set type [expr {[string match xmp* $name] || $name in {xinv_p xmsense_p} ? $pfet : $nfet}]
     return [unit xbias_$name $type $xbias($name) $drain $source $gate]
 }
 
@@ -615,9 +621,14 @@ set units [list [dummy gdn0 $nfet $xbias(xmin)]]
 lappend units [bias_unit xmcopy_a copy_a vss iref]
 lappend units [bias_unit xmin iref vss iref]
 lappend units [bias_unit xmcopy_f switched_f vss iref]
+lappend units [bias_unit xmcopy_h switched_h vss iref]
 lappend units [dummy gdn1 $nfet $xbias(xmin)]
 lappend units [bias_unit xmsw_f copy_f switched_f full]
-lappend units [bias_unit xmsw_e source_e vss full_b]
+lappend units [bias_unit xmsw_h copy_f switched_h full_b]
+lappend units [bias_unit xmsw_e source_e enabled full_b]
+lappend units [bias_unit xmen enabled vss iref]
+lappend units [bias_unit xmsense_n absent vss iref]
+lappend units [bias_unit xmclamp reference vss absent]
 lappend units [bias_unit xinv_n full_b vss full]
 set row_gm_copy [stack_row $units 0 0]
 
@@ -641,6 +652,7 @@ lappend units [bias_unit xmpe_d ptat vdd ptat]
 lappend units [bias_unit xmpe_o reference vdd ptat]
 lappend units [dummy gdp1 $pfet $xbias(xmpf_d)]
 lappend units [bias_unit xinv_p full_b vdd full]
+lappend units [bias_unit xmsense_p absent vdd absent]
 set row_gm_p [stack_row $units 0 [expr {[row_top $row_gm_core] + $space}]]
 set gm_rows [list $row_gm_copy $row_gm_core $row_gm_p]
 
@@ -917,11 +929,11 @@ foreach net {xref xcopy vtri pbias full_bt vcas vcasb} {
     set slot [expr {$slot + ($slot < -8 ? 2.5 : 5)}]
 }
 set reference_pad [dict get $rbias last]
-join_tracks [expr {([lindex $reference_pad 0] + [lindex $reference_pad 2]) / 2.0}] 0.8 [list [track $row_gm_p up:reference] $reference_pad [track $row_bias_n up:reference]]
+join_tracks [expr {([lindex $reference_pad 0] + [lindex $reference_pad 2]) / 2.0}] 0.8 [concat [tracks_of [list $row_gm_copy $row_gm_p] up:reference] [tracks_of [list $row_gm_copy $row_gm_p] down:reference] [list $reference_pad [track $row_bias_n up:reference]]]
 
 # gm_bias nets between its rows
 set slot -15
-foreach net {switched_f copy_a copy_f full_b gate_a ptat} {
+foreach net {switched_f switched_h enabled copy_a copy_f full_b gate_a ptat absent} {
     set list {}
     foreach key [list up:$net down:$net] { lappend list {*}[tracks_of $gm_rows $key] }
     join_tracks $slot 0.8 $list
