@@ -40,6 +40,9 @@ xecon_open ramp pin_econ_open full_low source bias_tail
 .save i(v.xecon.vreference) i(v.xecon.vtail_p) i(v.xecon.vtail_n)
 .save i(v.xfull_open.vreference) i(v.xfull_open.vtail_p) i(v.xfull_open.vtail_n)
 .save i(v.xecon_open.vreference) i(v.xecon_open.vtail_p) i(v.xecon_open.vtail_n)
+* The economy reference holds a copy of iref beside the PTAT core, so the core's own branch is
+* read at its wide device
+.save @m.xecon.xbias.xmc.msky130_fd_pr__nfet_01v8[id]
 
 * RAMPS
 * The fast ramp runs to 5 us and the slow one to 240 us, each settled over its last tenth.

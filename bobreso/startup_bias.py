@@ -15,6 +15,8 @@ LEAST_STARTED = 0.5               # of the operating point, below which no start
 # economy) gives nothing to compare the ramps with.
 LEAST_REFERENCE = 1e-6
 LEAST_TAIL = 0.2e-3
+LEAST_CORE = 0.3e-6               # the PTAT core's branch carries 5 to 9 uA over the corners
+CORE = "i(@m.xecon.xbias.xmc.msky130_fd_pr__nfet_01v8[id])"
 
 
 def settled(t, current, share=SETTLED_SHARE):
@@ -61,6 +63,10 @@ def tail_current(plot, instance):
     return np.asarray(plot[f"i(v.{instance}.vtail_p)"]).real + np.asarray(plot[f"i(v.{instance}.vtail_n)"]).real
 
 
+def core_current(plot):
+    return np.asarray(plot[CORE]).real
+
+
 def operating_point(plot, name):
     return float(reference_current(plot, f"x{name}")[0]), float(tail_current(plot, f"x{name}")[0])
 
@@ -80,6 +86,11 @@ def figures(operating, ramps):
                   "its operating point, too little to judge the ramps against, so its settled and start figures "
                   "are not given")
         points[mode] = {"ref": reference, "tail": tail}
+    core = float(core_current(operating)[0])
+    say("icore_op_econ_ua", core * 1e6)
+    if core < LEAST_CORE:
+        print(f"the PTAT core carries {core * 1e6:.4g} uA at its operating point, so its settled and start "
+              "figures are not given")
 
     # An open pin leaves nodes that only leakage charges, which the runs do not see settle, so
     # the operating point counts among the open readings.
@@ -120,7 +131,19 @@ def figures(operating, ramps):
                 peak = largest_magnitude(t, current)
                 say(f"open_{name}_{ramp}_{mode}_ua", peak * 1e6)
                 opened[name].append(peak)
-        if len(starts) == 2 * len(MODES):
+
+        # PTAT CORE
+        if core >= LEAST_CORE:
+            current = core_current(plot)
+            final = settled(t, current)
+            say(f"settled_core_{ramp}", final / core)
+            begun = start_time(t, current, final) if final / core >= LEAST_STARTED else None
+            if begun is None:
+                print(f"{ramp} ramp: the PTAT core has not started, so the run length stands as its start time")
+                begun = float(t[-1])
+            say(f"tstart_core_{ramp}_us", begun * 1e6)
+            starts.append(begun)
+        if len(starts) == 2 * len(MODES) + 1:
             say(f"tstart_{ramp}_us", max(starts) * 1e6)
     say("open_ref_ua", max(opened["ref"]) * 1e6)
     say("open_tail_ua", max(opened["tail"]) * 1e6)

@@ -93,8 +93,8 @@ def instance_vectors(name, reference, tail):
 
 
 def plots(full=(20e-6, 10e-3), econ=(24e-6, 5e-3), open_point=(1e-9, 2e-9), open_peak=(-1e-6, 3e-8),
-          taus=(TAU, 2 * TAU), dead_econ_ramp=False):
-    vectors = {}
+          taus=(TAU, 2 * TAU), dead_econ_ramp=False, core=7e-6, dead_core_ramp=False):
+    vectors = {startup_bias.CORE: np.asarray([core])}
     for name, point in (("xfull", full), ("xecon", econ), ("xfull_open", open_point), ("xecon_open", open_point)):
         vectors.update(instance_vectors(name, [point[0]], [point[1]]))
     operating = Plot("bias", "Operating Point", False, vectors)
@@ -103,7 +103,7 @@ def plots(full=(20e-6, 10e-3), econ=(24e-6, 5e-3), open_point=(1e-9, 2e-9), open
     for ramp, stop in (("fast", STOP), ("slow", 40 * STOP)):
         t = np.linspace(0, stop, 4001)
         scale = stop / STOP
-        vectors = {"time": t}
+        vectors = {"time": t, startup_bias.CORE: rise(t, 0.0 if dead_core_ramp else core, taus[0] * scale)}
         vectors.update(instance_vectors("xfull", rise(t, full[0], taus[0] * scale), rise(t, full[1], taus[1] * scale)))
         econ_final = (0.0, 0.0) if dead_econ_ramp else econ
         vectors.update(instance_vectors("xecon", rise(t, econ_final[0], taus[0] * scale),
@@ -173,3 +173,30 @@ def test_missing_vector_fails():
     del ramps["slow"].vectors["i(v.xecon_open.vtail_n)"]
     with pytest.raises(RawFileError):
         startup_bias.figures(operating, ramps)
+
+
+def test_core_figures_of_clean_start(capsys):
+    startup_bias.figures(*plots(core=6e-6))
+    printed = figures(capsys.readouterr().out)
+    assert printed["icore_op_econ_ua"] == pytest.approx(6)
+    assert printed["settled_core_fast"] == pytest.approx(1, abs=1e-4)
+    assert printed["tstart_core_slow_us"] == pytest.approx(40 * TAU * math.log(20) * 1e6, rel=1e-3)
+
+
+def test_dead_core_leaves_its_rows_without_figures(capsys):
+    startup_bias.figures(*plots(core=1e-9, dead_core_ramp=True))
+    text = capsys.readouterr().out
+    printed = figures(text)
+    assert "PTAT core carries" in text
+    assert "settled_core_fast" not in printed and "settled_core_slow" not in printed
+    assert "tstart_fast_us" not in printed
+    assert printed["settled_fast_econ"] == pytest.approx(1, abs=1e-4)
+
+
+def test_core_that_rests_at_zero_fails_its_figures(capsys):
+    startup_bias.figures(*plots(dead_core_ramp=True))
+    text = capsys.readouterr().out
+    printed = figures(text)
+    assert printed["settled_core_slow"] == pytest.approx(0, abs=1e-9)
+    assert "PTAT core has not started" in text
+    assert printed["tstart_core_fast_us"] == pytest.approx(STOP * 1e6)
