@@ -30,6 +30,8 @@ xmsw_e source_e full_b enabled vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1
 xmen enabled iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 xmpe_d ptat ptat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpe_o reference ptat vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=2 nf=1 ad=1.57 as=1.57 pd=11.38 ps=11.38
+* Pulls the mirror off at once in full mode, which the core's own current would take tens of ns to do
+xmpe_off ptat full_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OPEN-PIN CLAMP
 * Junction leakage of the PTAT core reaches the reference at 125 C even with iref open, and the
