@@ -23,29 +23,29 @@ xmp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 p
 xmp2 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 * One output cascode finger at the output density, so the output mirror drains sit just below vtri
 xmd vcas vcas vtri vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Resistor that sets vtri, and with it the output mirror drains. A triode device here rose 35 mV
-* from 27 to 125 C with its mobility, which took the cascodes out of saturation at ss, 125 C, 1.62 V,
-* res high, and fell at cold, where the mirror then binds. The resistor moves 6 mV.
-xrtri vtri vss vss sky130_fd_pr__res_high_po w=0.69 l=3.2
+* Triode device that sets vtri, and with it the output mirror drains. At 7 um the mirror and the
+* cascode keep about the same margin at the bottom of the full-mode swing at ss, -40 C, where the
+* sources dip to about 0.17 V.
+xmt vtri vcas vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 
 * OUTPUT P
 * 358 and 291 fingers against the reference's 3 deliver 2.3 mA in economy at tt and 3.9 mA in full.
 * The extra 8% makes up for the reference sitting deeper in saturation than the outputs.
 xma_p xa_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1790 l=0.3 nf=358 ad=259.6 as=261 pd=103.8 ps=114.4
 xmb_p xb_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1455 l=0.3 nf=291 ad=211 as=212.4 pd=84.4 ps=95
-* About 8 uA/um at L 0.18. Wider cascodes give the mirror more room at the bottom of the swing,
-* but this drain loads the source node. L 0.18 rather than 0.15 gives the cascode enough gain that
+* About 12 uA/um at L 0.18, the least width that keeps vdsat below 0.16 V at ss, 125 C, because
+* this drain loads the source node. L 0.18 rather than 0.15 gives the cascode enough gain that
 * less of the mirror drain capacitance shows through at 606 MHz. Perimeters leave out the gate
 * edges, as the models count them.
-xmca_p tail_p vcas xa_p vss sky130_fd_pr__nfet_01v8 w=285 l=0.18 nf=57 ad=41.3 as=42.8 pd=16.5 ps=27.1
-xmcb_p tail_p vcasb xb_p vss sky130_fd_pr__nfet_01v8 w=230 l=0.18 nf=46 ad=33.35 as=34.6 pd=13.3 ps=23.9
+xmca_p tail_p vcas xa_p vss sky130_fd_pr__nfet_01v8 w=190 l=0.18 nf=38 ad=27.55 as=29 pd=11.02 ps=21.6
+xmcb_p tail_p vcasb xb_p vss sky130_fd_pr__nfet_01v8 w=155 l=0.18 nf=31 ad=22.48 as=23.34 pd=8.99 ps=19.57
 
 * OUTPUT N
 * Own instances, so that each output draws its own mismatch
 xma_n xa_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1790 l=0.3 nf=358 ad=259.6 as=261 pd=103.8 ps=114.4
 xmb_n xb_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1455 l=0.3 nf=291 ad=211 as=212.4 pd=84.4 ps=95
-xmca_n tail_n vcas xa_n vss sky130_fd_pr__nfet_01v8 w=285 l=0.18 nf=57 ad=41.3 as=42.8 pd=16.5 ps=27.1
-xmcb_n tail_n vcasb xb_n vss sky130_fd_pr__nfet_01v8 w=230 l=0.18 nf=46 ad=33.35 as=34.6 pd=13.3 ps=23.9
+xmca_n tail_n vcas xa_n vss sky130_fd_pr__nfet_01v8 w=190 l=0.18 nf=38 ad=27.55 as=29 pd=11.02 ps=21.6
+xmcb_n tail_n vcasb xb_n vss sky130_fd_pr__nfet_01v8 w=155 l=0.18 nf=31 ad=22.48 as=23.34 pd=8.99 ps=19.57
 
 * MODE SWITCH
 * Minimum devices, since they drive only gates

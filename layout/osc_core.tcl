@@ -73,11 +73,11 @@ set xmccopy {50 0.18 10}
 set xmp1 {28 1 4}
 set xmp2 {28 1 4}
 set xmd {5 0.18 1}
-set xrtri {0.69 3.2}
+set xmt {7 1 2}
 set xma {1790 0.3 358}
 set xmb {1455 0.3 291}
-set xmca {285 0.18 57}
-set xmcb {230 0.18 46}
+set xmca {190 0.18 38}
+set xmcb {155 0.18 31}
 # Output units of xma (a) and xmb (b) on the p and n sides, lower half of the array; the upper
 # half is the same turned 180 degrees. Every occurrence is one parallel group, so each device
 # has one group in every row.
@@ -669,14 +669,12 @@ lappend bias_n [unit xmcref $nfet $xmcref vbn xref vcas]
 lappend bias_n [unit xmcopy $nfet $xmcopy xcopy vss vbn]
 lappend bias_n [unit xmccopy $nfet $xmccopy pbias xcopy reference]
 lappend bias_n [unit xmd $nfet $xmd vcas vtri vcas]
+lappend bias_n [unit xmt $nfet $xmt vtri vss vcas]
 lappend bias_n [unit xinvn $nfet $xinvn full_bt vss full]
 lappend bias_n [unit xswn $nfet $xswn vcasb vcas full]
 lappend bias_n [unit xmoff $nfet $xmoff vcasb vss full_bt]
 lappend bias_n [dummy bdn1 $nfet $xmref]
 set row_bias_n [stack_row $bias_n 0 [expr {[row_top $row_gm_p] + $space}]]
-
-# vtri resistor beside the bias row, in two strips so both ends come out at its bottom
-set rtri [series_resistor xrtri {*}$xrtri 2 [expr {[dict get $row_bias_n right] + 4}] [expr {([dict get $row_bias_n top] + [dict get $row_bias_n bottom]) / 2.0}]]
 
 set bias_p {}
 lappend bias_p [dummy bdp0 $pfet $xmp1]
@@ -934,10 +932,6 @@ foreach net {xref xcopy vtri pbias full_bt vcas vcasb} {
 }
 set reference_pad [dict get $rbias last]
 join_tracks [expr {([lindex $reference_pad 0] + [lindex $reference_pad 2]) / 2.0}] 0.8 [concat [tracks_of [list $row_gm_copy $row_gm_p] up:reference] [tracks_of [list $row_gm_copy $row_gm_p] down:reference] [list $reference_pad [track $row_bias_n up:reference]]]
-
-foreach net {vtri vss} end {first last} {
-    join_tracks [expr {([lindex [dict get $rtri $end] 0] + [lindex [dict get $rtri $end] 2]) / 2.0}] 0.6 [concat [tracks_of [list $row_bias_n] up:$net] [tracks_of [list $row_bias_n] down:$net] [list [dict get $rtri $end]]]
-}
 
 # gm_bias nets between its rows
 set slot -15
