@@ -200,3 +200,78 @@ tail mirror bench at ss_cold, and transients of its own on the schematic.
        tail its headroom. The datasheet states the ratio.
      - block_tail_mirror
      - yes
+
+Step 4: a bias that holds gm
+----------------------------
+
+The fourth loop attempt adds gm_bias, which makes the economy tail current rise with temperature,
+and trades full-mode current for load (signoff/attempts/loop_4.md). Before it was built, one
+reviewer who had no part in it read the plan and the attempt-3 figures and found five cases
+(B1 to B5). After the design was chosen, another reviewer was given the specification and the
+changed cells alone (commit b02a3b1's cells, before the PTAT mirror's pull-off in full mode) and
+ran transients, operating-point sweeps over 270 conditions and fixed-seed mismatch on the
+schematic, but no loop or frequency run (D1 to D5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - B1
+     - A bias that holds gm at its tt value lowers the cold current, so the upper economy codes
+       and startup_model fall at tt and the cold corners.
+     - high
+     - The economy reference is half a copy of iref and half the PTAT core, so it falls only
+       to 17.7 uA at ss_cold against 20.4 uA at tt, and the code step is an eighth of attempt
+       3's. The least economy gain over the codes is 1.55 at ss_cold and 1.60 at tt on the
+       extracted core.
+     - loop bench at every corner (rows least_code_gain_econ and least_code_gain_full);
+       model_startup at every corner; make crossings
+     - yes
+   * - B2
+     - A share that rises at hot drops the full-mode drains, and puts the tail in triode at tt,
+       125 C, 1.62 V, res high, cap low and at ss_hot, also on a switch to full mode while hot.
+     - high
+     - The share is off in full mode, where the tail takes a 1:1 copy of iref. Full mode takes
+       its margin from a load 1.41 times larger with 0.75 of the current, which holds the drop.
+       On the extracted core the full-mode tail keeps 14.6 mV at the res-high hot crossing and
+       41 mV at ss_hot.
+     - headroom bench on the extracted core, both modes, at every corner (rows tail_headroom_full
+       and tail_headroom_econ) and in make crossings; benches/mode_switch.sp
+     - yes
+   * - B3
+     - A constant-gm core whose resistor follows the load corner gives almost nothing at ff,
+       125 C, 1.62 V, res and cap high, code 7.
+     - high
+     - No constant-gm core was built, because the map put its 1/R^2 current past the spur window
+       with res low. The PTAT core built also follows 1/R, so it gives least at res high, and
+       the economy gain at ff, 125 C, 1.62 V, res and cap high stays below 1.3 at the upper codes.
+       It is listed in signoff/pending with its figure.
+     - loop_4.md map; loop bench in make crossings (fast_hot_high)
+     - yes
+   * - B4
+     - With iref open, a share that does not come from the iref branch runs the core at a swing
+       where the core-off detector cannot decide.
+     - medium
+     - Every current of gm_bias is copied from the pin's own device. The PTAT path is opened by
+       an nfet gated by the pin, and a clamp pulls the reference to vss while the pin is low,
+       because leakage of the wide PTAT device otherwise reached 7.9 uA of tail at ss_hot.
+     - bias_startup rows bias_open_reference and bias_open_tail at every corner;
+       benches/iref_open.sp
+     - yes
+   * - B5
+     - A start-up bench with the oscillating core takes microseconds a run, and with iref present
+       it passes a self-biased block that rests at zero.
+     - medium
+     - The bias start-up bench ramps the supply over gm_bias and the tail mirror alone, with the
+       tails at DC, over 1 us and 200 us, in both modes, with iref present and open. It reads
+       the reference and the PTAT core's own branch, whose rows fail when the core rests at zero
+       (planted fault ptat_open). gm_bias has no self-biased loop, since the PTAT core is fed by a
+       copy of iref.
+     - bias_startup at every corner; fault ptat_open
+     - yes

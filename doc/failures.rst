@@ -130,3 +130,57 @@ reactance error to 0 to 5.5 ohm and the frequency to within 11 to 103 ppm of the
 (``signoff sim signoff/bobreso.toml model --corner tt,ss_cold,ss_hot,ff_cold``, one corner a
 run). A gate-source capacitance (0.2 and 0.4 pF) and a lossy bank branch at the drains were tried
 on the way and moved the frequency by at most 8 ppm, so the model holds neither.
+
+Economy tail out of saturation at 125 C after the PTAT share
+------------------------------------------------------------
+
+The first gm_bias fed the economy reference from its PTAT core alone, at 21.5 uA at tt. On the
+schematic the economy cascode then sat 17 mV out of saturation at tt, 125 C, 1.62 V, res high,
+cap low, and 108 mV out at ss_hot, where the PTAT core gave 31 uA (scratch headroom runs of the
+economy mode, and the headroom bench on the schematic). The cascode gate vcas is set by a copy of
+the reference, so it rises with the economy current, about 9.5 mV per uA, while the larger drop
+on the load takes the sources down. The economy reference is now half a copy of iref and half the
+PTAT core, 20.4 uA at tt, which gave +50 mV at ss_hot and +50 mV at the res-high hot crossing on
+the extracted core.
+
+Wider cascodes took margin away
+-------------------------------
+
+Both cascodes were widened by half to lower their vdsat at 125 C. On the extracted core the
+full-mode margin at tt, 125 C, 1.62 V, res high, cap low fell from +14.6 to -25.5 mV, and at
+ss_cold from 20 to 7.5 mV. At L 0.18 the vdsat is set mostly by velocity saturation and barely
+follows the width, while the lower gate voltage lifts the mirror nodes and takes the drain-source
+voltage from the cascode. The cascodes went back to 38 and 31 fingers.
+
+Resistor under vtri follows the resistor corner
+-----------------------------------------------
+
+The triode device that sets vtri rises 35 mV from 27 to 125 C. A res_high_po in its place moved
+with the resistor corner instead: +24 mV at ss, 125 C with res high and -44 mV at ss_hot with res
+low (operating points of the tail mirror), which would move the binding device from cascode to
+mirror without adding margin. The triode device stays.
+
+Open iref pin leaked into the tail at 125 C
+-------------------------------------------
+
+With iref open, the first gm_bias let about 21 nA of leakage from the wide PTAT device into the
+reference, which the tail multiplied to 7.9 uA at ss_hot (bias start-up bench, schematic). The
+PTAT path is now opened by an nfet on the pin itself, and a clamp pulls the reference to vss
+while the pin is low, which left 0.05 uA. A pfet in the PTAT mirror's supply, gated from the iref
+copy, was tried first: 4 um long enough to cut the leakage also limited the working current to
+14.7 uA at ss_cold, and at 20 um it no longer cut the leakage.
+
+Strip resistance in the lever map
+---------------------------------
+
+The lever map wrote the load strips' lengths from a contact resistance of 24 ohm, where a
+5.73 um res_high_po strip has about 74 ohm of heads at tt (251 ohm at 3.15 um, 184 ohm at
+1.96 um). The strips the map called 1.5 times the full-mode load give 1.41 times, and the same
+economy load. The built strips are the ones the map simulated, so its figures stand.
+
+Pull-up drawn as an nfet
+------------------------
+
+The layout script chose the device type of a gm_bias unit from its name, and xmsense_p did not
+match the pfet pattern, so it was drawn as an nfet inside the pfet row. Magic's DRC found the
+diffusion spacing to the n-well and LVS a missing pfet. The script now lists it with the pfets.
