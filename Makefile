@@ -54,7 +54,7 @@ warp-push:
 # CROSSINGS OUTSIDE CI
 # The tables are written even where a run fails, so that the note shows the gap. The target still fails then.
 CROSSINGS := build/crossings
-CROSSING_BENCHES := block_cross_pair block_tail_mirror block_clock_buffer transformer loop headroom
+CROSSING_BENCHES := block_cross_pair block_tail_mirror block_clock_buffer transformer loop headroom bias_startup
 JOBS ?= 3
 
 crossings:

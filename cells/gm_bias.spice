@@ -4,17 +4,18 @@
 * Every current of the block is copied from this device, so an open iref pin leaves it dead
 xmin iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
 
-* FLAT PART: IREF COPIED 1:1 IN FULL MODE, ABOUT 0.3 IN ECONOMY
+* FLAT PART: IREF COPIED 1:1 IN FULL MODE, 1:2 IN ECONOMY
 xmcopy_f switched_f iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
 xmsw_f copy_f full switched_f vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcopy_h switched_h iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=1 ad=1.1 as=1.1 pd=8.18 ps=8.18
+xmcopy_h switched_h iref vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 nf=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
 xmsw_h copy_f full_b switched_h vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpf_d copy_f copy_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmpf_o reference copy_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ECONOMY MODE: PTAT CORE
-* Under half of the economy reference at tt comes from here. It follows 1/R, so it gives least at
-* 125 C with res high, where the economy gain is lowest.
+* Half of the economy reference at tt comes from here, so the tail rises about 15% from 27 to
+* 125 C. A larger share lifts the cascode gate with the current and takes the economy tail out
+* of saturation at ss, 125 C.
 * The wide device runs at a sixteenth of the density of xma, so the resistor carries the
 * difference of their gate voltages, about n kT/q ln 16 less the log of the current ratio.
 xmcopy_a copy_a iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -28,22 +29,9 @@ xmsw_e source_e full_b enabled vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1
 * by 200, so its path is also opened by the pin itself.
 xmen enabled iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 xmpe_d ptat ptat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpe_o reference ptat vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=2 nf=1 ad=1.65 as=1.65 pd=11.98 ps=11.98
+xmpe_o reference ptat vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=2 nf=1 ad=1.62 as=1.62 pd=11.78 ps=11.78
 * Pulls the mirror off at once in full mode, which the core's own current would take tens of ns to do
 xmpe_off ptat full_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ECONOMY MODE: SHARE THAT RISES WITH RES AND TEMPERATURE
-* A copy of iref sets about 0.7 V on xrlevel, and xmv carries that level less its own gate voltage
-* across xrrise. The first term is the same at every resistor corner and the second goes as 1/R,
-* so the share rises with res high, with temperature and at ff, where the PTAT core falls short.
-xmpa_v level copy_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrlevel level vss vss sky130_fd_pr__res_high_po w=0.35 l=70
-xmv rise level degenerated_v vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=62.32
-xrrise degenerated_v source_v vss sky130_fd_pr__res_high_po w=0.35 l=25
-xmsw_v source_v full_b enabled vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=11.16
-xmpv_d rise rise vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpv_o reference rise vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=2 nf=1 ad=1.65 as=1.65 pd=11.98 ps=11.98
-xmpv_off rise full_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OPEN-PIN CLAMP
 * Junction leakage of the PTAT core reaches the reference at 125 C even with iref open, and the

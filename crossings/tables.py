@@ -60,13 +60,25 @@ BLOCKS = (
         ("rs_error_pct", "R_s' error (%)"),
         ("fs_error_ppm", "f_s' error (ppm)"),
     )),
-    Block("headroom", "Full-mode tail at the bottom of the swing", (
-        ("tail_margin_full_v", "least vds - vdsat (V)"),
-        ("source_min_full_v", "least source voltage (V)"),
+    Block("headroom", "Tail at the bottom of the swing", (
+        ("tail_margin_full_v", "least vds - vdsat full (V)"),
+        ("tail_margin_econ_v", "least vds - vdsat economy (V)"),
+        ("source_min_full_v", "least source full (V)"),
+        ("source_min_econ_v", "least source economy (V)"),
+    )),
+    Block("bias_startup", "Bias block and tail mirror from a supply ramp", (
+        ("iref_op_econ_ua", "economy reference (uA)"),
+        ("icore_op_econ_ua", "PTAT core (uA)"),
+        ("itail_op_econ_ma", "economy tail (mA)"),
+        ("itail_op_full_ma", "full tail (mA)"),
+        ("tstart_fast_us", "start, 1 us ramp (us)"),
+        ("open_tail_ua", "tail, iref open (uA)"),
     )),
     Block("loop", "Broken loop of the core", (
         ("gain_econ", "gain economy, code 0"),
+        ("gain_econ_least", "least gain economy, any code"),
         ("gain_full", "gain full, code 0"),
+        ("gain_full_least", "least gain full, any code"),
         ("spur_db", "highest spur (dB)"),
         ("main_offset_econ_code0_ppm", "main crossing economy (ppm)"),
         ("main_offset_full_code0_ppm", "main crossing full (ppm)"),

@@ -38,7 +38,7 @@ set xinverter2_n {1 0.15 1}
 array set xbias {
     xmin     {12 2 2}
     xmcopy_f {12 2 2}
-    xmcopy_h {3.8 2 1}
+    xmcopy_h {6.6 2 1}
     xmcopy_a {6 2 1}
     xmsw_f   {4 0.15 1}
     xmsw_h   {4 0.15 1}
@@ -54,23 +54,13 @@ array set xbias {
     xmc      {480 1 32}
     xmsw_e   {10 0.15 2}
     xmpe_d   {4 2 1}
-    xmpe_o   {5.7 2 1}
-    xmpa_v   {4 2 1}
-    xmv      {40 1 4}
-    xmsw_v   {10 0.15 2}
-    xmpv_d   {4 2 1}
-    xmpv_o   {5.7 2 1}
-    xmpv_off {1 0.15 1}
-    xrlevel  {0.35 70}
-    xrrise   {0.35 25}
+    xmpe_o   {5.6 2 1}
     xmpe_off {1 0.15 1}
     xinv_p   {1 0.15 1}
     xinv_n   {0.5 0.15 1}
     xrptat   {0.35 12}
 }
 set xrptat_segments 4
-set xrlevel_segments 8
-set xrrise_segments 4
 set xmc_units 2                 ;# placed either side of xma
 
 # tail_mirror
@@ -640,8 +630,6 @@ lappend units [bias_unit xmsw_e source_e enabled full_b]
 lappend units [bias_unit xmen enabled vss iref]
 lappend units [bias_unit xmsense_n absent vss iref]
 lappend units [bias_unit xmclamp reference vss absent]
-lappend units [bias_unit xmv rise degenerated_v level]
-lappend units [bias_unit xmsw_v source_v enabled full_b]
 lappend units [bias_unit xinv_n full_b vss full]
 set row_gm_copy [stack_row $units 0 0]
 
@@ -664,10 +652,6 @@ lappend units [bias_unit xmpf_o reference vdd copy_f]
 lappend units [bias_unit xmpe_d ptat vdd ptat]
 lappend units [bias_unit xmpe_o reference vdd ptat]
 lappend units [bias_unit xmpe_off ptat vdd full_b]
-lappend units [bias_unit xmpa_v level vdd copy_a]
-lappend units [bias_unit xmpv_d rise vdd rise]
-lappend units [bias_unit xmpv_o reference vdd rise]
-lappend units [bias_unit xmpv_off rise vdd full_b]
 lappend units [dummy gdp1 $pfet $xbias(xmpf_d)]
 lappend units [bias_unit xinv_p full_b vdd full]
 lappend units [bias_unit xmsense_p absent vdd absent]
@@ -676,10 +660,6 @@ set gm_rows [list $row_gm_copy $row_gm_core $row_gm_p]
 
 # PTAT resistor level with the ring of the core row, both ends at its bottom
 set rptat [series_resistor xbias_xrptat {*}$xbias(xrptat) $xrptat_segments [expr {[dict get $row_gm_core left] - 4 - $xrptat_segments * 1.9}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
-
-# share resistors right of the copy and core rows, both ends at their bottom
-set rlevel [series_resistor xbias_xrlevel {*}$xbias(xrlevel) $xrlevel_segments [expr {[dict get $row_gm_core right] + 4}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
-set rrise [series_resistor xbias_xrrise {*}$xbias(xrrise) $xrrise_segments [expr {[dict get $row_gm_copy right] + 4}] [expr {([dict get $row_gm_copy top] + [dict get $row_gm_copy bottom]) / 2.0}]]
 
 # BIAS
 set bias_n {}
@@ -955,17 +935,11 @@ join_tracks [expr {([lindex $reference_pad 0] + [lindex $reference_pad 2]) / 2.0
 
 # gm_bias nets between its rows
 set slot -15
-foreach net {switched_f switched_h enabled copy_a copy_f full_b gate_a ptat absent rise} {
+foreach net {switched_f switched_h enabled copy_a copy_f full_b gate_a ptat absent} {
     set list {}
     foreach key [list up:$net down:$net] { lappend list {*}[tracks_of $gm_rows $key] }
     join_tracks $slot 0.8 $list
     set slot [expr {$slot + 3}]
-}
-foreach net {level vss} end {first last} {
-    join_tracks [expr {([lindex [dict get $rlevel $end] 0] + [lindex [dict get $rlevel $end] 2]) / 2.0}] 0.6 [concat [tracks_of [list $row_gm_copy $row_gm_p] up:$net] [tracks_of [list $row_gm_copy $row_gm_p] down:$net] [list [dict get $rlevel $end]]]
-}
-foreach net {degenerated_v source_v} end {first last} {
-    join_tracks [expr {([lindex [dict get $rrise $end] 0] + [lindex [dict get $rrise $end] 2]) / 2.0}] 0.6 [concat [tracks_of [list $row_gm_copy] up:$net] [tracks_of [list $row_gm_copy] down:$net] [list [dict get $rrise $end]]]
 }
 foreach net {source_e degenerated} end {last first} {
     join_tracks [expr {([lindex [dict get $rptat $end] 0] + [lindex [dict get $rptat $end] 2]) / 2.0}] 0.8 [concat [tracks_of $gm_rows up:$net] [tracks_of $gm_rows down:$net] [list [dict get $rptat $end]]]
