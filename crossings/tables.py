@@ -133,12 +133,19 @@ def single(figures, name):
 
 # RUN AND CORNERS
 def netlist(sim_log):
+    """What the runs simulated, from signoff's closing line: the drawn core's extraction, with the
+    cells that it names as schematic, or the schematic of the core itself."""
     match = re.search(r"^Not a sign-off\. (.*?); runs in", Path(sim_log).read_text(), re.MULTILINE)
     if not match:
         raise TableError(f"{sim_log} does not say which netlists were simulated")
-    if not match[1].startswith("Schematic of"):
-        raise TableError(f"{sim_log} names other netlists than the schematic: {match[1]}")
-    return "schematic"
+    if match[1] == "Configured netlists":
+        return "extracted core"
+    if not match[1].startswith("Schematic of "):
+        raise TableError(f"{sim_log} names netlists that this note cannot describe: {match[1]}")
+    cells = [cell.strip() for cell in match[1][len("Schematic of "):].split(",")]
+    if "osc_core" in cells:
+        return "schematic"
+    return f"extracted core, with the {' and '.join(cells)} as schematic"
 
 
 def corners(config):

@@ -89,6 +89,17 @@ def test_netlist_from_sim_log(project):
     assert tables.netlist(project / "sim.log") == "schematic"
 
 
+@pytest.mark.parametrize("text, kind", [
+    ("Not a sign-off. Configured netlists; runs in x/spec\n", "extracted core"),
+    ("Not a sign-off. Schematic of clock_buffer; runs in x/spec\n",
+     "extracted core, with the clock_buffer as schematic"),
+])
+def test_netlist_of_the_drawn_core(tmp_path, text, kind):
+    log = tmp_path / "sim.log"
+    log.write_text(text)
+    assert tables.netlist(log) == kind
+
+
 @pytest.mark.parametrize("text", [
     "loop hot: gain_econ=1.5\n",
     "Not a sign-off. Extracted osc_core; runs in x/spec\n",
@@ -108,7 +119,8 @@ def test_tables_mark_gaps_and_values(project):
     write_run(runs, "block_clock_buffer", "cold", "run.log", "duty_large_pct = 49.0\n")
     folder = write_run(runs, "loop", "hot", "run.log", "drain_dc_econ_v = 1.39\n")
     (folder / "post.log").write_text(
-        "gain_econ = 0.97\ngain_full = 1.54\nmain_offset_econ_code0_ppm = -1255\n"
+        "gain_econ = 0.97\ngain_econ_least = 0.91\ngain_full = 1.54\ngain_full_least = 1.49\n"
+        "main_offset_econ_code0_ppm = -1255\n"
         "main_offset_full_code0_ppm = -312\n"
         "econ code 0: no other zero-phase crossing from 100 MHz to 20 GHz\n")
     text, gaps = tables.tables(runs, project / "crossings.toml", project / "sim.log",
