@@ -1,7 +1,7 @@
 CONFIG := signoff/bobreso.toml
 CORNER ?= tt
 
-.PHONY: sim test unit model signoff warp warp-push loop-map crossings datasheet clean
+.PHONY: sim test unit model signoff warp warp-push loop-map crossings review-cases datasheet clean
 
 # MAIN JOB AT ONE CORNER
 sim:
@@ -70,6 +70,11 @@ crossings:
 	python3 -m crossings.tables $(CROSSINGS)/runs $(CROSSINGS)/sim.log doc/crossings_tables.rst \
 		--label "$$run" || status=1; \
 	exit $$status
+
+# REVIEW CASES OF THE BIAS, OUTSIDE CI
+review-cases: layout model
+	signoff sim crossings/bobreso.toml mode_switch --corner res_high_cap_low_hot --out build/review/mode_switch
+	signoff sim crossings/bobreso.toml iref_open --corner slow_cold_high,fast_hot_high --out build/review/iref_open
 
 # DATASHEET FIGURES FROM THE LAST SIGN-OFF RUN
 RUN := build/signoff/bobreso

@@ -275,3 +275,47 @@ schematic, but no loop or frequency run (D1 to D5).
        copy of iref.
      - bias_startup at every corner; fault ptat_open
      - yes
+   * - D1
+     - Switched from economy to full while running, vcasb (held at vss in economy) shares
+       charge with vcas through the mode switch, so vcas falls from 0.94 to 0.60 V, and the tail
+       overshoots to 7.0 mA a side against 4.0 mA settled at tt (ss, 125 C, 1.62 V, res and cap
+       high: a cascode 215 mV out of saturation). The PTAT mirror also took tens of ns to turn
+       off.
+     - medium
+     - A pfet now pulls the PTAT and share mirrors off at once in full mode. The vcasb charge
+       sharing is not mended: the mode pin is a static strap, as the datasheet states, and the
+       core settles into the full-mode swing after the switch (benches/mode_switch.sp).
+     - benches/mode_switch.sp outside CI
+     - yes
+   * - D2
+     - Full mode at ss, 125 C, 1.62 V, res high: the sources dip to 0.24 V at the settled swing
+       and the cascodes leave saturation by 26 mV on the schematic. The locked corners and the
+       ten crossings did not hold this case.
+     - medium
+     - Added as the crossing slow_hot_high. Wider cascodes and a resistor under vtri were tried
+       and lost margin on the extracted core (doc/failures.rst). It stays open in
+       signoff/pending with its extracted figure.
+     - headroom bench in make crossings (slow_hot_high)
+     - yes
+   * - D3
+     - Switched from full to economy while running, the tail falls to 56% of its economy value
+       for about 80 ns while the PTAT node slews; the oscillation survives.
+     - low
+     - None, since the mode pin is a static strap.
+     - none beyond the reviewer's run
+     - no
+   * - D4
+     - The full-mode copy of iref in gm_bias has no cascode, so the tail current moves about
+       26%/V with the supply at ss, -40 C, res high (18%/V on average over the corners).
+     - low to medium
+     - Not mended in this step. Its effect on the frequency is the supply pushing row, which
+       push measures at every corner in CI.
+     - push bench (pushing_full)
+     - yes
+   * - D5
+     - Economy takes about 0.58 of the full-mode core current at tt, not about a third.
+     - low
+     - Kept. A third would need about 1.3 mA a side in economy, where the map gives a code-7
+       gain near 1.1 at tt (signoff/attempts/loop_4.md). The datasheet states the ratio.
+     - bias_startup operating point at tt (itail_op figures)
+     - yes
