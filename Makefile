@@ -4,7 +4,7 @@ CORNER ?= tt
 .PHONY: sim test unit model signoff warp warp-push loop-map crossings datasheet clean
 
 # MAIN JOB AT ONE CORNER
-sim:
+sim: layout model
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
@@ -33,18 +33,18 @@ build/model/bobreso_core.osdi: model/bobreso_core.va
 	openvaf $< -o $@
 
 # SWEEPS LONGER THAN CI
-warp:
+warp: layout model
 	signoff sim $(CONFIG) osc --corner tt --at max_step=2.5e-12 --out build/warp_2p5
 	signoff sim $(CONFIG) osc --corner tt --at max_step=5e-12 --out build/warp_5
 
-loop-map:
+loop-map: layout model
 	signoff sim $(CONFIG) loop --corner tt,ss_cold,ss_hot,ff_cold
 
 # STEP OF THE DIFFERENCE BENCHES
 # push and tempco at tt with a maximum step of 5 and 10 ps, then their differences side by side
 WARP_OUT ?= build/warp_push
 
-warp-push:
+warp-push: layout model
 	signoff sim $(CONFIG) push --corner tt --at max_step=5e-12 --out $(WARP_OUT)/push_5
 	signoff sim $(CONFIG) push --corner tt --at max_step=10e-12 --out $(WARP_OUT)/push_10
 	signoff sim $(CONFIG) tempco --corner tt --at max_step=5e-12 --out $(WARP_OUT)/tempco_5
