@@ -28,6 +28,10 @@ NYQUIST_TOLERANCE = 0.05
 CARRIER_STOP = 40e-9
 CARRIER_WINDOW = 20e-9
 CARRIER_FLATNESS_PCT = 2.0
+FLICKER_START = 1e3
+FLICKER_STOP = 100e6
+FLICKER_POINTS = 20               # a decade
+PAIR_DEVICE = "onoise.m.xpair.xm_p.msky130_fd_pr__nfet_01v8_lvt"
 RESONATOR_FILE = Path("benches/resonator.spice")
 BOBRESO_FILE = Path("cells/bobreso.spice")
 FIXTURE_FILE = Path("benches/fixture.spice")
@@ -96,6 +100,43 @@ write probe_noise.raw onoise_spectrum
 .end
 """
 
+PAIR_DECK = """\
+Bobreso pair device noise at its full-mode bias
+.include "{header}"
+.include "{cells}/cross_pair.spice"
+.include "{cells}/tail_mirror.spice"
+* Sparse 1.3, because ngspice refuses .noise under the header's KLU
+.option sparse
+
+* PAIR AND TAIL
+* The mirror sets the current as in the core, and each gate takes its level from the opposite
+* drain. Gates and sources are held at AC ground from 1 Hz up, so each drain carries its own
+* device's noise current into the load alone.
+vsupply vdd 0 {{vdd}}
+vfull full 0 {{vdd}}
+iref vdd iref 20u
+rref vdd iref 5meg
+xpair vdd 0 full dp dn gp gn sp sn cross_pair
+xtail vdd 0 iref full sp sn tail_mirror
+lbias_p dn gp 1k
+lbias_n dp gn 1k
+cground_p gp ground_p 1
+vground ground_p 0 dc 0 ac 1
+cground_n gn 0 1
+csource_p sp 0 1
+csource_n sn 0 1
+
+.control
+set num_threads=1
+set filetype=binary
+op
+noise v(dp) vground dec {points} {start} {stop} 1
+setplot noise1
+write pair_noise.raw {device} {device}.1overf
+.endc
+.end
+"""
+
 CARRIER_CIRCUIT = """\
 xfull oscillator full=1 supply={vdd}
 .save v(xfull.xdut.dp) v(xfull.xdut.dn) i(l.xfull.xfbar.xfbar.lm) i(v.xfull.vsupply)"""
@@ -139,15 +180,41 @@ def density_at(f, density, f0):
     return float(np.interp(f0, f, density))
 
 
-def leeson(input_noise, carrier, f0, q, offset):
-    """Single-sideband phase noise in dBc/Hz from a one-sided input noise density in V^2/Hz."""
+def leeson(input_noise, carrier, f0, q, offset, corner=0.0):
+    """Single-sideband phase noise in dBc/Hz from a one-sided input noise density in V^2/Hz,
+    with the flicker corner of the active device in Hz."""
     for name, value in (("input noise", input_noise), ("carrier", carrier),
                         ("frequency", f0), ("loaded Q", q), ("offset", offset)):
         if not (math.isfinite(value) and value > 0):
             raise MeasurementError(f"{name} must be positive, got {value}")
+    if not (math.isfinite(corner) and corner >= 0):
+        raise MeasurementError(f"flicker corner must be zero or positive, got {corner}")
     # Half the noise is phase noise, against a carrier power of carrier^2 / 2.
     floor = input_noise / carrier ** 2
-    return 10 * math.log10(floor * (1 + (f0 / (2 * q * offset)) ** 2))
+    return 10 * math.log10(floor * (1 + (f0 / (2 * q * offset)) ** 2) * (1 + corner / offset))
+
+
+# FLICKER CORNER
+def flicker_corner(f, flicker, white):
+    """The frequency where the flicker density falls to the white density, both in the same
+    units, interpolated on logarithmic axes."""
+    f = np.real(np.asarray(f, dtype=complex))
+    flicker = np.real(np.asarray(flicker))
+    white = np.real(np.asarray(white))
+    if not (f.shape == flicker.shape == white.shape) or f.size < 2:
+        raise MeasurementError("noise sweep and densities differ in shape")
+    if not (np.all(np.isfinite(f)) and np.all(f > 0) and np.all(np.diff(f) > 0)):
+        raise MeasurementError("noise sweep is not positive and increasing")
+    for name, density in (("flicker", flicker), ("white", white)):
+        if not (np.all(np.isfinite(density)) and np.all(density > 0)):
+            raise MeasurementError(f"{name} density is not positive and finite")
+
+    excess = np.log(flicker / white)
+    if excess[0] <= 0 or excess[-1] >= 0:
+        raise MeasurementError(f"the flicker noise does not cross the white from {f[0]:g} to {f[-1]:g} Hz")
+    below = np.nonzero(excess <= 0)[0][0]
+    share = excess[below - 1] / (excess[below - 1] - excess[below])
+    return float(math.exp(math.log(f[below - 1]) + share * math.log(f[below] / f[below - 1])))
 
 
 # CARRIER
@@ -260,11 +327,15 @@ def write_decks(folder, header, netlist, root):
     carrier = command.kicked_deck(folder / "carrier.sp", "Bobreso carrier amplitude, full mode, C_L code 0",
                                   header, netlist, root, CARRIER_CIRCUIT, ["full"], CARRIER_STOP)
 
-    for name in ("loop_ac", "loop_noise", "probe_ac", "probe_noise", "carrier"):
+    pair = folder / "pair_noise.sp"
+    pair.write_text(PAIR_DECK.format(header=header, cells=root / "cells", points=FLICKER_POINTS,
+                                     start=FLICKER_START, stop=FLICKER_STOP, device=PAIR_DEVICE))
+
+    for name in ("loop_ac", "loop_noise", "probe_ac", "probe_noise", "carrier", "pair_noise"):
         stale = folder / f"{name}.raw"
         if stale.exists():
             stale.unlink()
-    return loop, carrier
+    return loop, carrier, pair
 
 
 def run_ngspice(deck, folder):
@@ -306,6 +377,14 @@ def loop_figures(folder, netlist_text, temperature, target):
     return f0, abs(gain), q, input_noise, load_share, ratio, len(loads)
 
 
+def pair_figures(folder):
+    """The flicker corner of the pair device's drain noise and its white density at the drain."""
+    plot = only_plot(folder / "pair_noise.raw", "noise")
+    total = np.real(plot[PAIR_DEVICE]) ** 2
+    flicker = np.real(plot[f"{PAIR_DEVICE}.1overf"]) ** 2
+    return flicker_corner(plot["frequency"], flicker, total - flicker)
+
+
 def carrier_figures(folder):
     plot = only_plot(folder / "carrier.raw", "transient")
     t = np.real(plot["time"])
@@ -329,7 +408,7 @@ def say(name, value, digits=5):
 def bench():
     header, netlist, folder, temperature = environment()
     root = Path.cwd()
-    loop_deck, carrier_deck = write_decks(folder, header, netlist, root)
+    loop_deck, carrier_deck, pair_deck = write_decks(folder, header, netlist, root)
     target = network.series_resonance(SERIES_CAP)[0]
 
     loop_seconds = run_ngspice(loop_deck, folder)
@@ -337,6 +416,8 @@ def bench():
         folder, netlist.read_text(), temperature, target)
     carrier_seconds = run_ngspice(carrier_deck, folder)
     carrier, change = carrier_figures(folder)
+    pair_seconds = run_ngspice(pair_deck, folder)
+    corner = pair_figures(folder)
 
     if abs(change) > CARRIER_FLATNESS_PCT:
         raise MeasurementError(f"the carrier moves {change:.2f}% across its window")
@@ -346,8 +427,9 @@ def bench():
               f"of the output noise")
         raise MeasurementError("the noise analysis misses resistor noise")
 
-    # white part only: the flicker corner is not modelled
-    say("pn_100k_dbc", leeson(input_noise, carrier, f0, q, OFFSET))
+    say("pn_100k_dbc", leeson(input_noise, carrier, f0, q, OFFSET, corner))
+    say("pn_100k_white_dbc", leeson(input_noise, carrier, f0, q, OFFSET))
+    say("flicker_corner_hz", corner)
     say("loaded_q", q)
     say("f0_mhz", f0 / 1e6, 9)
     say("f0_offset_ppm", (f0 / target - 1) * 1e6)
@@ -359,9 +441,11 @@ def bench():
     say("poly_nyquist_ratio", ratio)
     say("loop_cpu_s", loop_seconds, 3)
     say("carrier_cpu_s", carrier_seconds, 3)
-    print(f"The figure is Leeson's white-noise part only: the flicker-corner term is left out. "
-          f"The input noise is that of the opened loop at its operating point, from .noise, "
+    say("pair_cpu_s", pair_seconds, 3)
+    print(f"The input noise is that of the opened loop at its operating point, from .noise, "
           f"and the carrier comes from a {CARRIER_STOP * 1e9:.0f} ns transient after the kick search. "
+          f"The flicker corner is that of the drain noise of one pair device at its full-mode bias "
+          f"(schematic pair and tail mirror), and pn_100k_white_dbc leaves it out. "
           f"The drain resistors counted are {loads} kit resistors of core a.")
 
 

@@ -51,6 +51,65 @@ def test_leeson_refuses_non_positive_inputs(argument, bad):
         noise.leeson(*values)
 
 
+def test_leeson_flicker_factor():
+    white = noise.leeson(1e-17, 1.0, 600e6, 1000, 100e3)
+    assert noise.leeson(1e-17, 1.0, 600e6, 1000, 100e3, 0.0) == pytest.approx(white, abs=1e-12)
+    # a corner at the offset doubles the noise, and three times the offset makes it four times
+    assert noise.leeson(1e-17, 1.0, 600e6, 1000, 100e3, 100e3) == pytest.approx(white + 3.0103, abs=1e-4)
+    assert noise.leeson(1e-17, 1.0, 600e6, 1000, 100e3, 300e3) == pytest.approx(white + 6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("bad", [-1.0, math.nan, math.inf])
+def test_leeson_refuses_bad_corner(bad):
+    with pytest.raises(MeasurementError):
+        noise.leeson(1e-17, 1.0, 600e6, 1000, 100e3, bad)
+
+
+# FLICKER CORNER
+def flicker_spectrum(corner, slope=1.0, white=4e-18):
+    f = np.logspace(3, 8, 101)
+    return f, white * (corner / f) ** slope, np.full(f.size, white)
+
+
+@pytest.mark.parametrize("corner", [2.6e5, 3.1e6])
+@pytest.mark.parametrize("slope", [1.0, 1.2])
+def test_flicker_corner_known_answer(corner, slope):
+    assert noise.flicker_corner(*flicker_spectrum(corner, slope)) == pytest.approx(corner, rel=1e-9)
+
+
+def test_flicker_corner_follows_the_white_level():
+    f, flicker, white = flicker_spectrum(2.6e5)
+    assert noise.flicker_corner(f, flicker, white / 2) == pytest.approx(5.2e5, rel=1e-9)
+    assert noise.flicker_corner(f, flicker, white * 2) == pytest.approx(1.3e5, rel=1e-9)
+
+
+def test_flicker_corner_refuses_swapped_densities():
+    f, flicker, white = flicker_spectrum(2.6e5)
+    with pytest.raises(MeasurementError):
+        noise.flicker_corner(f, white, flicker)
+
+
+@pytest.mark.parametrize("corner", [5e2, 2e8])
+def test_flicker_corner_outside_sweep_fails(corner):
+    with pytest.raises(MeasurementError):
+        noise.flicker_corner(*flicker_spectrum(corner))
+
+
+@pytest.mark.parametrize("bad", ["nan", "zero", "short", "descending"])
+def test_flicker_corner_refuses_garbled_input(bad):
+    f, flicker, white = flicker_spectrum(2.6e5)
+    if bad == "nan":
+        flicker[10] = math.nan
+    elif bad == "zero":
+        white[50] = 0.0
+    elif bad == "short":
+        white = white[:-1]
+    else:
+        f = f[::-1]
+    with pytest.raises(MeasurementError):
+        noise.flicker_corner(f, flicker, white)
+
+
 # LOADED Q
 @pytest.mark.parametrize("q", [300.0, 884.0, 2000.0])
 def test_q_from_phase_slope_of_series_resonator(q):
@@ -300,6 +359,31 @@ def test_noise_on_other_sweep_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
         noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6)
+
+
+def write_pair_run(folder, corner=2.6e5, white=4e-18):
+    f, flicker, white = flicker_spectrum(corner, 1.2, white)
+    write_raw(folder / "pair_noise.raw", "Noise Spectral Density Curves",
+              ["frequency", noise.PAIR_DEVICE, f"{noise.PAIR_DEVICE}.1overf"],
+              [f, np.sqrt(flicker + white), np.sqrt(flicker)], False)
+
+
+def test_pair_figures_of_written_run(tmp_path):
+    write_pair_run(tmp_path)
+    assert noise.pair_figures(tmp_path) == pytest.approx(2.6e5, rel=1e-6)
+
+
+def test_pair_figures_without_run_fails(tmp_path):
+    with pytest.raises(noise.BenchError):
+        noise.pair_figures(tmp_path)
+
+
+def test_pair_figures_without_flicker_vector_fails(tmp_path):
+    write_pair_run(tmp_path)
+    path = tmp_path / "pair_noise.raw"
+    path.write_text(path.read_text().replace(".1overf", ".id"))
+    with pytest.raises(RawFileError):
+        noise.pair_figures(tmp_path)
 
 
 def test_bench_without_environment_fails(monkeypatch, capsys):
