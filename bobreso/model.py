@@ -407,19 +407,19 @@ set num_threads=1
 set filetype=binary
 option interp
 tran 0.1n {stop} 0 5p
-write model_startup.raw
+write {name}.raw
 .endc
 .end
 """
 
 
-def startup_deck(folder, root, vdd, values):
-    deck = folder / "model_startup.sp"
+def startup_deck(folder, root, vdd, values, stop=STARTUP_STOP, name="model_startup"):
+    deck = folder / f"{name}.sp"
     core = MODEL_CORE
-    for name in MODEL_PARAMETERS:
-        core = core.replace(f"{{{name}}}", f"{values[name]:.9g}")
+    for parameter in MODEL_PARAMETERS:
+        core = core.replace(f"{{{parameter}}}", f"{values[parameter]:.9g}")
     deck.write_text(STARTUP_DECK.format(root=root, vdd=vdd, model_core=core, model_card=MODEL_CARD,
-                                        stop=STARTUP_STOP))
+                                        stop=stop, name=name))
     return deck
 
 
@@ -458,6 +458,19 @@ def rise_time(t, amplitude, kick_time, fraction=0.9, settled_span=SETTLED_SPAN,
     return float(t[first - 1] + share * (t[first] - t[first - 1]) - kick_time)
 
 
+def early_growth(plot):
+    """The startup bench's growth figure over the model's first 580 ns."""
+    t = plot["time"].real
+    early = t <= GROWTH_SPAN
+    drains = (plot["v(dp)"] - plot["v(dn)"]).real[early]
+    level = float(np.median(drains[t[early] > post.KICK_TIME + post.PEDESTAL_TIME]))
+    return measure.envelope_ratio(t[early], drains, post.KICK_TIME, level=level)
+
+
+def growth(folder):
+    post.say("growth_econ", early_growth(post.only_plot(folder / "model_growth.raw", "transient")))
+
+
 def startup(folder):
     plot = post.only_plot(folder / "model_startup.raw", "transient")
     t = plot["time"].real
@@ -467,12 +480,8 @@ def startup(folder):
     amplitude = motional_amplitude(current, capacitor, omega)
     post.say("settled_motional_ma", float(np.mean(amplitude[t >= t[-1] - SETTLED_SPAN])) * 1e3)
 
-    # the startup bench's growth figure over the same 580 ns, for comparison
-    early = t <= GROWTH_SPAN
-    drains = (plot["v(dp)"] - plot["v(dn)"]).real[early]
-    level = float(np.median(drains[t[early] > post.KICK_TIME + post.PEDESTAL_TIME]))
     try:
-        post.say("growth_econ", measure.envelope_ratio(t[early], drains, post.KICK_TIME, level=level))
+        post.say("growth_econ", early_growth(plot))
     except measure.MeasurementError as failure:
         print(f"no growth figure over the first {GROWTH_SPAN * 1e9:.0f} ns: {failure}")
     rise = rise_time(t, amplitude, post.KICK_TIME)
@@ -508,12 +517,24 @@ def startup_bench():
     startup(folder)
 
 
+def growth_bench():
+    header, netlist, folder, vdd = environment()
+    root = Path.cwd()
+    parameters, residuals = fit(folder, header, netlist, root, vdd)
+    print_parameters(parameters, residuals)
+    run_ngspice(startup_deck(folder, root, vdd, parameters["econ"], GROWTH_SPAN, "model_growth"), folder)
+    growth(folder)
+
+
+BENCHES = {"model": model_bench, "startup": startup_bench, "growth": growth_bench}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m bobreso.model")
-    parser.add_argument("bench", choices=["model", "startup"])
+    parser.add_argument("bench", choices=list(BENCHES))
     options = parser.parse_args(arguments)
     try:
-        model_bench() if options.bench == "model" else startup_bench()
+        BENCHES[options.bench]()
     except (BenchError, post.PostError, measure.MeasurementError, rawfile.RawFileError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1

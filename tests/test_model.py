@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bobreso import model, network, post
+from bobreso import model, network, post, rawfile
 from bobreso.measure import MeasurementError
 
 OMEGA = 2 * math.pi * 606.43e6
@@ -131,3 +131,39 @@ def test_pad_shunt_known_answer():
     shunt = 1j * OMEGA * 20e-15
     network = pad_impedance(OMEGA, 1.8e-12, 50e-3, 1.3e-12)
     assert model.pad_shunt(1 / (1 / network + shunt), 50e-3, 1.3e-12, 1.8e-12, OMEGA) == pytest.approx(shunt)
+
+
+# GROWTH OVER THE FIRST 580 NS
+GROWTH_FREQUENCY = 606.43e6
+
+
+def kicked_model(rate, stop=model.GROWTH_SPAN, pedestal=3e-6):
+    t = np.arange(0, stop, 20e-12)
+    since = np.clip(t - post.KICK_TIME, 0, None)
+    swing = 1e-4 * np.exp(rate * since) * np.sin(2 * np.pi * GROWTH_FREQUENCY * since)
+    drains = np.where(t > post.KICK_TIME, pedestal + swing, 0.0)
+    vectors = {"time": t, "v(dp)": 1.2 + drains / 2, "v(dn)": 1.2 - drains / 2}
+    return rawfile.Plot("model", "Transient Analysis", False, vectors)
+
+
+@pytest.mark.parametrize("rate", [2e6, -1e6])
+def test_early_growth_known_answer(rate):
+    expected = math.exp(rate * 260 / GROWTH_FREQUENCY)
+    assert model.early_growth(kicked_model(rate)) == pytest.approx(expected, rel=5e-3)
+
+
+def test_early_growth_needs_three_hundred_cycles():
+    with pytest.raises(MeasurementError):
+        model.early_growth(kicked_model(2e6, stop=400e-9))
+
+
+def test_early_growth_needs_both_drains():
+    plot = kicked_model(2e6)
+    del plot.vectors["v(dn)"]
+    with pytest.raises(rawfile.RawFileError):
+        model.early_growth(plot)
+
+
+def test_growth_without_a_run_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError):
+        model.growth(tmp_path)
