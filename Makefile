@@ -13,13 +13,12 @@ test: model unit signoff
 unit:
 	python3 -m pytest -q tests
 
-# The drawn core's own configuration, with every planted fault, runs beside the whole IP on two
-# cores. Its DRC, LVS, four loop runs and faults take about as long there as the rest takes on
-# seven.
+# The drawn core's own configuration (DRC, LVS, four loop runs and the bank_contact fault) runs on
+# one core beside the whole IP on seven.
 signoff: layout model
 	mkdir -p build
 	status=0; \
-	signoff run signoff/osc_core.toml -j 2 > build/osc_core.signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/osc_core.toml -j 1 > build/osc_core.signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) -j 7 || status=1; \
 	wait $$core || status=1; \
 	cat build/osc_core.signoff.log; \
