@@ -89,10 +89,14 @@ echo "xa_dc_full_v = $&v(xfull0.xa_a)"
 echo "xb_dc_full_v = $&v(xfull0.xb_a)"
 echo "drain_dc_econ_v = $&v(xecon0.dp_a)"
 echo "drain_dc_full_v = $&v(xfull0.dp_a)"
-* near f_s', 10 kHz steps, then the whole band
-ac lin 801 602e6 610e6
+* NEAR F_S', THEN THE WHOLE BAND
+* Against 10 kHz steps over 602 to 610 MHz and 100 points a decade, these sweeps read every gain
+* at most 0.19% lower and every spur at most 0.015 dB lower (all 16 of each at tt and ss_cold,
+* extracted core, signoff sim loop against commit 6c179a1). The main crossings lay within 605.4
+* to 606.2 MHz there, and post fails one outside the fine sweep.
+ac lin 201 604.5e6 608.5e6
 write loop_fine.raw
-ac dec 100 100e6 20e9
+ac dec 25 100e6 20e9
 write loop_wide.raw
 .endc
 .end

@@ -79,10 +79,14 @@ def loop(folder):
     wide = only_plot(folder / "loop_wide.raw", "ac")
     target = computed_resonance()
 
+    fine_band = fine["frequency"].real[[0, -1]]
     spurs = []
     for mode in MODES:
         for code in CODES:
             reading = measure.loop_reading(*broken_loop_transfer(fine, wide, f"x{mode}{code}"), target)
+            if not fine_band[0] < reading.frequency < fine_band[1]:
+                raise PostError(f"{mode} code {code}: the main crossing at {reading.frequency / 1e6:.3f} MHz "
+                                f"lies outside the fine sweep")
             say(f"gain_{mode}_code{code}", reading.gain)
             say(f"main_offset_{mode}_code{code}_ppm", (reading.frequency / target - 1) * 1e6)
             if code == DEFAULT_CODE:

@@ -160,3 +160,47 @@ def test_tail_margin_needs_every_device():
     plot = tail_plot({"xma_p": 0.06, "xmb_p": 0.05, "xmca_p": 0.09})
     with pytest.raises(rawfile.RawFileError):
         post.tail_margin(plot)
+
+
+# BROKEN LOOP
+def write_ac(path, frequency, vectors):
+    names = ["frequency", *vectors]
+    lines = ["Title: loop", "Date: none", "Plotname: AC Analysis", "Flags: complex",
+             f"No. Variables: {len(names)}", f"No. Points: {frequency.size}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    columns = [frequency.astype(complex), *vectors.values()]
+    for point in range(frequency.size):
+        values = [f"{float(column[point].real)!r},{float(column[point].imag)!r}" for column in columns]
+        lines.append(f" {point}\t" + "\n\t".join(values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_loop(folder, resonance, gain=1.2, q=900.0):
+    for name, frequency in (("loop_fine", np.linspace(604.5e6, 608.5e6, 201)),
+                            ("loop_wide", np.logspace(8, np.log10(20e9), 58))):
+        transfer = gain / (1 + 1j * q * (frequency / resonance - resonance / frequency))
+        vectors = {}
+        for mode in post.MODES:
+            for code in post.CODES:
+                instance = f"x{mode}{code}"
+                vectors[f"v({instance}.dn_a)"] = transfer / 2
+                vectors[f"v({instance}.dp_a)"] = -transfer / 2
+                vectors[f"v({instance}.gp_a)"] = np.full(frequency.size, 0.5 + 0j)
+                vectors[f"v({instance}.gn_a)"] = np.full(frequency.size, -0.5 + 0j)
+        write_ac(folder / f"{name}.raw", frequency, vectors)
+
+
+def test_loop_reads_main_crossing_in_fine_sweep(tmp_path, capsys):
+    write_loop(tmp_path, 606.0e6)
+    post.loop(tmp_path)
+    printed = figures(capsys.readouterr().out)
+    assert printed["gain_econ"] == pytest.approx(1.44, rel=1e-6)
+    assert printed["main_offset_full_code7_ppm"] == pytest.approx((606.0e6 / post.computed_resonance() - 1) * 1e6, abs=0.1)
+
+
+@pytest.mark.parametrize("resonance", [603.0e6, 610.0e6])
+def test_loop_refuses_main_crossing_outside_fine_sweep(tmp_path, resonance):
+    write_loop(tmp_path, resonance)
+    with pytest.raises(post.PostError):
+        post.loop(tmp_path)
