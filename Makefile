@@ -4,7 +4,7 @@ CORNER ?= tt
 .PHONY: sim test unit model signoff warp warp-push loop-map crossings review-cases datasheet clean
 
 # MAIN JOB AT ONE CORNER
-sim:
+sim: layout model
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
@@ -13,13 +13,12 @@ test: model unit signoff
 unit:
 	python3 -m pytest -q tests
 
-# The drawn core's own configuration, with every planted fault, runs beside the whole IP on two
-# cores. Its DRC, LVS, four loop runs and faults take about as long there as the rest takes on
-# seven.
+# The drawn core's own configuration (DRC, LVS, four loop runs and the bank_contact fault) runs on
+# one core beside the whole IP on seven.
 signoff: layout model
 	mkdir -p build
 	status=0; \
-	signoff run signoff/osc_core.toml -j 2 > build/osc_core.signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/osc_core.toml -j 1 > build/osc_core.signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) -j 7 || status=1; \
 	wait $$core || status=1; \
 	cat build/osc_core.signoff.log; \
@@ -33,18 +32,18 @@ build/model/bobreso_core.osdi: model/bobreso_core.va
 	openvaf $< -o $@
 
 # SWEEPS LONGER THAN CI
-warp:
+warp: layout model
 	signoff sim $(CONFIG) osc --corner tt --at max_step=2.5e-12 --out build/warp_2p5
 	signoff sim $(CONFIG) osc --corner tt --at max_step=5e-12 --out build/warp_5
 
-loop-map:
+loop-map: layout model
 	signoff sim $(CONFIG) loop --corner tt,ss_cold,ss_hot,ff_cold
 
 # STEP OF THE DIFFERENCE BENCHES
 # push and tempco at tt with a maximum step of 5 and 10 ps, then their differences side by side
 WARP_OUT ?= build/warp_push
 
-warp-push:
+warp-push: layout model
 	signoff sim $(CONFIG) push --corner tt --at max_step=5e-12 --out $(WARP_OUT)/push_5
 	signoff sim $(CONFIG) push --corner tt --at max_step=10e-12 --out $(WARP_OUT)/push_10
 	signoff sim $(CONFIG) tempco --corner tt --at max_step=5e-12 --out $(WARP_OUT)/tempco_5
