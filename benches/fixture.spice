@@ -19,7 +19,7 @@ cload clk 0 50f
 .ends oscillator
 
 * KICK SEARCH
-* The first pilot kick is an upper bound on the settled swing. A device carries at most twice its
+* The search starts from an upper bound on the settled swing. A device carries at most twice its
 * tail, so the fundamental of the current into the resonator is at most (4/pi) I_tail, below
 * (2/pi) I_dd, and the motional current is (1 + C0/C_s') times that. The kick charges Cm for 60 ps,
 * which gives a motional current of omega times the kick times 60 ps.

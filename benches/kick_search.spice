@@ -2,9 +2,10 @@
 * The deck runs op before this block, at the temperature of the search, for the bound.
 * KICK SEARCH
 * Pilots of 7 ns read the growth rate of the motional current after a kick. The kick that neither
-* grows nor decays is bracketed by the bound from the operating point and an eighth of it, then
-* found by regula falsi (Illinois) on the rate against the log of the kick. Every oscillator of
-* the deck runs in each pilot.
+* grows nor decays is bracketed from 0.4 of the bound from the operating point, stepping down by
+* 4 or up by 2, then found by regula falsi (Illinois) on the rate against the cube of the kick.
+* Towards the settled swing the rate falls about as the third or fourth power of the kick, which
+* the cube follows far better than the log. Every oscillator of the deck runs in each pilot.
 foreach name $oscillators
   let bound_$name = -i(v.x{$name}.vsupply) * const.kick_per_supply_amp
 end
@@ -20,7 +21,7 @@ foreach name $oscillators
   let fall_$name = 0
   let last_$name = 0
   let rate_$name = 0
-  let kick_$name = {$operating}.bound_$name
+  let kick_$name = {$operating}.bound_$name * 0.4
   let estimate_$name = kick_$name
 end
 while busy > 0
@@ -58,14 +59,15 @@ while busy > 0
       let last_$name = 1
     end
     if low_$name = 0
-      let kick_$name = high_$name / 8
+      let kick_$name = high_$name / 4
       let busy = 1
     else
       if high_$name = 0
-        let kick_$name = low_$name * 4
+        let kick_$name = low_$name * 2
         let busy = 1
       else
-        let kick_$name = low_$name * exp(ln(high_$name / low_$name) * rise_$name / (rise_$name - fall_$name))
+        let cube = low_$name^3 + (high_$name^3 - low_$name^3) * rise_$name / (rise_$name - fall_$name)
+        let kick_$name = cube^(1/3)
         if abs(ln(kick_$name / estimate_$name)) > $tolerance
           let busy = 1
         end
