@@ -90,7 +90,7 @@ KICKED_DECK = """\
 .include "{root}/benches/fixture.spice"
 {circuit}
 
-.param max_step=5e-12
+.param max_step={max_step}
 .csparam max_step={{max_step}}
 .csparam stop_time={stop}
 {kick_parameters}
@@ -109,13 +109,14 @@ op
 """
 
 
-def kicked_deck(path, title, header, netlist, root, circuit, oscillators, stop, settings=""):
+def kicked_deck(path, title, header, netlist, root, circuit, oscillators, stop, settings="", max_step="5e-12"):
     """A deck of oscillators named x<name> as the fixture's, each started below its settled swing
-    by the kick search and run to stop, which writes <deck>.raw."""
+    by the kick search and run to stop, which writes <deck>.raw. The 5 ps step is that of every
+    frequency bench; a deck that reads no frequency may take a longer one."""
     kick_parameters, kick_search = kick_search_parts(Path(root) / "benches" / "kick_search.spice")
     path = Path(path)
     path.write_text(KICKED_DECK.format(
         title=title, header=header, netlist=netlist, root=root, circuit=circuit, stop=stop,
         kick_parameters=kick_parameters, kick_search=kick_search, oscillators=" ".join(oscillators),
-        settings=settings, raw=path.with_suffix(".raw").name))
+        settings=settings, raw=path.with_suffix(".raw").name, max_step=max_step))
     return path

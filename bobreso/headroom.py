@@ -22,6 +22,8 @@ TAIL = "xtail"
 # of this bench to 435 ns on the schematic at tt and ss_cold (cells of commit f7604d1), the least
 # margin from 60 to 120 ns read 0.1 to 0.4 mV above that from 120 to 435 ns, in both modes.
 STOP = 120e-9
+# No frequency is read here, so the step is twice that of the frequency benches
+MAX_STEP = "10e-12"
 SETTLED_START = 60e-9
 SETTLED_CYCLES = 30
 
@@ -289,7 +291,8 @@ def bench():
     for role, members in roles.items():
         print(f"{role}: {', '.join(device.path for device in members)}")
     deck = command.kicked_deck(folder / "headroom.sp", "Tail headroom of the core, both modes", values["header"],
-                               values["netlist"], Path.cwd(), circuit(roles), MODES, f"{STOP:.4g}")
+                               values["netlist"], Path.cwd(), circuit(roles), MODES, f"{STOP:.4g}",
+                               max_step=MAX_STEP)
     command.run_ngspice(deck, folder)
     report(post.only_plot(folder / "headroom.raw", "transient"), roles)
 

@@ -11,22 +11,26 @@ what every block does there.
 Crossings
 ---------
 
-We run ten crossings of process, supply, temperature and the resistor and MIM corners:
+We run eleven crossings of process, supply, temperature and the resistor and MIM corners:
 
 - slow and cold: ss, -40 C, 1.62 V, with resistor and MIM both high, and both low
 - fast and hot at low supply: ff, 125 C, 1.62 V, both low, and both high
+- slow and hot with the resistor high: ss, 125 C, 1.62 V, both high (slow_hot_high, added after
+  the review of the step-4 bias found the full-mode tail short of room there)
 - passives against transistors: tt, 27 C, 1.80 V, both high, and both low
 - passives against each other: tt, 1.62 V, resistor high with MIM low and the reverse, each at
   -40 C and at 125 C
 
 The benches are those of the sign-off configuration. The pair, the tail mirror and the clock
-buffer have their block benches, series_cap has the transformer command bench, and the core with
-its load bank and series capacitors has the loop bench. The full-mode tail has a headroom bench
-of its own. ``crossings/bobreso.toml`` holds these corners and benches (kind models, kit sky130)
-and the cases found here as rows (economy_starts, full_starts, spurious_mode_crossings and
-tail_headroom), which signoff judges. CI never runs it. ``make crossings`` runs the 60 runs with ``signoff sim -j $(JOBS)`` into
+buffer have their block benches, gm_bias with the tail mirror has the bias start-up bench,
+series_cap has the transformer command bench, and the core with its load bank and series
+capacitors has the loop bench. The tail has the headroom command bench, which finds its devices by
+the labelled nets of the drawn core. ``crossings/bobreso.toml`` holds these corners and benches
+(kind models, kit sky130), with osc_core as its merged Magic extraction like
+``signoff/bobreso.toml``, and the cases found here as rows, which signoff judges. CI never runs
+it. ``make crossings`` runs the 77 runs with ``signoff sim -j $(JOBS)`` into
 ``build/crossings/runs``, then writes the tables below with ``crossings/tables.py``. The whole
-target took about eleven minutes on five cores, most of it in the loop and headroom benches.
+target took 21 minutes at -j 6 beside other work, most of it in the loop and headroom benches.
 
 signoff accepts a sky130 corner with the resistor and the MIM on different sides, although its
 help page reads "sky130: res and cap both low or high". It refuses only a corner that leaves one
@@ -38,53 +42,56 @@ sections. No stand-in check was needed.
 Results
 -------
 
-Every figure quoted here is from the schematic, in the run named at the head of the tables
-(commit 54fc1fc, started 2026-12-21 03:42 UTC). Note that the loop bench on the schematic has no
-wiring on the drains, while the drawn core carries about 175 fF a drain, for which the bank base
-was trimmed from 1.5 to 1.4 pF. The schematic therefore reads the spur about 0.6 dB high and the
-economy gain about 20% high against the extracted core (compare doc/extraction.rst).
+Every figure quoted here is from the run named at the head of the tables (make crossings on
+commit e8f903d, started 2026-12-21 12:15 UTC). The loop, headroom and bias runs simulate the
+extracted core (with the clock buffer as schematic); the block benches simulate their own cells.
 
 Loop
 ^^^^
 
-- The economy mode starts at every crossing (row economy_starts of crossings/bobreso.toml). The
-  least economy gain at code 0 is 1.35 at fast_hot_high. On the extracted core a scratch run of
-  the loop deck at the same crossing read 1.05, and 0.76 at code 7, which is listed in
-  signoff/pending (economy_codes_hot).
-- The first cut did not start in economy mode at any 125 C crossing (0.74 at fast_hot_high,
-  see doc/failures.rst). The economy current went from 1.5 to 2.2 mA a side and the pair to a
-  low-threshold device, and the case is kept as the row economy_starts.
-- The full mode starts everywhere (row full_starts). Its least gain is 1.09 at fast_hot_low,
-  where the low resistor gives a 47 ohm load and the low MIM raises R_s' to 64 ohm.
-- The spur misses its row on the schematic at slow_cold_high, -5.91 dB. These are the
-  conditions of the locked ss_cold corner, where the extracted core reads -6.49 dB and meets
-  the row. Every other crossing meets it on the schematic as well, the highest being -6.14 dB
-  at slow_cold_low.
+- The full mode keeps a least gain over the eight C_L codes of 1.38 or more at every crossing
+  (row least_code_gain_full), the least at fast_hot_low, where the low resistor and the low MIM
+  meet at 125 C.
+- The economy mode keeps 1.36 or more everywhere but at two res-high hot crossings: 1.15 at
+  fast_hot_high and 1.23 at slow_hot_high (row least_code_gain_econ, listed in signoff/pending).
+  Code 0 reads 1.20 and 1.27 there, so the economy mode starts at every code. The PTAT core of
+  gm_bias follows 1/R and gives least with res high, where the economy load's drain pole is
+  slowest.
+- The spur meets its row at every crossing, the highest being -6.47 dB at slow_cold_high (the
+  locked ss_cold conditions).
 
-Full-mode tail
-^^^^^^^^^^^^^^
+Tail
+^^^^
 
-The headroom bench starts the full-mode oscillator near its settled swing and reads the least
-vds - vdsat of the tail devices over the timed window (row tail_headroom). It is 16 mV at
-slow_cold_high, the locked ss_cold corner, and 15 to 47 mV at the other crossings but one. At
-res_high_cap_low_hot (tt, 125 C, 1.62 V) it is -7 mV: the high resistor drops most across the
-full-mode load while the hot pair needs more gate voltage. This case is listed in
-signoff/pending (tail_headroom_hot). The bench probes the tail's devices by name, so it runs on
-the schematic only.
+The headroom bench starts both modes near their settled swing and reads the least vds - vdsat of
+the tail devices after 60 ns (rows tail_headroom and tail_headroom_econ). The economy tail keeps
+26.5 mV or more at every crossing. The full-mode tail keeps 14 mV or more at every crossing but
+slow_hot_high, where its cascode is 23 mV out of saturation: the high resistor drops most across
+the full-mode load while the slow pair needs the most gate voltage. This case is listed in
+signoff/pending.
+
+Bias block
+^^^^^^^^^^
+
+gm_bias gives an economy reference of 18.7 to 24.6 uA (5.9 to 9.9 uA of it from the PTAT core),
+which sets 4.13 to 5.54 mA of economy tail in all, and 7.57 to 8.27 mA in full mode. Both start
+within 1.3 us of a 1 us supply ramp and follow a 200 us ramp. With iref open the tail carries at
+most 0.09 uA.
 
 Cross-coupled pair
 ^^^^^^^^^^^^^^^^^^
 
-The bench feeds the pair from ideal tails of 2.2 and 5.2 mA. The economy gm spans 33.4 to
-47.9 mS and the full gm 64.7 to 89.1 mS, and the drain capacitance stays within 181 to 283 fF.
-With the high resistor the full-mode drain sits at 1.20 to 1.23 V, a drop of 0.40 to 0.42 V.
+The bench feeds the pair from ideal tails at the mirror's nominal currents. The economy gm spans
+33.1 to 47.9 mS and the full gm 63.1 to 88.8 mS, and the drain capacitance stays within 183 to
+249 fF. The full-mode drain sits at 1.04 V at slow_hot_high and at up to 1.38 V with the low
+resistor.
 
 Tail mirror
 ^^^^^^^^^^^
 
-The mirror works at every crossing. It gives 5.40 to 5.52 mA in full mode and 2.28 to 2.34 mA in
-economy, its least static saturation margin with the outputs at 0.3 V is 15 mV
-(res_high_cap_low_hot), and it starts within 4.4 us.
+The mirror block bench takes 20 uA straight into its reference, without gm_bias. It gives 4.14 to
+4.27 mA in full mode and 2.28 to 2.35 mA in economy, its least static saturation margin with the
+outputs at 0.3 V is 9 mV (slow_hot_high), and it starts within 4.3 us.
 
 Clock buffer
 ^^^^^^^^^^^^
@@ -96,25 +103,19 @@ and the input capacitance within 16 to 19 fF.
 Series capacitors
 ^^^^^^^^^^^^^^^^^
 
-C_s follows the MIM corner alone: 1.976 pF high and 1.538 pF low, which give R_s' of about 41.4
-and 64.4 ohm and move f_s' by -196 and +186 ppm against the typical. The computed network agrees
-with ngspice within 0.075% and 3.7 ppm. The shift of f_s' is larger than the 170 ppm that the
-frequency budget allots to the MIM spread. The resistor corner moves only the pad bias (168 to
-262 kohm).
+C_s follows the MIM corner alone: R_s' of 41.4 to 64.4 ohm, which moves f_s' by -196 and +186 ppm
+against the typical. The computed network agrees with ngspice within 0.075% and 3.7 ppm. The
+shift of f_s' is larger than the 170 ppm that the frequency budget allots to the MIM spread. The
+resistor corner moves only the pad bias (168 to 262 kohm).
 
 Open points
 -----------
 
-- The full-mode tail leaves saturation by 7 mV at tt, 125 C, 1.62 V with res high and cap low.
-- On the extracted core the economy mode does not start at code 7 at 125 C with tt or ff
-  transistors.
-- The spur reads -5.91 dB on the schematic at slow_cold_high, which the drawn core's wiring
-  brings to -6.49 dB.
-- The full-mode gain at fast_hot_low is 9% above 1.
+- The economy least gain over the codes is 1.15 at fast_hot_high and 1.23 at slow_hot_high.
+- The full-mode tail leaves saturation by 23 mV at slow_hot_high.
 - The MIM spread moves f_s' by up to 196 ppm.
 
-Not run at the crossings: the osc, startup, push, tempco and duty benches, mismatch, and the
-extracted core (but for the scratch loop runs named above).
+Not run at the crossings: the osc, startup, push, tempco and duty benches, and mismatch.
 
 Figures
 -------
