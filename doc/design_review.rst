@@ -262,7 +262,10 @@ schematic, but no loop or frequency run (D1 to D5).
        an nfet gated by the pin, and a clamp pulls the reference to vss while the pin is low,
        because leakage of the wide PTAT device otherwise reached 7.9 uA of tail at ss_hot.
      - bias_startup rows bias_open_reference and bias_open_tail at every corner;
-       benches/iref_open.sp
+       benches/iref_open.sp (make review-cases on commit 5f8fcc1, extracted core: with the pin
+       open, clk rests at 0 V and the IP draws 0.37 mA at slow_cold_high and 0.44 mA at
+       fast_hot_high, the clock buffer's own bias; once connected, 4.3 and 7.8 mA at
+       slow_cold_high)
      - yes
    * - B5
      - A start-up bench with the oscillating core takes microseconds a run, and with iref present
@@ -282,10 +285,13 @@ schematic, but no loop or frequency run (D1 to D5).
        high: a cascode 215 mV out of saturation). The PTAT mirror also took tens of ns to turn
        off.
      - medium
-     - A pfet now pulls the PTAT and share mirrors off at once in full mode. The vcasb charge
-       sharing is not mended: the mode pin is a static strap, as the datasheet states, and the
-       core settles into the full-mode swing after the switch (benches/mode_switch.sp).
-     - benches/mode_switch.sp outside CI
+     - A pfet now pulls the PTAT mirror off at once in full mode. The vcasb charge sharing is
+       not mended: the mode pin is a static strap, as the datasheet states. On the extracted
+       core at tt, 125 C, 1.62 V, res high, cap low the oscillation goes on through the switch,
+       from 0.29 V of economy drain swing to 0.37 V 700 ns later and still growing, while the
+       sources dip to 0.20 V during the switch against 0.27 V settled (make review-cases on
+       commit 5f8fcc1).
+     - benches/mode_switch.sp (make review-cases), outside CI
      - yes
    * - D2
      - Full mode at ss, 125 C, 1.62 V, res high: the sources dip to 0.24 V at the settled swing

@@ -6,10 +6,12 @@ sources by an off-die FBAR, reached through on-die series MIM capacitors. The se
 work as a capacitive transformer: they lift the compound motional resistance from 1 ohm to about
 51 ohm and the series resonance to f_s' = 606.431 MHz, so a pair of a few milliamperes loads the
 resonator to about half its unloaded Q. A switched MIM bank on the drains holds down the
-spurious mode above f_p, a cascoded mirror sets the tail current (2.2 mA a side in economy,
-5.2 mA in full) and carries the mode pin, and a CML-to-CMOS buffer drives the clock. The core
-(pair, series capacitors, bank and mirror) is drawn in Magic, and every bench simulates its
-extraction. A Verilog-A model of the core, with its parameters taken from block runs at each
+spurious mode above f_p, a cascoded mirror sets the tail current and carries the mode pin, and a
+CML-to-CMOS buffer drives the clock. A bias block, gm_bias, feeds the mirror's reference: in full
+mode a copy of iref (3.9 mA a side at tt), in economy a third of iref plus a PTAT current, so the
+economy tail rises with temperature where the pair's gm falls (2.3 mA a side at tt, 2.1 to 2.8 mA
+over the corners). The core (pair, series capacitors, bank, bias and mirror) is drawn in Magic,
+and every bench simulates its extraction. A Verilog-A model of the core, with its parameters taken from block runs at each
 corner, runs the start-up from a 100 uV kick, which is too long for the transistors.
 
 ```
@@ -23,9 +25,9 @@ corner, runs the start-up from a 100 uV kick, which is too long for the transist
                 |       /      \           |
         sp -----+-||--xa==[FBAR]==xb--||---+----- sn  series_cap, 1.75 pF a side, pads biased
                 |  C_s                C_s  |          through about 200 kohm
-              tail                       tail         tail_mirror: 20 uA in, mode pin
-                |                          |
-        vss ----+--------------------------+---- vss
+              tail                       tail         tail_mirror, mode pin; its reference from
+                |                          |          gm_bias: iref copy in full, iref/3 + PTAT
+        vss ----+--------------------------+---- vss  in economy
 ```
 
 ## Pins
@@ -34,9 +36,9 @@ corner, runs the start-up from a 100 uV kick, which is too long for the transist
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
-| iref | input | 20 uA reference current, sunk by the pin |
+| iref | input | 20 uA reference current, sunk by the pin; open, every tail is off |
 | full | input | static strap: 1 selects full mode, 0 economy mode |
-| cl[2:0] | input | C_L code, 50 fF a step on each drain; 0 is the default |
+| cl[2:0] | input | C_L code, 6.25 fF a step on each drain; 0 is the default |
 | xa, xb | analog | resonator terminals, behind the on-die C_s |
 | clk | output | CMOS clock into 50 fF |
 
@@ -159,7 +161,7 @@ configurations, so the last line it prints is the verdict of signoff/osc_core.to
 verdict of signoff/bobreso.toml stands above it.
 
 ```
-make sim       # the whole IP at the typical corner, both modes (signoff sim, bench osc)
+make sim       # the whole IP at the typical corner, both modes (signoff sim, bench osc); builds the layout and model first
 make layout    # draws osc_core and writes build/layout/osc_core.gds and its extraction
 make model     # compiles model/bobreso_core.va with OpenVAF into build/model/bobreso_core.osdi
 make test      # the model, unit tests, the layout, then signoff run on both configurations
@@ -169,7 +171,8 @@ Targets outside CI, whose results are recorded in doc/:
 
 | Target | What it runs |
 |---|---|
-| `make crossings` | each block's shortest bench and the tail headroom at ten crossings of process, supply, temperature and passives (doc/crossings.rst) |
+| `make crossings` | each block's shortest bench, the broken loop, the tail headroom and the bias start-up at eleven crossings of process, supply, temperature and passives, on the drawn core (doc/crossings.rst) |
+| `make review-cases` | a mode switch from economy to full while running, and an open iref pin then connected (doc/design_review.rst) |
 | `make warp` | osc at 2.5 and 5 ps of maximum step |
 | `make warp-push` | push and tempco at 5 and 10 ps, whose differences the step must not move |
 | `make loop-map` | the broken loop at the four corners |
@@ -179,11 +182,11 @@ Targets outside CI, whose results are recorded in doc/:
 
 | Folder | Content |
 |---|---|
-| cells/ | one block a file: cross_pair, series_cap, load_bank, tail_mirror, clock_buffer, osc_core, bobreso and the estimated wire loads outside the drawn core |
-| layout/ | the Magic script that draws osc_core |
+| cells/ | one block a file: cross_pair, series_cap, load_bank, gm_bias, tail_mirror, clock_buffer, osc_core, bobreso and the estimated wire loads outside the drawn core |
+| layout/ | the Magic script that draws osc_core, and the script of its picture |
 | model/ | the Verilog-A model of the core |
 | benches/ | ngspice decks, the shared resonator with its package, the kick search, and the block benches |
-| bobreso/ | Python: the transformer computation, the measurements of the benches, and the command benches of the model and the noise estimate |
+| bobreso/ | Python: the transformer computation, the measurements of the benches, and the command benches of the model, the noise estimate and the tail headroom |
 | crossings/ | the configuration of the crossings and the script that tabulates them |
 | tests/ | pytest, with the inputs it writes itself in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the configurations, the locked limits, the open items and the recorded attempts |

@@ -3,9 +3,11 @@
 Bobreso is a 600 MHz series-resonance FBAR oscillator for SKY130. It holds its frequency to the
 off-die resonator's compound series resonance, f_s' = 606.431 MHz with the drawn 1.75 pF series
 capacitors, from -40 to 125 C and over 1.62 to 1.98 V. A mode pin selects the full mode, for the
-lowest phase noise, or the economy mode, which takes 0.42 of the full-mode core current.
+lowest phase noise, or the economy mode, which takes 0.58 of the full-mode core current at tt. In
+economy mode the tail current rises with temperature, from a bias block that adds a PTAT current
+to a third of the reference, so the start-up loop gain holds at 125 C.
 
-The core (pair, series capacitors, load bank and tail mirror) is drawn. Every figure below comes
+The core (pair, series capacitors, load bank, bias block and tail mirror) is drawn. Every figure below comes
 from `signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit f2d08a1
 (2026-12-21), on the core's C-only extraction, with the clock buffer as a schematic and
 estimated wire loads outside the core. The Source column of the table says where each figure
@@ -19,9 +21,9 @@ the tail mirror and the extracted core at each corner (doc/model.rst).
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
-| iref | input | 20 uA reference current, sunk by the pin |
+| iref | input | 20 uA reference current, sunk by the pin; left open, every tail is off |
 | full | input | static strap: 1 selects full mode, 0 economy mode |
-| cl[2:0] | input | static strap: C_L code, 50 fF a step on each drain; 0 is the default |
+| cl[2:0] | input | static strap: C_L code, 6.25 fF a step on each drain; 0 is the default |
 | xa, xb | analog | resonator terminals, behind the on-die C_s |
 | clk | output | CMOS clock into 50 fF |
 
@@ -34,9 +36,9 @@ the tail mirror and the extracted core at each corner (doc/model.rst).
 | Reference current | 20 uA into iref |
 | Resonator | mBVD, C0 = 5.3 pF, Rm = 1 ohm, Q = 2000 at 600 MHz, with 0.5 nH and 0.2 pF per pin |
 | Output load | 50 fF |
-| C_L code | 0 (default) to 7; see the known limits for economy mode at 125 C |
-| Core current | 2.2 mA a side in economy, 5.2 mA in full |
-| Core area | 75,366 um2 (drawn osc_core) |
+| C_L code | 0 (default) to 7 |
+| Core current at tt | 2.3 mA a side in economy (2.1 to 2.8 mA over the corners), 3.9 mA in full |
+| Core area | 90,864 um2 (drawn osc_core) |
 
 ## Specification
 
@@ -116,20 +118,16 @@ model then runs on to its settled swing, which it reaches 90% of 11.7 us after t
 
 ## Known limits of this release
 
-- The economy loop gain is below the required 2: 1.30 at ss_hot on the extracted core, after
-  three recorded attempts (doc/loop_window.rst).
-- For the same reason the economy start-up at ss_hot takes 27.2 us to 90% of the settled
-  swing on the model, above the required 20 us. The model grows there at the rate of the
-  transistors (growth over 300 cycles 1.26 against 1.31).
-- On the extracted core at 125 C with tt or ff transistors, the economy loop gain at C_L code 7
-  falls below 1 (0.76 at ff with res and cap high), so the economy mode should be used at the
-  lower codes there. Code 0 stays above 1 (1.05).
-- The full-mode tail headroom is checked on the schematic only, because the extracted netlist
-  does not keep the tail's device names. It is 16 mV at ss, -40 C, 1.62 V, and the tail leaves
-  saturation by 7 mV at tt, 125 C, 1.62 V with res high and cap low (doc/crossings.rst).
-- The schematic of the core, which has no drain wiring, reads the spurious mode at -5.91 dB at
-  ss, -40 C, 1.62 V with res and cap high, above the -6 dB limit. The drawn core reads -6.49 dB
-  there (doc/crossings.rst).
+- The economy loop gain at code 0 is below the required 2 at every locked corner (worst at
+  ss_hot), after three recorded attempts and a fourth with the bias block (signoff/attempts).
+- At ff and at ss, 125 C, 1.62 V with res and cap high, the least economy loop gain over the C_L
+  codes is 1.15 and 1.23, below the project's aim of 1.3, though above 1 at every code
+  (doc/crossings.rst).
+- At ss, 125 C, 1.62 V with res and cap high, the full-mode tail cascode leaves saturation by
+  23 mV at the bottom of the swing (doc/crossings.rst).
 - The model's drain swing is 38 to 50% below that of the transistors, so it serves frequency
   and start-up time but not amplitude.
-- The mode pin is a static strap. A mode change while the clock runs is not characterised.
+- The mode pin is a static strap. Switched from economy to full while running, the tail
+  overshoots for some tens of ns before the full-mode swing builds up (doc/design_review.rst).
+- The full-mode tail current follows the supply by about 18%/V on average (26%/V at ss, -40 C),
+  because the copy of iref in the bias block has no cascode.

@@ -124,5 +124,47 @@ The economy reference was first set to 21.5 uA at tt. On the schematic the econo
 left saturation at tt, 125 C, 1.62 V, res high, cap low (cascode margin -17 mV), so it was set
 to 20.4 uA (2.25 mA a side), which gave +59 mV there and 23 mV at ss, -40 C.
 
-Economy takes 2.25 / 3.9 = 0.58 of the full-mode core current at tt. A third would need about
-1.3 mA a side in economy, where the map above gives a code-7 gain near 1 at tt.
+## After the first cut
+
+- The economy reference was first set to 21.5 uA at tt from the PTAT core alone. The economy tail
+  then left saturation at 125 C (cascode margin -17 mV at tt, 125 C, 1.62 V, res high, cap low
+  on the schematic, -108 mV at ss_hot at 31 uA), because the cascode gate follows the reference.
+  It is now a third of iref plus the PTAT core, 21 uA at tt (2.3 mA a side).
+- With iref open the wide PTAT device leaked into the reference at 125 C. The PTAT path is now
+  opened by the pin itself and a clamp holds the reference at vss (doc/failures.rst).
+- A second share, iref times a resistor less a gate voltage over another resistor, rises with
+  res high, with temperature and at ff, where the PTAT core falls short. Built on the drawn core
+  (commit 8a11078) it lifted the least economy gain over the codes to 1.50 at ff and
+  1.52 at ss, 125 C, 1.62 V, res and cap high, but took the economy tail 30 to 86 mV out of
+  saturation at the res-high hot crossings and the spur to -5.75 dB at ss, 125 C, res and cap
+  high. Between the gain and the headroom there is no window at ss, 125 C, res high, since both
+  bind near 22 uA, so the share was removed.
+- Wider cascodes and a resistor under vtri were tried for the full-mode headroom at ss, 125 C,
+  1.62 V, res high and lost margin (doc/failures.rst).
+
+## Figures on the extracted core
+
+The eleven crossings, from make crossings on commit e8f903d (doc/crossings_tables.rst):
+
+| crossing | least economy gain | least full gain | highest spur | tail margin full / economy |
+|---|---|---|---|---|
+| ss, -40 C, 1.62 V, res and cap high | 1.64 | 2.41 | -6.47 dB | 20.0 / 26.5 mV |
+| ss, -40 C, 1.62 V, res and cap low | 1.80 | 1.64 | -7.07 dB | 24.0 / 27.7 mV |
+| ff, 125 C, 1.62 V, res and cap low | 1.43 | 1.38 | -8.39 dB | 47.1 / 56.3 mV |
+| ff, 125 C, 1.62 V, res and cap high | 1.15 | 1.85 | -7.65 dB | 43.3 / 55.1 mV |
+| ss, 125 C, 1.62 V, res and cap high | 1.23 | 1.94 | -6.79 dB | -23.2 / 49.7 mV |
+| tt, 27 C, res and cap high | 1.50 | 2.25 | -6.90 dB | 40.0 / 45.9 mV |
+| tt, 27 C, res and cap low | 1.69 | 1.55 | -7.55 dB | 42.7 / 47.3 mV |
+| tt, -40 C, 1.62 V, res high, cap low | 1.68 | 1.99 | -7.10 dB | 25.4 / 29.6 mV |
+| tt, 125 C, 1.62 V, res high, cap low | 1.36 | 1.73 | -7.53 dB | 13.6 / 51.1 mV |
+| tt, -40 C, 1.62 V, res low, cap high | 1.85 | 2.09 | -7.08 dB | 27.2 / 31.3 mV |
+| tt, 125 C, 1.62 V, res low, cap high | 1.48 | 1.73 | -7.54 dB | 43.5 / 55.5 mV |
+
+The locked corners are in the README's results, from the clean-clone CI run it names.
+
+Economy takes 2.3 / 3.9 = 0.58 of the full-mode core current at tt. A third would need about
+1.3 mA a side in economy, where the map above gives a code-7 gain near 1.1 at tt (extrapolated
+from 20 to 26 uA), so the ratio closest to a third that holds the starts is kept.
+
+loop_gain_econ stays out of reach: 1.49 at ss_hot on the extracted core of this attempt's first
+cut (commit b02a3b1, loop bench), against 1.30 in attempt 3.
