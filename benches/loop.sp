@@ -82,25 +82,28 @@ xfull7 broken_loop full=1 code=7
 .control
 set num_threads=1
 set filetype=binary
-* Each of the three analyses below solves the operating point afresh, so it goes straight to
-* source stepping. On this deck at tt (extracted core, ngspice alone) dynamic gmin stepping
-* took 48 s and source stepping 13 s.
-option noopiter gminsteps=0
-op
-* pad and drain levels
+* Each sweep solves the operating point afresh, so it goes straight to source stepping. On this
+* deck at tt (extracted core, ngspice alone) dynamic gmin stepping took 48 s and source stepping
+* 13 s. The first sweep keeps its operating point as plot op1 for the levels below.
+option noopiter gminsteps=0 keepopinfo
+
+* NEAR F_S', THEN THE WHOLE BAND
+* Against gmin stepping, 10 kHz steps over 602 to 610 MHz and 100 points a decade (commit
+* 6c179a1), this deck moved every gain by at most 0.18% and read every spur at most 0.019 dB
+* lower, all 16 of each at tt and ss_cold on the extracted core (signoff sim loop). The main
+* crossings lay within 605.4 to 606.2 MHz there, and post fails one outside the fine sweep.
+ac lin 201 604.5e6 608.5e6
+write loop_fine.raw
+
+* PAD AND DRAIN LEVELS
+setplot op1
 echo "xa_dc_econ_v = $&v(xecon0.xa_a)"
 echo "xb_dc_econ_v = $&v(xecon0.xb_a)"
 echo "xa_dc_full_v = $&v(xfull0.xa_a)"
 echo "xb_dc_full_v = $&v(xfull0.xb_a)"
 echo "drain_dc_econ_v = $&v(xecon0.dp_a)"
 echo "drain_dc_full_v = $&v(xfull0.dp_a)"
-* NEAR F_S', THEN THE WHOLE BAND
-* Against gmin stepping, 10 kHz steps over 602 to 610 MHz and 100 points a decade (commit
-* 6c179a1), this deck read every gain at most 0.21% lower and every spur at most 0.019 dB lower,
-* all 16 of each at tt and ss_cold on the extracted core (signoff sim loop). The main crossings
-* lay within 605.4 to 606.2 MHz there, and post fails one outside the fine sweep.
-ac lin 201 604.5e6 608.5e6
-write loop_fine.raw
+
 ac dec 25 100e6 20e9
 write loop_wide.raw
 .endc
