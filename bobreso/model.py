@@ -405,8 +405,11 @@ ikick dp dn pwl(0 0 1n 0 1.01n 0.3u)
 .control
 set num_threads=1
 set filetype=binary
+* A maximum step of 10 ps rather than 5 ps moved the time to 90% by 0.02% and the growth figure
+* by 0.01%, at tt and ss_hot (this deck over 32 us with the fitted parameters, commit 954d1c1),
+* in about half the time.
 option interp
-tran 0.1n {stop} 0 5p
+tran 0.1n {stop} 0 10p
 write {name}.raw
 .endc
 .end
