@@ -68,7 +68,7 @@ and the mismatch rows over 16 fixed-seed samples at tt.
 | model frequency against the transistors, economy mode | at most 200 | 103.22 | ppm | ff_cold | model and transistors, extracted core with the buffer schematic | met on the schematic |
 | computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | series capacitors, schematic | met |
 | computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | series capacitors, schematic | met |
-| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -153.18 | dBc/Hz | ss_hot | extracted core with the buffer schematic, estimate from .noise | met on the schematic (stretch) |
+| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -148.01 | dBc/Hz | ss_hot | extracted core with the buffer schematic, estimate from .noise, flicker corner from the pair schematic (`signoff sim` on commit 0530e1a) | met on the schematic (stretch) |
 | envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0051 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
 | envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.48243 | % | tt | extracted core with the buffer schematic | met on the schematic |
 | envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0197 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
@@ -78,9 +78,22 @@ and the mismatch rows over 16 fixed-seed samples at tt.
 The phase-noise row is an estimate, not a periodic noise analysis, which ngspice does not have.
 It is Leeson's formula over the white noise of a .noise run of the opened loop at the
 zero-phase crossing, with the loaded Q from the phase slope of the same loop and the carrier
-from a short transient of the full-mode oscillator. The flicker corner is left out. The poly
-load resistors make their full thermal noise in that run (a lone res_high_po reads 1.000 of
-4kTR), and they give about 10% of the output noise at tt.
+from a short transient of the full-mode oscillator. The flicker term multiplies it by
+(1 + f_c/f_m), where f_c is the frequency at which the 1/f drain noise of one pair device meets
+its white drain noise, from a .noise run of the pair and tail mirror schematics at the
+full-mode bias. The poly load resistors make their full thermal noise in the loop run (a lone
+res_high_po reads 1.000 of 4kTR), and they give about 10% of the output noise at tt.
+
+The phase-noise figures below come from `signoff sim signoff/bobreso.toml noise` at the four
+corners on commit 0530e1a, after the CI run named above, on the extracted core with the buffer
+schematic.
+
+| Corner | Flicker corner f_c (kHz) | White floor at 100 kHz (dBc/Hz) | With flicker at 100 kHz (dBc/Hz) |
+|---|---|---|---|
+| tt | 244 | -157.19 | -151.83 |
+| ss_cold | 286 | -158.50 | -152.63 |
+| ss_hot | 227 | -153.16 | -148.01 |
+| ff_cold | 281 | -158.44 | -152.63 |
 
 The drawn core's own configuration, signoff/osc_core.toml, ends SIGNOFF PASS in the same run:
 zero DRC errors in Magic and KLayout, LVS matched, spurious_mode_drawn met with -6.49 dB at
