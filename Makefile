@@ -14,12 +14,13 @@ unit:
 	python3 -m pytest -q tests
 
 # The drawn core's own configuration (DRC, LVS, four loop runs and the bank_contact fault) runs on
-# one core beside the whole IP on seven.
+# one core beside the whole IP on all eight. It needs a few CPU-minutes, and with seven the whole
+# IP would leave a core idle for the rest of its run once it is done.
 signoff: layout model
 	mkdir -p build
 	status=0; \
 	signoff run signoff/osc_core.toml -j 1 > build/osc_core.signoff.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG) -j 7 || status=1; \
+	signoff run $(CONFIG) -j 8 || status=1; \
 	wait $$core || status=1; \
 	cat build/osc_core.signoff.log; \
 	exit $$status
