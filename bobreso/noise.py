@@ -104,12 +104,13 @@ PAIR_DECK = """\
 Bobreso pair device noise at its full-mode bias
 .include "{header}"
 .include "{cells}/cross_pair.spice"
+.include "{cells}/gm_bias.spice"
 .include "{cells}/tail_mirror.spice"
 * Sparse 1.3, because ngspice refuses .noise under the header's KLU
 .option sparse
 
 * PAIR AND TAIL
-* The mirror sets the current as in the core, and each gate takes its level from the opposite
+* The bias block and the mirror set the current as in the core, and each gate takes its level from the opposite
 * drain. Gates and sources are held at AC ground from 1 Hz up, so each drain carries its own
 * device's noise current into the load alone.
 vsupply vdd 0 {{vdd}}
@@ -117,7 +118,8 @@ vfull full 0 {{vdd}}
 iref vdd iref 20u
 rref vdd iref 5meg
 xpair vdd 0 full dp dn gp gn sp sn cross_pair
-xtail vdd 0 iref full sp sn tail_mirror
+xbias vdd 0 iref full reference gm_bias
+xtail vdd 0 reference full sp sn tail_mirror
 lbias_p dn gp 1k
 lbias_n dp gn 1k
 cground_p gp ground_p 1
