@@ -17,6 +17,8 @@ release reads the spur about 0.5 dB higher than the drawn core.
 Runs: ``signoff sim signoff/bobreso.toml osc loop startup push --schematic --corner
 tt,ss_cold,ss_hot,ff_cold`` on commit 54fc1fc for the schematic, and the .ci/run on a clean clone
 of commit 92c3585 for the extracted core. The benches are the same in both, and the supply
-current rows hold at tt alone.
+current rows hold at tt alone. These runs are of the attempt-3 core, before gm_bias, the new
+loads and the smaller bank steps. They were not repeated for this design, whose figures come from
+the extracted core alone (README, doc/crossings.rst).
 
 .. include:: extraction_table.rst

@@ -20,11 +20,12 @@ the start-up from a 100 uV kick.
 Parameters
 ----------
 
-No parameter is typed in. Each command bench (``model`` and ``model_startup``) finds them at its
+No parameter is typed in. Each command bench (``model``, ``model_startup`` and ``model_growth``) finds them at its
 own corner before it runs the model:
 
-- The pair and the tail mirror (cells/cross_pair.spice and cells/tail_mirror.spice) are simulated
-  together at their operating point in each mode, which gives g_m, g_ds and I_T of the pair.
+- The pair, the bias block and the tail mirror (cells/cross_pair.spice, cells/gm_bias.spice and
+  cells/tail_mirror.spice) are simulated together at their operating point in each mode, which
+  gives g_m, g_ds and I_T of the pair.
 - The extracted core, with the clock buffer and the wire loads, is probed at f_s' and at twice
   f_s'. The impedance at one pad, with both drains and the other pad at AC ground, is C_s in series
   with the source node, where each device looks in as a common-gate stage. Its real parts at the
@@ -50,8 +51,10 @@ Agreement with the transistors
 model (both modes, 1.5 us, timed from 1.1 us) in two decks with one integration method and a
 maximum step of 5 ps, and prints the difference of the two frequencies. ``model_startup`` kicks
 the economy model with the startup bench's 0.3 uA step between the drains (about 100 uV), runs
-32 us, and gives the time from the kick to 90% of the settled motional current. It also prints
-the startup bench's growth figure over the same 580 ns, for comparison with the transistors.
+32 us at a maximum step of 10 ps (no frequency is read there), and gives the time from the kick
+to 90% of the settled motional current. It also prints the startup bench's growth figure over the
+same 580 ns, for comparison with the transistors. ``model_growth`` runs only those 580 ns, so a
+planted fault in the load reaches the model in seconds (row startup_growth_model).
 
 The table is written by doc/model_table.py from the logs of the .ci/run on a clean clone of
 commit f2d08a1.
