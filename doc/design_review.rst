@@ -226,10 +226,10 @@ schematic, but no loop or frequency run (D1 to D5).
      - A bias that holds gm at its tt value lowers the cold current, so the upper economy codes
        and startup_model fall at tt and the cold corners.
      - high
-     - The economy reference is half a copy of iref and half the PTAT core, so it falls only
-       to 17.7 uA at ss_cold against 20.4 uA at tt, and the code step is an eighth of attempt
-       3's. The least economy gain over the codes is 1.55 at ss_cold and 1.60 at tt on the
-       extracted core.
+     - The economy reference is about half a copy of iref and half the PTAT core, so it falls
+       only to 18.8 uA at ss_cold against 21.7 uA at tt, and the code step is an eighth of
+       attempt 3's. The least economy gain over the codes is 1.64 at ss_cold and 1.69 at tt on
+       the extracted core (README run).
      - loop bench at every corner (rows least_code_gain_econ and least_code_gain_full);
        model_startup at every corner; make crossings
      - yes
@@ -239,8 +239,8 @@ schematic, but no loop or frequency run (D1 to D5).
      - high
      - The share is off in full mode, where the tail takes a 1:1 copy of iref. Full mode takes
        its margin from a load 1.41 times larger with 0.75 of the current, which holds the drop.
-       On the extracted core the full-mode tail keeps 14.6 mV at the res-high hot crossing and
-       41 mV at ss_hot.
+       On the extracted core the full-mode tail keeps 13.6 mV at tt, 125 C, 1.62 V, res high,
+       cap low and 40.9 mV at ss_hot (make crossings and the README run).
      - headroom bench on the extracted core, both modes, at every corner (rows tail_headroom_full
        and tail_headroom_econ) and in make crossings; benches/mode_switch.sp
      - yes

@@ -45,111 +45,141 @@ corner, runs the start-up from a 100 uV kick, which is too long for the transist
 ## Results
 
 The table below is spec/table.md of `signoff run signoff/bobreso.toml` in the .ci/run on a clean
-clone of commit f2d08a1, with an empty HOME and shared/ beside it, copied as the command wrote
+clone of commit 3da738d, with an empty HOME and shared/ beside it, copied as the command wrote
 it. Every bench simulates the extracted core (the C-only extraction of the drawn osc_core). The
 clock buffer is not drawn and stays a schematic with its estimated wire loads, so signoff marks
-each row whose bench holds the buffer as "on the schematic". The two model rows and
-startup_model come from the Verilog-A model, whose parameters each bench takes from its own
-runs of the pair, the tail mirror and the extracted core at the corner (doc/model.rst). The run
-ended SIGNOFF OPEN for signoff/bobreso.toml, every failing item being on signoff/pending, and
-SIGNOFF PASS for signoff/osc_core.toml (zero DRC errors in Magic and KLayout, LVS matched,
-spurious_mode_drawn -6.49 dB at ss_cold, and the three planted faults caught).
+each row whose bench holds the buffer as "on the schematic". The bias start-up rows simulate the
+gm_bias and tail_mirror schematics alone. The model rows come from the Verilog-A model, whose
+parameters each bench takes from its own runs of the pair, the bias block, the tail mirror and
+the extracted core at the corner (doc/model.rst). signoff/osc_core.toml ended SIGNOFF PASS in the
+same run (zero DRC errors in Magic and KLayout, LVS matched, spurious_mode_drawn met, the
+bank_contact fault caught). signoff/bobreso.toml ended SIGNOFF FAIL, with every row met but
+loop_gain_econ, which the lock lists as out of reach, and all three of its planted faults caught.
+That row had no row in signoff/pending then, and has one since (the only change after that run
+besides the docs), so the run as committed ends SIGNOFF OPEN, which was not confirmed by a second
+whole run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 580.96 | ppm | tt | 580.96 | 580.96 | met on the schematic |
-| output clock frequency against the computed f_s', full mode | at most 3000 | 959.3 | ppm | ss_cold | 302.73 | 959.3 | met on the schematic |
-| oscillation frequency against the computed f_s', full mode | at most 3000 | 959.2 | ppm | ss_cold | 303.86 | 959.2 | met on the schematic |
-| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2171.8 | ppm | ss_cold | 916.57 | 2171.8 | met on the schematic |
-| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 110.18 | ppm/V | ss_cold | 24.42 | 110.18 | met on the schematic |
-| frequency span over -40 to 125 C, full mode | at most 1000 | 94.157 | ppm | ss_cold | 30.445 | 94.157 | met on the schematic |
-| frequency span over -40 to 125 C, economy mode | at most 1000 | 193.07 | ppm | ss_cold | 88.847 | 193.07 | met on the schematic |
-| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.3 |  | ss_hot | 1.3 | 1.6811 | missed |
-| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4875 | dB | ss_cold | -7.944 | -6.4875 | met |
-| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 27.212 | us | ss_hot | 6.7858 | 27.212 | missed on the schematic |
-| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.3145 |  | ss_hot | 1.3145 | 2.6407 | met on the schematic |
-| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.507 | % | tt sample 15 | 48.544 | 52.507 | met on the schematic |
-| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 53.997 | % | tt sample 15 | 48.002 | 53.997 | met on the schematic |
-| output duty cycle, full mode | at least 45, at most 55 | 50.885 | % | ss_hot | 49.603 | 50.885 | met on the schematic |
-| output duty cycle, economy mode | at least 45, at most 55 | 50.908 | % | ss_hot | 49.653 | 50.908 | met on the schematic |
-| supply current at 1.8 V, 27 C, full mode | at most 13 | 11.646 | mA | tt | 11.646 | 11.646 | met on the schematic |
-| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.4389 | mA | tt | 5.4389 | 5.4389 | met on the schematic |
-| model frequency against the transistors, full mode | at most 200 | 62.428 | ppm | ss_cold | 25.432 | 62.428 | met on the schematic |
-| model frequency against the transistors, economy mode | at most 200 | 103.22 | ppm | ff_cold | 10.599 | 103.22 | met on the schematic |
+| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 801.65 | ppm | tt | 801.65 | 801.65 | met on the schematic |
+| output clock frequency against the computed f_s', full mode | at most 3000 | 1276.2 | ppm | ss_cold | 449.39 | 1276.2 | met on the schematic |
+| oscillation frequency against the computed f_s', full mode | at most 3000 | 1276.3 | ppm | ss_cold | 453.37 | 1276.3 | met on the schematic |
+| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2216.4 | ppm | ss_cold | 895.15 | 2216.4 | met on the schematic |
+| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 81.156 | ppm/V | ss_cold | 46.175 | 81.156 | met on the schematic |
+| frequency span over -40 to 125 C, full mode | at most 1000 | 140.94 | ppm | ss_cold | 50.65 | 140.94 | met on the schematic |
+| frequency span over -40 to 125 C, economy mode | at most 1000 | 191.18 | ppm | ss_cold | 80.527 | 191.18 | met on the schematic |
+| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.5674 |  | ss_hot | 1.5674 | 1.7339 | missed |
+| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4774 | dB | ss_cold | -7.4907 | -6.4774 | met |
+| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.4 | us | ss_hot | 5.7714 | 13.4 | met on the schematic |
+| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.588 |  | ss_hot | 1.588 | 2.847 | met on the schematic |
+| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.911 | % | tt sample 15 | 48.358 | 52.911 | met on the schematic |
+| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 48.247 | % | tt sample 2 | 48.247 | 51.741 | met on the schematic |
+| output duty cycle, full mode | at least 45, at most 55 | 50.907 | % | ss_hot | 49.654 | 50.907 | met on the schematic |
+| output duty cycle, economy mode | at least 45, at most 55 | 50.924 | % | ss_hot | 49.717 | 50.924 | met on the schematic |
+| supply current at 1.8 V, 27 C, full mode | at most 13 | 8.9376 | mA | tt | 8.9376 | 8.9376 | met on the schematic |
+| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.382 | mA | tt | 5.382 | 5.382 | met on the schematic |
+| model frequency against the transistors, full mode | at most 200 | 33.31 | ppm | ss_hot | 14.518 | 33.31 | met on the schematic |
+| model frequency against the transistors, economy mode | at most 200 | 55.399 | ppm | ss_hot | 11.133 | 55.399 | met on the schematic |
 | computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | 0.0533 | 0.07413 | met |
 | computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | 2.683 | 3.678 | met |
-| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -153.18 | dBc/Hz | ss_hot | -158.5 | -153.18 | met on the schematic (stretch) |
-| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0051 |  | ss_hot | 1.0051 | 1.0278 | met on the schematic |
-| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.48243 | % | tt | 0.090816 | 0.48243 | met on the schematic |
-| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0197 |  | ss_hot | 1.0197 | 1.0412 | met on the schematic |
-| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1761 | % | tt | 0.74899 | 1.1761 | met on the schematic |
+| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -148.13 | dBc/Hz | ss_hot | -149.91 | -148.13 | met on the schematic (stretch) |
+| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.015 |  | ss_cold | 1.015 | 1.0299 | met on the schematic |
+| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.76501 | % | ss_hot | 0.039062 | 0.76501 | met on the schematic |
+| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0318 |  | ss_hot | 1.0318 | 1.0401 | met on the schematic |
+| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1275 | % | ss_hot | 0.65851 | 1.1275 | met on the schematic |
+| least broken-loop gain over the eight C_L codes, economy mode | at least 1.3 | 1.5348 |  | ss_hot | 1.5348 | 1.6864 | met |
+| least broken-loop gain over the eight C_L codes, full mode | at least 1.3 | 1.4637 |  | ss_hot | 1.4637 | 2.4161 | met |
+| reference and tail current at the end of a 1 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | 1 | 1 | met |
+| reference and tail current at the end of a 1 us supply ramp over their operating point, economy mode | at least 0.95 | 0.99999 |  | tt | 0.99999 | 1 | met |
+| reference and tail current at the end of a 200 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | 1 | 1 | met |
+| reference and tail current at the end of a 200 us supply ramp over their operating point, economy mode | at least 0.95 | 1 |  | tt | 1 | 1 | met |
+| PTAT core's own branch current at the end of a 1 us supply ramp over its operating point | at least 0.95 | 1 |  | tt | 1 | 1 | met |
+| PTAT core's own branch current at the end of a 200 us supply ramp over its operating point | at least 0.95 | 1 |  | tt | 1 | 1 | met |
+| time for the reference and tail currents to reach 95% of their final value, 1 us ramp | at most 2 | 1.2957 | us | ss_cold | 1.0948 | 1.2957 | met |
+| time for the reference and tail currents to reach 95% of their final value, 200 us ramp | at most 210 | 195.07 | us | ss_cold | 173.03 | 195.07 | met |
+| largest reference current with iref open, either ramp | at most 2 | 0.09107 | uA | ff_cold | 0.073664 | 0.09107 | met |
+| largest tail current with iref open, either ramp | at most 1 | 0.04687 | uA | ss_hot | 0.012361 | 0.04687 | met |
+| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.020004 | V | ss_cold | 0.020004 | 0.040994 | met on the schematic |
+| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.026502 | V | ss_cold | 0.026502 | 0.051284 | met on the schematic |
+| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.2913 | mA | tt | 9.2913 | 9.2913 | met on the schematic |
+| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.7469 | mA | tt | 5.7469 | 5.7469 | met on the schematic |
+| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.6053 |  | ss_hot | 1.6053 | 2.7599 | met on the schematic |
 
-loop_gain_econ stays missed after three recorded attempts (signoff/attempts, doc/loop_window.rst).
-startup_model misses at ss_hot, where the model grows at the transistors' rate, which that low
-economy loop gain sets. The figures per corner, from the logs of the same run:
+The figures per corner, from the logs of the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| output clock against f_s', full mode (ppm) | -581 | -959 | -303 | -911 |
-| oscillation against f_s', economy mode (ppm) | -1438 | -2172 | -917 | -2026 |
-| supply pushing, full mode (ppm/V) | 47 | 110 | 26 | 24 |
-| span over -40 to 125 C, full / economy (ppm) | 45 / 117 | 94 / 193 | 30 / 89 | 51 / 124 |
-| broken-loop gain, economy / full, code 0 | 1.57 / 1.68 | 1.68 / 2.34 | 1.30 / 1.16 | 1.66 / 2.20 |
-| model against transistors, full / economy (ppm) | 43.6 / 34.7 | 62.4 / 51.8 | 32.6 / 10.6 | 25.4 / 103.2 |
-| model start-up to 90%, economy (us) | 11.7 | 6.8 | 27.2 | 8.3 |
-| phase noise at 100 kHz, full mode, estimate (dBc/Hz) | -157.2 | -158.5 | -153.2 | -158.4 |
+| output clock against f_s', full mode (ppm) | 802 | 1276 | 449 | 1199 |
+| oscillation against f_s', economy mode (ppm) | 1441 | 2216 | 895 | 2082 |
+| supply pushing, full mode (ppm/V) | 56 | 81 | 46 | 71 |
+| span over -40 to 125 C, full / economy (ppm) | 70 / 106 | 141 / 191 | 51 / 81 | 75 / 113 |
+| broken-loop gain, economy / full, code 0 | 1.73 / 2.02 | 1.71 / 2.45 | 1.57 / 1.47 | 1.72 / 2.45 |
+| least gain over the codes, economy / full | 1.69 / 2.00 | 1.64 / 2.41 | 1.53 / 1.46 | 1.66 / 2.42 |
+| highest spur (dB) | -7.19 | -6.48 | -7.49 | -7.02 |
+| tail margin, full / economy (mV) | 41.0 / 46.1 | 20.0 / 26.5 | 40.9 / 51.3 | 40.7 / 43.2 |
+| economy reference / core tail (uA / mA) | 21.7 / 4.85 | 18.8 / 4.19 | 24.7 / 5.63 | 19.8 / 4.33 |
+| model against transistors, full / economy (ppm) | 14.5 / 11.1 | 27.2 / 14.2 | 33.3 / 55.4 | 21.9 / 55.4 |
+| model start-up to 90%, economy (us) | 8.4 | 5.8 | 13.4 | 6.6 |
+| phase noise at 100 kHz, full mode, with flicker / white (dBc/Hz) | -149.9 / -154.3 | -148.9 / -153.6 | -148.1 / -152.3 | -149.8 / -154.7 |
 
-doc/extraction.rst sets the transistor figures beside the schematic, and doc/model.rst the model
-beside the transistors. doc/crossings.rst holds each block's shortest bench at ten crossings of
-process, supply, temperature and passives, run outside CI, with the full-mode tail headroom
-(16 mV at ss, -40 C, 1.62 V on the schematic).
+The crossings (doc/crossings.rst, make crossings on commit e8f903d, same circuit) add two misses
+that stand in signoff/pending: the least economy gain over the codes is 1.15 at ff, 125 C,
+1.62 V, res and cap high and 1.23 at ss, 125 C, 1.62 V, res and cap high, and the full-mode tail
+leaves saturation by 23 mV at ss, 125 C, 1.62 V, res and cap high. doc/design_review.rst holds
+the review of the bias block with its runs, and signoff/attempts/loop_4.md the map that chose it.
 
 ### Planted faults
 
 Each fault is a patch in tests/faults that signoff applies to a copy of the project, which it
-then rebuilds with `make layout`. Both circuit slips are made in the schematic and in the layout
-script alike, because every bench simulates the extracted core.
+then rebuilds with `make layout`. The circuit slips are made in the schematic and in the layout
+script alike, because every bench simulates the extracted core. Each circuit fault is a
+`fails = "spec:ROW"` entry of signoff/bobreso.toml aimed at a short bench: signoff takes the clean
+side from the run's own results and simulates only that row on the faulty copy.
 
-| Fault | Slip | Caught by | In the run above |
-|---|---|---|---|
-| mode_polarity | the tail mirror takes the mode pin the wrong way round | idd_econ at tt | idd_econ 10.73 mA (at most 6) |
-| load_scale | the pair's load strips entered ten times over, a tenth of the load | startup_model at tt | no start within the 32 us run |
-| bank_contact | a bank switch gate left without its via to the select track | LVS of osc_core | 47 nets in the layout against 46 |
-
-The two circuit faults run their row's bench at tt through `signoff sim` as the fault's command,
-and signoff matches the row's miss line. A fault written as `fails = "spec:ROW"` first reruns
-every row of its configuration on a clean copy (3075 s for signoff/bobreso.toml in a faults run
-at -j 3), which would double CI, so that form is listed as a tool item in signoff/pending. All
-three are listed in signoff/osc_core.toml, which runs beside the other configuration.
+| Fault | Slip | Caught by |
+|---|---|---|
+| mode_polarity | the tail mirror takes the mode pin the wrong way round | idd_rest_econ (supply current at rest, tt) |
+| load_scale | the pair's load strips entered ten times over, a tenth of the load | startup_growth_model (the model's growth over 300 cycles) |
+| ptat_open | the PTAT core's degeneration resistor left open | bias_core_fast (the PTAT core's own branch after a supply ramp) |
+| bank_contact | a bank switch gate left without its via to the select track | LVS of osc_core, in signoff/osc_core.toml |
 
 ### CI time
 
-The .ci/run above took 1,467 s of wall time (24 minutes) and 170 CPU-minutes on the 8-core
-machine, as the script prints them. `signoff run signoff/osc_core.toml`, with the three planted
-faults, ran on two cores beside the other configuration on seven. Each bench's run time, summed
-over its runs, from the run folders by `python3 doc/bench_times.py` (ngspice runs
-single-threaded, so each is close to its CPU time, and the command benches include their block
-runs):
+The .ci/run above took 2,353 s of wall time (39 minutes) and 275 CPU-minutes on the 8-core
+machine, as the script prints them, against 20 minutes and 140 CPU-minutes; this stands in
+signoff/pending. `signoff run signoff/osc_core.toml` ran on one core beside the other
+configuration on eight. Each bench's run time, summed over its runs, from the run folders by
+`python3 doc/bench_times.py` (ngspice runs single-threaded, so each is close to its CPU time, and
+the command benches include their block runs):
 
 | Configuration | Bench | Runs | Run time (s) |
 |---|---|---|---|
-| bobreso | duty | 20 | 1731 |
-| bobreso | loop | 4 | 619 |
-| bobreso | model | 4 | 1055 |
-| bobreso | model_startup | 4 | 418 |
-| bobreso | noise | 4 | 107 |
-| bobreso | osc | 4 | 1576 |
-| bobreso | push | 4 | 1464 |
-| bobreso | startup | 4 | 325 |
-| bobreso | tempco | 4 | 1764 |
+| bobreso | bias_startup | 4 | 9 |
+| bobreso | duty | 20 | 3794 |
+| bobreso | headroom | 4 | 507 |
+| bobreso | idd | 1 | 4 |
+| bobreso | loop | 4 | 268 |
+| bobreso | model | 4 | 2321 |
+| bobreso | model_growth | 4 | 64 |
+| bobreso | model_startup | 4 | 331 |
+| bobreso | noise | 4 | 177 |
+| bobreso | osc | 4 | 2346 |
+| bobreso | push | 4 | 2345 |
+| bobreso | startup | 4 | 329 |
+| bobreso | tempco | 4 | 3758 |
 | bobreso | transformer | 4 | 3 |
-| osc_core | loop | 4 | 782 |
-| osc_core | DRC, extraction and LVS | 1 | 103 |
-| osc_core | planted faults (wall time of the check) | 3 | 613 |
+| bobreso | planted faults (wall time of the check) | 3 | 68 |
+| osc_core | loop | 4 | 543 |
+| osc_core | DRC, extraction and LVS (wall time of the checks) | 1 | 218 |
+| osc_core | planted fault (wall time of the check) | 1 | 58 |
 
-On a 2-core machine the same 170 CPU-minutes would take about 85 minutes (an estimate, the CPU
-time over two cores, not a run), inside CI's two hours. The longest single run is tempco at one
-corner, about 7 minutes.
+Run one or two at a time beside other work, the benches of the attempt-3 core took 387 s (osc),
+605 s (tempco), 111 s (one duty sample) and 404 s (model) at tt, and an 8 ns run of the osc deck
+at tt took 12.3 s on this core against 10.8 s on that one, so most of the excess is eight ngspice
+runs sharing the machine. On a 2-core machine the 275
+CPU-minutes would take about 140 minutes (an estimate, the CPU time over two cores, not a run),
+past CI's two hours; with the single-run times it would be about 70 minutes. The longest single
+run is tempco at one corner, about 16 minutes in this run.
 
 ## Use
 

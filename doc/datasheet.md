@@ -8,7 +8,7 @@ economy mode the tail current rises with temperature, from a bias block that add
 to a third of the reference, so the start-up loop gain holds at 125 C.
 
 The core (pair, series capacitors, load bank, bias block and tail mirror) is drawn. Every figure below comes
-from `signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit f2d08a1
+from `signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit 3da738d
 (2026-12-21), on the core's C-only extraction, with the clock buffer as a schematic and
 estimated wire loads outside the core. The Source column of the table says where each figure
 comes from: the extracted core, the extracted core with the buffer schematic (which signoff
@@ -49,32 +49,49 @@ and the mismatch rows over 16 fixed-seed samples at tt.
 <!-- specification table: written by doc/spec_table.py -->
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 580.96 | ppm | tt | extracted core with the buffer schematic | met on the schematic |
-| output clock frequency against the computed f_s', full mode | at most 3000 | 959.3 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| oscillation frequency against the computed f_s', full mode | at most 3000 | 959.2 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2171.8 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 110.18 | ppm/V | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| frequency span over -40 to 125 C, full mode | at most 1000 | 94.157 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| frequency span over -40 to 125 C, economy mode | at most 1000 | 193.07 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.3 |  | ss_hot | extracted core | missed |
-| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4875 | dB | ss_cold | extracted core | met |
-| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 27.212 | us | ss_hot | model, parameters from the extracted core | missed on the schematic |
-| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.3145 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.507 | % | tt sample 15 | extracted core with the buffer schematic | met on the schematic |
-| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 53.997 | % | tt sample 15 | extracted core with the buffer schematic | met on the schematic |
-| output duty cycle, full mode | at least 45, at most 55 | 50.885 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| output duty cycle, economy mode | at least 45, at most 55 | 50.908 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| supply current at 1.8 V, 27 C, full mode | at most 13 | 11.646 | mA | tt | extracted core with the buffer schematic | met on the schematic |
-| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.4389 | mA | tt | extracted core with the buffer schematic | met on the schematic |
-| model frequency against the transistors, full mode | at most 200 | 62.428 | ppm | ss_cold | model and transistors, extracted core with the buffer schematic | met on the schematic |
-| model frequency against the transistors, economy mode | at most 200 | 103.22 | ppm | ff_cold | model and transistors, extracted core with the buffer schematic | met on the schematic |
+| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 801.65 | ppm | tt | extracted core with the buffer schematic | met on the schematic |
+| output clock frequency against the computed f_s', full mode | at most 3000 | 1276.2 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| oscillation frequency against the computed f_s', full mode | at most 3000 | 1276.3 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2216.4 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 81.156 | ppm/V | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| frequency span over -40 to 125 C, full mode | at most 1000 | 140.94 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| frequency span over -40 to 125 C, economy mode | at most 1000 | 191.18 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.5674 |  | ss_hot | extracted core | missed |
+| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4774 | dB | ss_cold | extracted core | met |
+| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.4 | us | ss_hot | model, parameters from the extracted core | met on the schematic |
+| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.588 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.911 | % | tt sample 15 | extracted core with the buffer schematic | met on the schematic |
+| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 48.247 | % | tt sample 2 | extracted core with the buffer schematic | met on the schematic |
+| output duty cycle, full mode | at least 45, at most 55 | 50.907 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| output duty cycle, economy mode | at least 45, at most 55 | 50.924 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| supply current at 1.8 V, 27 C, full mode | at most 13 | 8.9376 | mA | tt | extracted core with the buffer schematic | met on the schematic |
+| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.382 | mA | tt | extracted core with the buffer schematic | met on the schematic |
+| model frequency against the transistors, full mode | at most 200 | 33.31 | ppm | ss_hot | model and transistors, extracted core with the buffer schematic | met on the schematic |
+| model frequency against the transistors, economy mode | at most 200 | 55.399 | ppm | ss_hot | model and transistors, extracted core with the buffer schematic | met on the schematic |
 | computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | series capacitors, schematic | met |
 | computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | series capacitors, schematic | met |
-| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -148.01 | dBc/Hz | ss_hot | extracted core with the buffer schematic, estimate from .noise, flicker corner from the pair schematic (`signoff sim` on commit 0530e1a) | met on the schematic (stretch) |
-| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0051 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.48243 | % | tt | extracted core with the buffer schematic | met on the schematic |
-| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0197 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1761 | % | tt | extracted core with the buffer schematic | met on the schematic |
+| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -148.13 | dBc/Hz | ss_hot | extracted core with the buffer schematic, estimate from .noise | met on the schematic (stretch) |
+| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.015 |  | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.76501 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0318 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1275 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| least broken-loop gain over the eight C_L codes, economy mode | at least 1.3 | 1.5348 |  | ss_hot | extracted core | met |
+| least broken-loop gain over the eight C_L codes, full mode | at least 1.3 | 1.4637 |  | ss_hot | extracted core | met |
+| reference and tail current at the end of a 1 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
+| reference and tail current at the end of a 1 us supply ramp over their operating point, economy mode | at least 0.95 | 0.99999 |  | tt | bias block and tail mirror, schematic | met |
+| reference and tail current at the end of a 200 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
+| reference and tail current at the end of a 200 us supply ramp over their operating point, economy mode | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
+| PTAT core's own branch current at the end of a 1 us supply ramp over its operating point | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
+| PTAT core's own branch current at the end of a 200 us supply ramp over its operating point | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
+| time for the reference and tail currents to reach 95% of their final value, 1 us ramp | at most 2 | 1.2957 | us | ss_cold | bias block and tail mirror, schematic | met |
+| time for the reference and tail currents to reach 95% of their final value, 200 us ramp | at most 210 | 195.07 | us | ss_cold | bias block and tail mirror, schematic | met |
+| largest reference current with iref open, either ramp | at most 2 | 0.09107 | uA | ff_cold | bias block and tail mirror, schematic | met |
+| largest tail current with iref open, either ramp | at most 1 | 0.04687 | uA | ss_hot | bias block and tail mirror, schematic | met |
+| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.020004 | V | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.026502 | V | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.2913 | mA | tt | extracted core with the buffer schematic | met on the schematic |
+| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.7469 | mA | tt | extracted core with the buffer schematic | met on the schematic |
+| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.6053 |  | ss_hot | model, parameters from the extracted core | met on the schematic |
 <!-- end of specification table -->
 
 The phase-noise row is an estimate, not a periodic noise analysis, which ngspice does not have.
@@ -86,21 +103,19 @@ its white drain noise, from a .noise run of the pair and tail mirror schematics 
 full-mode bias. The poly load resistors make their full thermal noise in the loop run (a lone
 res_high_po reads 1.000 of 4kTR), and they give about 10% of the output noise at tt.
 
-The phase-noise figures below come from `signoff sim signoff/bobreso.toml noise` at the four
-corners on commit 0530e1a, after the CI run named above, on the extracted core with the buffer
-schematic.
+The phase-noise figures below come from the noise bench of the same CI run, on the extracted
+core with the buffer schematic.
 
 | Corner | Flicker corner f_c (kHz) | White floor at 100 kHz (dBc/Hz) | With flicker at 100 kHz (dBc/Hz) |
 |---|---|---|---|
-| tt | 244 | -157.19 | -151.83 |
-| ss_cold | 286 | -158.50 | -152.63 |
-| ss_hot | 227 | -153.16 | -148.01 |
-| ff_cold | 281 | -158.44 | -152.63 |
+| tt | 175 | -154.30 | -149.91 |
+| ss_cold | 193 | -153.61 | -148.94 |
+| ss_hot | 160 | -152.28 | -148.13 |
+| ff_cold | 208 | -154.70 | -149.81 |
 
 The drawn core's own configuration, signoff/osc_core.toml, ends SIGNOFF PASS in the same run:
-zero DRC errors in Magic and KLayout, LVS matched, spurious_mode_drawn met with -6.49 dB at
-ss_cold, and the three planted faults caught. How each main figure moved from the schematic to
-the extracted core is tabulated in doc/extraction.rst.
+zero DRC errors in Magic and KLayout, LVS matched, spurious_mode_drawn met, and its planted
+fault caught. doc/extraction.rst compares schematic and extracted figures of the attempt-3 core.
 
 ## Curves
 
