@@ -8,7 +8,7 @@ work as a capacitive transformer: they lift the compound motional resistance fro
 resonator to about half its unloaded Q. A switched MIM bank on the drains holds down the
 spurious mode above f_p, a cascoded mirror sets the tail current and carries the mode pin, and a
 CML-to-CMOS buffer drives the clock. A bias block, gm_bias, feeds the mirror's reference: in full
-mode a copy of iref (3.9 mA a side at tt), in economy a third of iref plus a PTAT current, so the
+mode a copy of iref (3.9 mA a side at tt), in economy half a copy of iref plus a PTAT current, so the
 economy tail rises with temperature where the pair's gm falls (2.3 mA a side at tt, 2.1 to 2.8 mA
 over the corners). The core (pair, series capacitors, bank, bias and mirror) is drawn in Magic,
 and every bench simulates its extraction. A Verilog-A model of the core, with its parameters taken from block runs at each
@@ -26,7 +26,7 @@ corner, runs the start-up from a 100 uV kick, which is too long for the transist
         sp -----+-||--xa==[FBAR]==xb--||---+----- sn  series_cap, 1.75 pF a side, pads biased
                 |  C_s                C_s  |          through about 200 kohm
               tail                       tail         tail_mirror, mode pin; its reference from
-                |                          |          gm_bias: iref copy in full, iref/3 + PTAT
+                |                          |          gm_bias: iref copy in full, iref/2 + PTAT
         vss ----+--------------------------+---- vss  in economy
 ```
 

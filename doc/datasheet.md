@@ -5,7 +5,7 @@ off-die resonator's compound series resonance, f_s' = 606.431 MHz with the drawn
 capacitors, from -40 to 125 C and over 1.62 to 1.98 V. A mode pin selects the full mode, for the
 lowest phase noise, or the economy mode, which takes 0.58 of the full-mode core current at tt. In
 economy mode the tail current rises with temperature, from a bias block that adds a PTAT current
-to a third of the reference, so the start-up loop gain holds at 125 C.
+to half of the reference, so the start-up loop gain holds at 125 C.
 
 The core (pair, series capacitors, load bank, bias block and tail mirror) is drawn. Every figure below comes
 from `signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit 3da738d

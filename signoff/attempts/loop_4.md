@@ -129,7 +129,7 @@ to 20.4 uA (2.25 mA a side), which gave +59 mV there and 23 mV at ss, -40 C.
 - The economy reference was first set to 21.5 uA at tt from the PTAT core alone. The economy tail
   then left saturation at 125 C (cascode margin -17 mV at tt, 125 C, 1.62 V, res high, cap low
   on the schematic, -108 mV at ss_hot at 31 uA), because the cascode gate follows the reference.
-  It is now a third of iref plus the PTAT core, 21 uA at tt (2.3 mA a side).
+  It is now about half a copy of iref plus the PTAT core, 21.7 uA at tt (2.4 mA a side).
 - With iref open the wide PTAT device leaked into the reference at 125 C. The PTAT path is now
   opened by the pin itself and a clamp holds the reference at vss (doc/failures.rst).
 - A second share, iref times a resistor less a gate voltage over another resistor, rises with
