@@ -224,35 +224,7 @@ def duty(folder):
         say(f"duty_{mode}_pct", measure.duty_cycle(t, plot[f"v(x{mode}.clk)"], supply_volts() / 2, DUTY_CYCLES, DUTY_START))
 
 
-def tail_margin(plot):
-    """The least source voltage and the least vds - vdsat of the full-mode tail devices on one
-    side, over the timed window."""
-    t = plot["time"].real
-    inside = t >= WINDOW_START
-    if np.count_nonzero(inside) < 2:
-        raise PostError("the run ends before the timed window")
-    tail = "xfull.xdut.xcore.xtail"
-    source = plot["v(xfull.xdut.xcore.source_p)"].real
-
-    def vdsat(device):
-        # ngspice writes a saved device quantity as a voltage vector
-        return plot[f"v(@m.{tail}.{device}.msky130_fd_pr__nfet_01v8[vdsat])"].real
-
-    margins = []
-    for segment in ("a", "b"):
-        drain = plot[f"v({tail}.x{segment}_p)"].real
-        margins.append(drain - vdsat(f"xm{segment}_p"))
-        margins.append(source - drain - vdsat(f"xmc{segment}_p"))
-    return float(source[inside].min()), float(min(margin[inside].min() for margin in margins))
-
-
-def headroom(folder):
-    source_min, margin = tail_margin(only_plot(folder / "headroom.raw", "transient"))
-    say("source_min_full_v", source_min)
-    say("tail_margin_full_v", margin)
-
-BENCHES = {"loop": loop, "osc": osc, "startup": startup, "push": push, "tempco": tempco, "duty": duty,
-           "headroom": headroom}
+BENCHES = {"loop": loop, "osc": osc, "startup": startup, "push": push, "tempco": tempco, "duty": duty}
 
 
 def main(arguments=None):

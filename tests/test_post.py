@@ -125,43 +125,6 @@ def test_computed_resonance_is_network_value():
     assert math.isclose(post.SERIES_CAP, 1.75e-12)
 
 
-# TAIL HEADROOM
-TAIL = "xfull.xdut.xcore.xtail"
-
-
-def tail_plot(vdsat, drain=0.1):
-    t = np.arange(0, 300e-9, 50e-12)
-    source = 0.4 + 0.2 * np.sin(2 * np.pi * FREQUENCY * t)
-    # a deeper dip before the timed window must not count
-    source = np.where(t < post.WINDOW_START / 2, source - 0.1, source)
-    vectors = {"time": t, "v(xfull.xdut.xcore.source_p)": source}
-    for segment in ("a", "b"):
-        vectors[f"v({TAIL}.x{segment}_p)"] = np.full_like(t, drain)
-    for device, value in vdsat.items():
-        vectors[f"v(@m.{TAIL}.{device}.msky130_fd_pr__nfet_01v8[vdsat])"] = np.full_like(t, value)
-    return rawfile.Plot("tail", "Transient Analysis", False, vectors)
-
-
-@pytest.mark.parametrize("cascode_a, cascode_b, expected", [(0.09, 0.08, 0.01), (0.08, 0.09, 0.01),
-                                                             (0.05, 0.12, -0.02)])
-def test_tail_margin_picks_the_worst_device(cascode_a, cascode_b, expected):
-    plot = tail_plot({"xma_p": 0.06, "xmb_p": 0.05, "xmca_p": cascode_a, "xmcb_p": cascode_b})
-    source_min, margin = post.tail_margin(plot)
-    assert source_min == pytest.approx(0.2, abs=1e-3)
-    assert margin == pytest.approx(expected, abs=1e-3)
-
-
-def test_tail_margin_of_mirror_below_its_vdsat():
-    plot = tail_plot({"xma_p": 0.13, "xmb_p": 0.05, "xmca_p": 0.01, "xmcb_p": 0.01})
-    assert post.tail_margin(plot)[1] == pytest.approx(-0.03, abs=1e-3)
-
-
-def test_tail_margin_needs_every_device():
-    plot = tail_plot({"xma_p": 0.06, "xmb_p": 0.05, "xmca_p": 0.09})
-    with pytest.raises(rawfile.RawFileError):
-        post.tail_margin(plot)
-
-
 def test_least_code_gain_picks_the_least_either_way():
     rising = {code: 1.0 + 0.1 * code for code in post.CODES}
     falling = {code: 2.0 - 0.1 * code for code in post.CODES}
