@@ -1,7 +1,7 @@
 CONFIG := signoff/bobreso.toml
 CORNER ?= tt
 
-.PHONY: sim test unit model signoff warp warp-push loop-map crossings review-cases datasheet clean
+.PHONY: sim test unit model signoff loop-map crossings review-cases datasheet clean
 
 # MAIN JOB AT ONE CORNER
 sim: layout model
@@ -33,23 +33,26 @@ build/model/bobreso_core.osdi: model/bobreso_core.va
 	openvaf $< -o $@
 
 # SWEEPS LONGER THAN CI
-warp: layout model
-	signoff sim $(CONFIG) osc --corner tt --at max_step=2.5e-12 --out build/warp_2p5
-	signoff sim $(CONFIG) osc --corner tt --at max_step=5e-12 --out build/warp_5
-
 loop-map: layout model
 	signoff sim $(CONFIG) loop --corner tt,ss_cold,ss_hot,ff_cold
 
-# STEP OF THE DIFFERENCE BENCHES
-# push and tempco at tt with a maximum step of 5 and 10 ps, then their differences side by side
-WARP_OUT ?= build/warp_push
+# STEP AGAINST EACH ROW'S MARGIN
+# make warp-BENCH runs the bench at its own maximum step and at a finer one, at CORNER, and prints
+# each row of every run, row by row. The step is kept where it moves no row by a tenth of its margin.
+WARP_STEPS_osc := 2.5e-12,7e-12
+WARP_STEPS_push := 5e-12,20e-12
+WARP_STEPS_tempco := 5e-12,20e-12
+WARP_STEPS_duty := 5e-12,20e-12
+WARP_STEPS_model := 5e-12,20e-12
+WARP_STEPS_headroom := 5e-12,20e-12
+WARP_STEPS_startup := 5e-12,20e-12
+WARP_STEPS_model_startup := 10e-12,20e-12
+WARP_STEPS_model_growth := 10e-12,20e-12
 
-warp-push: layout model
-	signoff sim $(CONFIG) push --corner tt --at max_step=5e-12 --out $(WARP_OUT)/push_5
-	signoff sim $(CONFIG) push --corner tt --at max_step=10e-12 --out $(WARP_OUT)/push_10
-	signoff sim $(CONFIG) tempco --corner tt --at max_step=5e-12 --out $(WARP_OUT)/tempco_5
-	signoff sim $(CONFIG) tempco --corner tt --at max_step=10e-12 --out $(WARP_OUT)/tempco_10
-	grep -H -E "^(freq_offset_[a-z0-9_]+_ppm|pushing_full_ppm_per_v|span_[a-z]+_ppm) =" $(WARP_OUT)/*/spec/*/*/post.log
+warp-%: layout model
+	$(if $(WARP_STEPS_$*),,$(error no steps are listed for the bench $*))
+	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0 --at max_step=$(WARP_STEPS_$*) --out build/warp/$*_$(CORNER)
+	sort -s -t, -k1,1 build/warp/$*_$(CORNER)/spec/values.csv
 
 # CROSSINGS OUTSIDE CI
 # The tables are written even where a run fails, so that the note shows the gap. The target still fails then.

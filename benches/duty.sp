@@ -13,8 +13,9 @@ xecon oscillator full=0 supply={vdd}
 .save i(l.xfull.xfbar.xfbar.lm) i(l.xecon.xfbar.xfbar.lm)
 .save v(xfull.xa) v(xfull.xb)
 
-* one integration method and a step of at most 5 ps in every frequency bench
-.param max_step=5e-12
+* The duty cycle is read at interpolated edges, so it takes 20 ps. At tt that moved it by 0.04
+* points against 5 ps (make warp-duty), where the nearest sample keeps 2.1 points to its limit.
+.param max_step=20e-12
 .csparam max_step={max_step}
 * 40 ns of settling and 40 cycles down to 604.5 MHz
 .csparam stop_time=110n

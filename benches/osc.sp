@@ -12,8 +12,9 @@ xecon oscillator full=0 supply={vdd}
 .save v(xfull.xa) v(xfull.xb) v(xecon.xa) v(xecon.xb)
 .save i(l.xfull.xfbar.xfbar.lm) i(l.xecon.xfbar.xfbar.lm)
 
-* one integration method and a step of at most 5 ps in every frequency bench
-.param max_step=5e-12
+* The trapezoidal rule reads the resonance low by (omega h)^2 / 12, which is 59 ppm at 7 ps, a
+* tenth of the economy margin at ss_cold being 78 ppm (make warp-osc compares 2.5 ps).
+.param max_step=7e-12
 .csparam max_step={max_step}
 * 100 ns of settling and 200 cycles down to 604.5 MHz. The envelope is flat by 40 ns, but the tail
 * bias still pulls the frequency, with a time constant near 100 ns. On the schematic core at

@@ -14,10 +14,9 @@ xhigh oscillator full=1 supply=1.98
 .save i(l.xlow.xfbar.xfbar.lm) i(l.xmiddle.xfbar.xfbar.lm) i(l.xhigh.xfbar.xfbar.lm)
 .save v(xmiddle.xa) v(xmiddle.xb)
 
-* One integration method in every frequency bench. The pushing is a difference of frequencies,
-* in which the warp of the step cancels: 10 ps moves it by less than 0.1 ppm against 5 ps at tt
-* (make warp-push), while the absolute offsets printed here read about 90 ppm low.
-.param max_step=10e-12
+* The pushing is a difference of frequencies, in which the warp of the step cancels, so it takes
+* 20 ps (make warp-push compares 5 ps). The absolute offsets printed here read about 480 ppm low.
+.param max_step=20e-12
 .csparam max_step={max_step}
 * 100 ns of settling and 200 cycles down to 604.5 MHz. The envelope is flat by 40 ns, but the tail
 * bias still pulls the frequency, with a time constant near 100 ns. On the schematic core at

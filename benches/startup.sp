@@ -26,6 +26,10 @@ ikick dp dn pwl(0 0 1n 0 1.01n 0.3u)
 
 .save v(dp) v(dn) v(xa) v(xb)
 
+* At ss_hot, 20 ps moved the growth by 0.04% against 5 ps (make warp-startup)
+.param max_step=20e-12
+.csparam max_step={max_step}
+
 .control
 set filetype=binary
 op
@@ -34,7 +38,7 @@ echo "xb_dc_v = $&v(xb)"
 * A maximum step of 10 ps rather than 5 ps moved growth_econ from 1.82844 to 1.82824 at tt, in
 * about half the time, and it read 1.3144 at ss_hot against 1.3145 in the CI run of commit
 * f2d08a1 (signoff sim, extracted core).
-tran 5p 580n 0 10p
+tran 5p 580n 0 $&const.max_step
 write startup.raw
 .endc
 .end

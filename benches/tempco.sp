@@ -13,10 +13,9 @@ xecon oscillator full=0 supply={vdd}
 .save i(l.xfull.xfbar.xfbar.lm) i(l.xecon.xfbar.xfbar.lm)
 .save v(xfull.xa) v(xfull.xb)
 
-* One integration method in every frequency bench. The span is a difference of frequencies,
-* in which the warp of the step cancels: 10 ps moves it by less than 0.1 ppm against 5 ps at tt
-* (make warp-push), while the absolute offsets printed here read about 90 ppm low.
-.param max_step=10e-12
+* The span is a difference of frequencies, in which the warp of the step cancels, so it takes
+* 20 ps (make warp-tempco compares 5 ps). The absolute offsets printed here read about 480 ppm low.
+.param max_step=20e-12
 .csparam max_step={max_step}
 * 100 ns of settling and 200 cycles down to 604.5 MHz. The envelope is flat by 40 ns, but the tail
 * bias still pulls the frequency, with a time constant near 100 ns. On the schematic core at

@@ -111,8 +111,9 @@ op
 
 def kicked_deck(path, title, header, netlist, root, circuit, oscillators, stop, settings="", max_step="5e-12"):
     """A deck of oscillators named x<name> as the fixture's, each started below its settled swing
-    by the kick search and run to stop, which writes <deck>.raw. The 5 ps step is that of every
-    frequency bench; a deck that reads no frequency may take a longer one."""
+    by the kick search and run to stop, which writes <deck>.raw. A max_step parameter of the run
+    (signoff sim --at max_step=...) takes the place of the bench's own step, as in the plain decks."""
+    max_step = os.environ.get("SIGNOFF_MAX_STEP", max_step)
     kick_parameters, kick_search = kick_search_parts(Path(root) / "benches" / "kick_search.spice")
     path = Path(path)
     path.write_text(KICKED_DECK.format(

@@ -22,8 +22,9 @@ TAIL = "xtail"
 # of this bench to 435 ns on the schematic at tt and ss_cold (cells of commit f7604d1), the least
 # margin from 60 to 120 ns read 0.1 to 0.4 mV above that from 120 to 435 ns, in both modes.
 STOP = 120e-9
-# No frequency is read here, so the step is twice that of the frequency benches
-MAX_STEP = "10e-12"
+# No frequency is read here. At ss_cold, 20 ps moved the least margin by 0.03 mV against 5 ps
+# (make warp-headroom).
+MAX_STEP = "20e-12"
 SETTLED_START = 60e-9
 SETTLED_CYCLES = 30
 

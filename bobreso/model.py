@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -331,6 +332,9 @@ MODEL_START_SHARE = 0.9
 MODEL_STOP = 1.5e-6
 MODEL_WINDOW_START = 1.1e-6
 TRANSISTOR_STOP = 435e-9
+# The row compares two oscillators at one step, whose warp of the resonance cancels. 20 ps moved
+# the difference by 3.9 ppm at tt and 0.6 ppm at ss_hot against 5 ps (make warp-model).
+OSCILLATOR_STEP = "20e-12"
 
 
 def oscillator_decks(folder, header, netlist, root, parameters):
@@ -344,11 +348,12 @@ def oscillator_decks(folder, header, netlist, root, parameters):
                                          model_core=MODEL_CORE, model_card=MODEL_CARD)
     return (
         command.kicked_deck(folder / "model_transistors.sp", "Transistors beside the model, both modes", header,
-                            netlist, root, f"{transistors}\n{saves('x', '.xdut')}", MODES, TRANSISTOR_STOP),
+                            netlist, root, f"{transistors}\n{saves('x', '.xdut')}", MODES, TRANSISTOR_STOP,
+                            max_step=OSCILLATOR_STEP),
         command.kicked_deck(folder / "model_oscillators.sp", "Model oscillation frequency in both modes", header,
                             netlist, root, f"{definition}\n{models}\n{saves('xmodel_', '')}",
                             [f"model_{mode}" for mode in MODES], MODEL_STOP,
-                            f"set start_share = {MODEL_START_SHARE}"))
+                            f"set start_share = {MODEL_START_SHARE}", OSCILLATOR_STEP))
 
 
 def drains(plot, instance):
@@ -407,24 +412,28 @@ ikick dp dn pwl(0 0 1n 0 1.01n 0.3u)
 .control
 set num_threads=1
 set filetype=binary
-* A maximum step of 10 ps rather than 5 ps moved the time to 90% by 0.02% and the growth figure
-* by 0.01%, at tt and ss_hot (this deck over 32 us with the fitted parameters, commit 954d1c1),
-* in about half the time.
 option interp
-tran 0.1n {stop} 0 10p
+tran 0.1n {stop} 0 {step}
 write {name}.raw
 .endc
 .end
 """
 
 
+# At ss_hot, 20 ps moved the time to 90% by 0.1% and the growth figure by 0.07% against 10 ps
+# (make warp-model_startup and warp-model_growth), and 10 ps had moved them by 0.02% and 0.01%
+# against 5 ps.
+STARTUP_STEP = "20e-12"
+
+
 def startup_deck(folder, root, vdd, values, stop=STARTUP_STOP, name="model_startup"):
     deck = folder / f"{name}.sp"
+    step = os.environ.get("SIGNOFF_MAX_STEP", STARTUP_STEP)
     core = MODEL_CORE
     for parameter in MODEL_PARAMETERS:
         core = core.replace(f"{{{parameter}}}", f"{values[parameter]:.9g}")
     deck.write_text(STARTUP_DECK.format(root=root, vdd=vdd, model_core=core, model_card=MODEL_CARD,
-                                        stop=stop, name=name))
+                                        stop=stop, step=step, name=name))
     return deck
 
 

@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bobreso import model, network, post, rawfile
+from bobreso import command, model, network, post, rawfile
 from bobreso.measure import MeasurementError
 
 OMEGA = 2 * math.pi * 606.43e6
@@ -167,3 +168,28 @@ def test_early_growth_needs_both_drains():
 def test_growth_without_a_run_fails(tmp_path):
     with pytest.raises(rawfile.RawFileError):
         model.growth(tmp_path)
+
+
+# STEP OF THE OSCILLATOR DECKS
+def test_kicked_deck_takes_the_bench_step_or_the_run_step(tmp_path, monkeypatch):
+    root = Path(__file__).resolve().parent.parent
+    monkeypatch.delenv("SIGNOFF_MAX_STEP", raising=False)
+    deck = command.kicked_deck(tmp_path / "own.sp", "Own step", "h.spice", "n.spice", root, "", ["full"],
+                                     435e-9, max_step="20e-12")
+    assert ".param max_step=20e-12\n" in deck.read_text()
+
+    monkeypatch.setenv("SIGNOFF_MAX_STEP", "5e-12")
+    deck = command.kicked_deck(tmp_path / "run.sp", "Run step", "h.spice", "n.spice", root, "", ["full"],
+                                     435e-9, max_step="20e-12")
+    assert ".param max_step=5e-12\n" in deck.read_text()
+    assert ".param max_step=20e-12" not in deck.read_text()
+
+
+def test_startup_deck_takes_the_bench_step_or_the_run_step(tmp_path, monkeypatch):
+    values = {name: 1.0 for name in model.MODEL_PARAMETERS}
+    monkeypatch.delenv("SIGNOFF_MAX_STEP", raising=False)
+    assert f"0 {model.STARTUP_STEP}\n" in model.startup_deck(tmp_path, tmp_path, 1.8, values).read_text()
+
+    monkeypatch.setenv("SIGNOFF_MAX_STEP", "5e-12")
+    text = model.startup_deck(tmp_path, tmp_path, 1.8, values).read_text()
+    assert "tran 0.1n 3.2e-05 0 5e-12\n" in text
