@@ -15,7 +15,8 @@ xhigh oscillator full=1 supply=1.98
 .save v(xmiddle.xa) v(xmiddle.xb)
 
 * The pushing is a difference of frequencies, in which the warp of the step cancels, so it takes
-* 20 ps (make warp-push compares 5 ps). The absolute offsets printed here read about 480 ppm low.
+* 20 ps. At ss_cold that moved it by 1.0 ppm/V against 5 ps (make warp-push), a tenth of its margin
+* being 42 ppm/V. The absolute offsets printed here read about 480 ppm low.
 .param max_step=20e-12
 .csparam max_step={max_step}
 * 100 ns of settling and 200 cycles down to 604.5 MHz. The envelope is flat by 40 ns, but the tail

@@ -14,7 +14,8 @@ xecon oscillator full=0 supply={vdd}
 .save v(xfull.xa) v(xfull.xb)
 
 * The span is a difference of frequencies, in which the warp of the step cancels, so it takes
-* 20 ps (make warp-tempco compares 5 ps). The absolute offsets printed here read about 480 ppm low.
+* 20 ps. At ss_cold that moved both spans by 0.6 ppm or less against 5 ps (make warp-tempco), a
+* tenth of the margin being 81 ppm. The absolute offsets printed here read about 480 ppm low.
 .param max_step=20e-12
 .csparam max_step={max_step}
 * 100 ns of settling and 200 cycles down to 604.5 MHz. The envelope is flat by 40 ns, but the tail
