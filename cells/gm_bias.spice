@@ -4,8 +4,9 @@
 * Every current of the block is copied from this device, so an open iref pin leaves it dead
 xmin iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
 
-* FLAT PART: IREF COPIED 1:1 IN FULL MODE, 1:2 IN ECONOMY
-xmcopy_f switched_f iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+* FLAT PART: IREF COPIED 0.63:1 IN FULL MODE, 1:2 IN ECONOMY
+* The full-mode copy leaves room for the supply share below, so the sum stays near iref at tt
+xmcopy_f switched_f iref vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=2 nf=2 ad=1.102 as=2.204 pd=8.76 ps=17.52
 xmsw_f copy_f full switched_f vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcopy_h switched_h iref vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 nf=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
 xmsw_h copy_f full_b switched_h vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -32,6 +33,16 @@ xmpe_d ptat ptat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd
 xmpe_o reference ptat vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=2 nf=1 ad=1.62 as=1.62 pd=11.78 ps=11.78
 * Pulls the mirror off at once in full mode, which the core's own current would take tens of ns to do
 xmpe_off ptat full_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FULL MODE: SHARE FROM THE SUPPLY
+* A res_high_po from vdd into the reference carries about two fifths of the full-mode reference
+* at tt. It falls with res high and at 1.62 V, which holds the drop and swing on the full-mode
+* load, and with them the tail sources, at ss, 125 C with res high. At ss_hot (res low, 1.62 V)
+* the two effects cancel. The layout draws it in ten segments, whose heads make it about 9% more
+* resistive than this single instance. xmpr_en opens it with the pin, beside the clamp.
+xmpr_on fed_r full_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpr_en fed_ra absent fed_r vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfull fed_ra reference vss sky130_fd_pr__res_high_po w=0.35 l=96
 
 * OPEN-PIN CLAMP
 * Junction leakage of the PTAT core reaches the reference at 125 C even with iref open, and the

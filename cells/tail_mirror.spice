@@ -23,10 +23,10 @@ xmp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 p
 xmp2 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 * One output cascode finger at the output density, so the output mirror drains sit just below vtri
 xmd vcas vcas vtri vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Triode device that sets vtri, and with it the output mirror drains. At 7 um the mirror and the
-* cascode keep about the same margin at the bottom of the full-mode swing at ss, -40 C, where the
-* sources dip to about 0.17 V.
-xmt vtri vcas vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+* Triode device that sets vtri, and with it the output mirror drains. Since the supply share of
+* gm_bias keeps the full-mode sources near 0.3 V at ss, the mirror takes the larger part of the
+* room, and 6 um keeps both above 25 mV at ss, -40 C and at ss, 125 C with res high.
+xmt vtri vcas vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * OUTPUT P
 * 358 and 291 fingers against the reference's 3 deliver 2.3 mA in economy at tt and 3.9 mA in full.

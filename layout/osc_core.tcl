@@ -37,7 +37,7 @@ set xinverter2_n {1 0.15 1}
 # gm_bias, by instance name within xbias
 array set xbias {
     xmin     {12 2 2}
-    xmcopy_f {12 2 2}
+    xmcopy_f {7.6 2 2}
     xmcopy_h {6.6 2 1}
     xmcopy_a {6 2 1}
     xmsw_f   {4 0.15 1}
@@ -56,11 +56,15 @@ array set xbias {
     xmpe_d   {4 2 1}
     xmpe_o   {5.6 2 1}
     xmpe_off {1 0.15 1}
+    xmpr_on  {2 0.15 1}
+    xmpr_en  {2 0.15 1}
     xinv_p   {1 0.15 1}
     xinv_n   {0.5 0.15 1}
     xrptat   {0.35 12}
+    xrfull   {0.35 96}
 }
 set xrptat_segments 4
+set xrfull_segments 10
 set xmc_units 2                 ;# placed either side of xma
 
 # tail_mirror
@@ -73,7 +77,7 @@ set xmccopy {50 0.18 10}
 set xmp1 {28 1 4}
 set xmp2 {28 1 4}
 set xmd {5 0.18 1}
-set xmt {7 1 2}
+set xmt {6 1 2}
 set xma {1790 0.3 358}
 set xmb {1455 0.3 291}
 set xmca {190 0.18 38}
@@ -655,11 +659,15 @@ lappend units [bias_unit xmpe_off ptat vdd full_b]
 lappend units [dummy gdp1 $pfet $xbias(xmpf_d)]
 lappend units [bias_unit xinv_p full_b vdd full]
 lappend units [bias_unit xmsense_p absent vdd absent]
+lappend units [bias_unit xmpr_on fed_r vdd full_b]
+lappend units [bias_unit xmpr_en fed_ra fed_r absent]
 set row_gm_p [stack_row $units 0 [expr {[row_top $row_gm_core] + $space}]]
 set gm_rows [list $row_gm_copy $row_gm_core $row_gm_p]
 
 # PTAT resistor level with the ring of the core row, both ends at its bottom
 set rptat [series_resistor xbias_xrptat {*}$xbias(xrptat) $xrptat_segments [expr {[dict get $row_gm_core left] - 4 - $xrptat_segments * 1.9}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
+# supply share resistor on the other side of the core row, both ends at its bottom
+set rfull [series_resistor xbias_xrfull {*}$xbias(xrfull) $xrfull_segments [expr {[dict get $row_gm_core right] + 4}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
 
 # BIAS
 set bias_n {}
@@ -935,7 +943,7 @@ join_tracks [expr {([lindex $reference_pad 0] + [lindex $reference_pad 2]) / 2.0
 
 # gm_bias nets between its rows
 set slot -15
-foreach net {switched_f switched_h enabled copy_a copy_f full_b gate_a ptat absent} {
+foreach net {switched_f switched_h enabled copy_a copy_f full_b gate_a ptat absent fed_r} {
     set list {}
     foreach key [list up:$net down:$net] { lappend list {*}[tracks_of $gm_rows $key] }
     join_tracks $slot 0.8 $list
@@ -946,6 +954,9 @@ foreach net {source_e degenerated} end {last first} {
 }
 set t [track $row_gm_copy up:iref]
 label_at iref m3 [expr {[lindex $t 2] - 0.5}] [expr {([lindex $t 1] + [lindex $t 3]) / 2.0}]
+foreach net {fed_ra reference} end {first last} {
+    join_tracks [expr {([lindex [dict get $rfull $end] 0] + [lindex [dict get $rfull $end] 2]) / 2.0}] 0.8 [concat [tracks_of $gm_rows up:$net] [tracks_of $gm_rows down:$net] [list [dict get $rfull $end]]]
+}
 
 # sources: one wide column over each column of C_s units
 foreach x $cs_columns side {p p n n} {
