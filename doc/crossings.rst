@@ -108,6 +108,35 @@ against the typical. The computed network agrees with ngspice within 0.075% and 
 shift of f_s' is larger than the 170 ppm that the frequency budget allots to the MIM spread. The
 resistor corner moves only the pad bias (168 to 262 kohm).
 
+Full-mode tail with the supply share
+------------------------------------
+
+Since commit 54caafb a share of the full-mode reference comes from vdd through a res_high_po
+(doc/failures.rst), so the full-mode current falls with res high and at 1.62 V. The loop and
+headroom benches were run again at every crossing on the extracted core of that commit
+(``signoff sim crossings/bobreso.toml headroom loop -j 3``). The full-mode tail now keeps
+29.3 mV or more everywhere, the least at slow_cold_high, and 34.9 mV at slow_hot_high, which
+closes the open point on the full-mode tail listed below. The economy figures moved by 0.01 at
+most, so the economy least gain stays short at fast_hot_high and slow_hot_high. The full-mode
+least gain fell by 0.07 to 0.13 where the current falls and rose by 0.04 at typical_low, and
+the highest spur went from -6.47 to -6.51 dB.
+
+======================== =========================== ================== =================================
+Crossing                 Least gain, economy / full  Highest spur (dB)  Tail margin, full / economy (mV)
+======================== =========================== ================== =================================
+slow_cold_high           1.65 / 2.29                 -6.51              29.3 / 37.0
+slow_cold_low            1.80 / 1.64                 -7.06              34.5 / 38.6
+fast_hot_low             1.43 / 1.38                 -8.44              64.9 / 76.1
+fast_hot_high            1.16 / 1.72                 -7.70              57.7 / 74.1
+slow_hot_high            1.23 / 1.81                 -6.82              34.9 / 69.1
+typical_high             1.50 / 2.18                 -6.97              52.1 / 60.4
+typical_low              1.69 / 1.59                 -7.47              59.6 / 62.2
+res_high_cap_low_cold    1.68 / 1.90                 -7.23              33.9 / 39.9
+res_high_cap_low_hot     1.35 / 1.63                 -7.57              55.2 / 70.2
+res_low_cap_high_cold    1.85 / 2.10                 -7.13              37.5 / 42.0
+res_low_cap_high_hot     1.48 / 1.74                 -7.60              61.6 / 75.7
+======================== =========================== ================== =================================
+
 Open points
 -----------
 

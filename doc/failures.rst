@@ -184,3 +184,66 @@ Pull-up drawn as an nfet
 The layout script chose the device type of a gm_bias unit from its name, and xmsense_p did not
 match the pfet pattern, so it was drawn as an nfet inside the pfet row. Magic's DRC found the
 diffusion spacing to the n-well and LVS a missing pfet. The script now lists it with the pfets.
+
+Full-mode tail at ss, 125 C with res high
+-----------------------------------------
+
+At slow_hot_high (ss, 125 C, 1.62 V, res and cap high) the full-mode cascode sat 23 mV out of
+saturation (headroom bench on the extracted core of commit b8ca6f2). The sources dipped to
+0.249 V, and the cascode needed a vdsat of 0.152 V and the mirror 0.088 V, so the stack had
+10 mV to share between them. At ss_hot, with the same current but res low, the sources dip only
+to 0.381 V: the resistor corner moves the drop and the swing on the full-mode load by about
+130 mV, and the mirror already sits at its weak-inversion vdsat.
+
+We mapped the levers on scratch copies of the headroom deck, with the sizes written into the
+extracted netlist of commit b8ca6f2 (least margin of the full-mode cascode and mirror at
+slow_hot_high, in mV):
+
+============================================ ======= ======
+Change                                       Cascode Mirror
+============================================ ======= ======
+none                                         -22.6   29.6
+cascodes and xmd 1.5 times as wide           -26.7   39.1
+cascodes and xmd twice as wide               -29.0   45.8
+cascodes, xmd and xmcref at L 0.15           -11.8   32.6
+xmt 9 um                                     12.1    10.0
+pair 1.5 times as wide                       7.2     35.8
+iref 5% low                                  8.6     32.7
+iref 8% low                                  29.5    33.7
+iref 12% low                                 59.8    34.2
+============================================ ======= ======
+
+- Wider cascodes lose even with xmd scaled along. Their vdsat falls by 17 to 28 mV, but the
+  mirror drains rise by 12 to 20 mV, and the mirror's current rises with its drain, which takes
+  the sources down by as much.
+- xmt only moves margin between mirror and cascode. At 9 um the ss_cold mirror would fall from
+  20 to about 5 mV.
+- The pair at 1.5 times the width lifts the sources by 34 mV, at a drain and source capacitance
+  that the economy gain and the spur can't spare.
+- The full-mode current is by far the strongest lever, about 8 mV of cascode margin per percent
+  at this crossing. At ss_cold, 12% less current left the mirror at 19.8 mV, because vtri and the
+  dip of the mirror drains fall together. A flat cut would cost the full-mode gain at ss_hot
+  (least 1.46), so the current must fall only where the resistor is high or the supply low.
+
+The fix is a share of the full-mode reference taken from vdd through a res_high_po
+(cells/gm_bias.spice), about two fifths of it at tt, with the flat copy of iref cut from 1:1 to
+0.63:1 so that the tt current holds. The share falls by about 30% at slow_hot_high, which takes
+the full-mode current there down by about 10%. At ss_hot the resistor and the supply move it in
+opposite directions and it stays within 1%. With the sources higher, xmt went from 7 to 6 um, so
+the mirror takes more of the room. The first cut (flat copy 8.8 um, resistor 135 um) gave only
+10.4 mV at slow_hot_high, since its larger flat share kept most of the current, and a
+101 um resistor with the 7.6 um copy gave 43.9 mV but 1.9% less full-mode current at tt.
+The built 96 um resistor gives 34.9 mV at slow_hot_high and 29.3 mV at ss_cold, the least of all
+corners and crossings, with 8.89 mA of full-mode supply current at tt against 8.94 before
+(headroom bench on the extracted core of commit 54caafb). doc/crossings.rst has the figures.
+
+Gate voltage over a resistor ran out of supply
+----------------------------------------------
+
+The first candidate for a full-mode share that follows 1/R forced the gate voltage of an nfet,
+biased from iref, across a res_high_po through a second nfet, and mirrored that current into the
+reference with pfets. At 1.62 V and -40 C the stack of a pfet diode, a drain-source drop and two
+gate voltages no longer fitted under vdd. The loop lost regulation at ss_cold and at every cold
+crossing (its sense node sat at the rail), and the gate voltage rises at ss, where the share
+should fall (block runs of gm_bias with the tail mirror, schematic). A plain resistor from vdd
+needs no headroom of its own and falls at 1.62 V, so it was built instead.
