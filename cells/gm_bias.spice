@@ -38,11 +38,20 @@ xmpe_off ptat full_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 * A res_high_po from vdd into the reference carries about two fifths of the full-mode reference
 * at tt. It falls with res high and at 1.62 V, which holds the drop and swing on the full-mode
 * load, and with them the tail sources, at ss, 125 C with res high. At ss_hot (res low, 1.62 V)
-* the two effects cancel. The layout draws it in ten segments, whose heads make it about 9% more
-* resistive than this single instance. xmpr_en opens it with the pin, beside the clamp.
+* the two effects cancel. xmpr_en opens it with the pin, beside the clamp.
 xmpr_on fed_r full_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpr_en fed_ra absent fed_r vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrfull fed_ra reference vss sky130_fd_pr__res_high_po w=0.35 l=96
+* Ten segments as drawn, because each head adds about 0.7 kohm, 7% of the share in all
+xrfull1 fed_ra fed_1 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
+xrfull2 fed_1 fed_2 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
+xrfull3 fed_2 fed_3 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
+xrfull4 fed_3 fed_4 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
+xrfull5 fed_4 fed_5 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
+xrfull6 fed_5 fed_6 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
+xrfull7 fed_6 fed_7 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
+xrfull8 fed_7 fed_8 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
+xrfull9 fed_8 fed_9 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
+xrfull10 fed_9 reference vss sky130_fd_pr__res_high_po w=0.35 l=9.6
 
 * OPEN-PIN CLAMP
 * Junction leakage of the PTAT core reaches the reference at 125 C even with iref open, and the
