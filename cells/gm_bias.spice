@@ -40,7 +40,7 @@ xmpe_off ptat full_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 * load, and with them the tail sources, at ss, 125 C with res high. At ss_hot (res low, 1.62 V)
 * the two effects cancel. xmpr_en opens it with the pin, beside the clamp.
 xmpr_on fed_r full_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpr_en fed_ra absent fed_r vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpr_en fed_ra shut fed_r vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Ten segments as drawn, because each head adds about 0.7 kohm, 7% of the share in all
 xrfull1 fed_ra fed_1 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
 xrfull2 fed_1 fed_2 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
@@ -60,6 +60,13 @@ xrfull10 fed_9 reference vss sky130_fd_pr__res_high_po w=0.35 l=9.6
 xmsense_p absent absent vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsense_n absent iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmclamp reference absent vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two inverters take absent to the rails before it gates the supply share. absent sits a pfet
+* threshold below vdd with the pin open, and a short pfet gated from it mirrored the sense
+* device's leakage: at ff, 125 C the share put 1.25 uA into the reference halfway up a 200 us ramp.
+xmlevel_n present absent vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlevel_p present absent vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmshut_n shut present vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmshut_p shut present vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MODE INVERTER
 xinv_p full_b full vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

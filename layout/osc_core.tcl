@@ -57,7 +57,11 @@ array set xbias {
     xmpe_o   {5.6 2 1}
     xmpe_off {1 0.15 1}
     xmpr_on  {2 0.15 1}
-    xmpr_en  {2 0.15 1}
+    xmpr_en  {6 1 1}
+    xmlevel_n {1 0.15 1}
+    xmlevel_p {0.42 0.5 1}
+    xmshut_n {0.5 0.15 1}
+    xmshut_p {1 0.15 1}
     xinv_p   {1 0.15 1}
     xinv_n   {0.5 0.15 1}
     xrptat   {0.35 12}
@@ -618,7 +622,7 @@ proc track {row key} { return [dict get $row tracks $key] }
 # centroid, with dummies of the same finger at both ends of each matched group.
 proc bias_unit {name drain source gate} {
     global xbias nfet pfet
-    set type [expr {[string match xmp* $name] || $name in {xinv_p xmsense_p} ? $pfet : $nfet}]
+    set type [expr {[string match xmp* $name] || $name in {xinv_p xmsense_p xmlevel_p xmshut_p} ? $pfet : $nfet}]
     return [unit xbias_$name $type $xbias($name) $drain $source $gate]
 }
 
@@ -634,6 +638,8 @@ lappend units [bias_unit xmsw_e source_e enabled full_b]
 lappend units [bias_unit xmen enabled vss iref]
 lappend units [bias_unit xmsense_n absent vss iref]
 lappend units [bias_unit xmclamp reference vss absent]
+lappend units [bias_unit xmlevel_n present vss absent]
+lappend units [bias_unit xmshut_n shut vss present]
 lappend units [bias_unit xinv_n full_b vss full]
 set row_gm_copy [stack_row $units 0 0]
 
@@ -660,7 +666,9 @@ lappend units [dummy gdp1 $pfet $xbias(xmpf_d)]
 lappend units [bias_unit xinv_p full_b vdd full]
 lappend units [bias_unit xmsense_p absent vdd absent]
 lappend units [bias_unit xmpr_on fed_r vdd full_b]
-lappend units [bias_unit xmpr_en fed_ra fed_r absent]
+lappend units [bias_unit xmpr_en fed_ra fed_r shut]
+lappend units [bias_unit xmlevel_p present vdd absent]
+lappend units [bias_unit xmshut_p shut vdd present]
 set row_gm_p [stack_row $units 0 [expr {[row_top $row_gm_core] + $space}]]
 set gm_rows [list $row_gm_copy $row_gm_core $row_gm_p]
 
@@ -943,7 +951,7 @@ join_tracks [expr {([lindex $reference_pad 0] + [lindex $reference_pad 2]) / 2.0
 
 # gm_bias nets between its rows
 set slot -15
-foreach net {switched_f switched_h enabled copy_a copy_f full_b gate_a ptat absent fed_r} {
+foreach net {switched_f switched_h enabled copy_a copy_f full_b gate_a ptat absent fed_r present shut} {
     set list {}
     foreach key [list up:$net down:$net] { lappend list {*}[tracks_of $gm_rows $key] }
     join_tracks $slot 0.8 $list
