@@ -30,7 +30,7 @@ the labelled nets of the drawn core. ``crossings/bobreso.toml`` holds these corn
 ``signoff/bobreso.toml``, and the cases found here as rows, which signoff judges. CI never runs
 it. ``make crossings`` runs the 77 runs with ``signoff sim -j $(JOBS)`` into
 ``build/crossings/runs``, then writes the tables below with ``crossings/tables.py``. The whole
-target took 21 minutes at -j 6 beside other work, most of it in the loop and headroom benches.
+target took 4.7 minutes at -j 6, most of it in the loop and headroom benches.
 
 signoff accepts a sky130 corner with the resistor and the MIM on different sides, although its
 help page reads "sky130: res and cap both low or high". It refuses only a corner that leaves one
@@ -43,8 +43,10 @@ Results
 -------
 
 Every figure quoted here is from the run named at the head of the tables (make crossings on
-commit e8f903d, started 2026-12-21 12:15 UTC). The loop, headroom and bias runs simulate the
-extracted core (with the clock buffer as schematic); the block benches simulate their own cells.
+commit 480f2b0, started 2026-12-21 18:27 UTC, 4.7 minutes at -j 6). The loop, headroom and bias
+runs simulate the extracted core (with the clock buffer as schematic), except the bias start-up
+bench, which simulates the gm_bias and tail_mirror schematics. The block benches simulate their
+own cells.
 
 Loop
 ^^^^
@@ -52,31 +54,38 @@ Loop
 - The full mode keeps a least gain over the eight C_L codes of 1.38 or more at every crossing
   (row least_code_gain_full), the least at fast_hot_low, where the low resistor and the low MIM
   meet at 125 C.
-- The economy mode keeps 1.36 or more everywhere but at two res-high hot crossings: 1.15 at
-  fast_hot_high and 1.23 at slow_hot_high (row least_code_gain_econ, listed in signoff/pending).
-  Code 0 reads 1.20 and 1.27 there, so the economy mode starts at every code. The PTAT core of
+- The economy mode keeps 1.37 or more everywhere but at two res-high hot crossings: 1.17 at
+  fast_hot_high and 1.24 at slow_hot_high (row least_code_gain_econ, listed in signoff/pending).
+  Code 0 reads 1.21 and 1.29 there, so the economy mode starts at every code. The PTAT core of
   gm_bias follows 1/R and gives least with res high, where the economy load's drain pole is
   slowest.
-- The spur meets its row at every crossing, the highest being -6.47 dB at slow_cold_high (the
+- The spur meets its row at every crossing, the highest being -6.43 dB at slow_cold_high (the
   locked ss_cold conditions).
 
 Tail
 ^^^^
 
 The headroom bench starts both modes near their settled swing and reads the least vds - vdsat of
-the tail devices after 60 ns (rows tail_headroom and tail_headroom_econ). The economy tail keeps
-26.5 mV or more at every crossing. The full-mode tail keeps 14 mV or more at every crossing but
-slow_hot_high, where its cascode is 23 mV out of saturation: the high resistor drops most across
-the full-mode load while the slow pair needs the most gate voltage. This case is listed in
-signoff/pending.
+the tail devices after 60 ns (rows tail_headroom and tail_headroom_econ). The full-mode tail
+keeps 29.3 mV or more at every crossing and the economy tail 36.9 mV or more, both least at
+slow_cold_high. At slow_hot_high the full-mode tail keeps 38.5 mV. It was 23 mV out of
+saturation there before gm_bias took a share of the full-mode reference from the supply
+(doc/failures.rst, "Full-mode tail at ss, 125 C with res high"), because the high resistor drops
+most across the full-mode load while the slow pair needs the most gate voltage.
 
 Bias block
 ^^^^^^^^^^
 
 gm_bias gives an economy reference of 18.7 to 24.6 uA (5.9 to 9.9 uA of it from the PTAT core),
-which sets 4.13 to 5.54 mA of economy tail in all, and 7.57 to 8.27 mA in full mode. Both start
-within 1.3 us of a 1 us supply ramp and follow a 200 us ramp. With iref open the tail carries at
-most 0.09 uA.
+which sets 4.18 to 5.59 mA of economy tail in all. The full-mode tail spans 6.86 to 8.86 mA. The
+supply share makes it least with res high at 1.62 V and most at typical_low, at 1.8 V with res
+low. Both modes start within 1.3 us of a 1 us supply ramp and follow a 200 us ramp. With iref
+open the tail carries at most 0.09 uA.
+
+The run of commit 11e0523 read 352 uA of tail with iref open at fast_hot_low, halfway up the
+200 us ramp in full mode, and 4.4 uA at the tt, 125 C crossings. The supply share leaked into the
+reference through its enable pfet, which was gated from absent, a pfet threshold below vdd. The
+enable is now gated from absent restored to the rails and is a long device (doc/failures.rst).
 
 Cross-coupled pair
 ^^^^^^^^^^^^^^^^^^
@@ -89,9 +98,12 @@ resistor.
 Tail mirror
 ^^^^^^^^^^^
 
-The mirror block bench takes 20 uA straight into its reference, without gm_bias. It gives 4.14 to
-4.27 mA in full mode and 2.28 to 2.35 mA in economy, its least static saturation margin with the
-outputs at 0.3 V is 9 mV (slow_hot_high), and it starts within 4.3 us.
+The mirror block bench takes 20 uA straight into its reference, without gm_bias. It gives 4.19 to
+4.30 mA in full mode and 2.31 to 2.37 mA in economy, and it starts within 4.3 us. Its least static
+saturation margin with the outputs held at 0.3 V is -11 mV at slow_hot_high and -5 mV at
+res_high_cap_low_hot, since the triode device under vtri went from 7 to 6 um and moved room from
+the cascode to the mirror. In the core the full-mode reference falls at those crossings and the
+sources stay above 0.31 V, where the headroom bench reads 38.5 and 55 mV.
 
 Clock buffer
 ^^^^^^^^^^^^
@@ -108,40 +120,10 @@ against the typical. The computed network agrees with ngspice within 0.075% and 
 shift of f_s' is larger than the 170 ppm that the frequency budget allots to the MIM spread. The
 resistor corner moves only the pad bias (168 to 262 kohm).
 
-Full-mode tail with the supply share
-------------------------------------
-
-Since commit 54caafb a share of the full-mode reference comes from vdd through a res_high_po
-(doc/failures.rst), so the full-mode current falls with res high and at 1.62 V. The loop and
-headroom benches were run again at every crossing on the extracted core of that commit
-(``signoff sim crossings/bobreso.toml headroom loop -j 3``). The full-mode tail now keeps
-29.3 mV or more everywhere, the least at slow_cold_high, and 34.9 mV at slow_hot_high, which
-closes the open point on the full-mode tail listed below. The economy figures moved by 0.01 at
-most, so the economy least gain stays short at fast_hot_high and slow_hot_high. The full-mode
-least gain fell by 0.07 to 0.13 where the current falls and rose by 0.04 at typical_low, and
-the highest spur went from -6.47 to -6.51 dB.
-
-======================== =========================== ================== =================================
-Crossing                 Least gain, economy / full  Highest spur (dB)  Tail margin, full / economy (mV)
-======================== =========================== ================== =================================
-slow_cold_high           1.65 / 2.29                 -6.51              29.3 / 37.0
-slow_cold_low            1.80 / 1.64                 -7.06              34.5 / 38.6
-fast_hot_low             1.43 / 1.38                 -8.44              64.9 / 76.1
-fast_hot_high            1.16 / 1.72                 -7.70              57.7 / 74.1
-slow_hot_high            1.23 / 1.81                 -6.82              34.9 / 69.1
-typical_high             1.50 / 2.18                 -6.97              52.1 / 60.4
-typical_low              1.69 / 1.59                 -7.47              59.6 / 62.2
-res_high_cap_low_cold    1.68 / 1.90                 -7.23              33.9 / 39.9
-res_high_cap_low_hot     1.35 / 1.63                 -7.57              55.2 / 70.2
-res_low_cap_high_cold    1.85 / 2.10                 -7.13              37.5 / 42.0
-res_low_cap_high_hot     1.48 / 1.74                 -7.60              61.6 / 75.7
-======================== =========================== ================== =================================
-
 Open points
 -----------
 
-- The economy least gain over the codes is 1.15 at fast_hot_high and 1.23 at slow_hot_high.
-- The full-mode tail leaves saturation by 23 mV at slow_hot_high.
+- The economy least gain over the codes is 1.17 at fast_hot_high and 1.24 at slow_hot_high.
 - The MIM spread moves f_s' by up to 196 ppm.
 
 Not run at the crossings: the osc, startup, push, tempco and duty benches, and mismatch.

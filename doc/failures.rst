@@ -247,3 +247,18 @@ gate voltages no longer fitted under vdd. The loop lost regulation at ss_cold an
 crossing (its sense node sat at the rail), and the gate voltage rises at ss, where the share
 should fall (block runs of gm_bias with the tail mirror, schematic). A plain resistor from vdd
 needs no headroom of its own and falls at 1.62 V, so it was built instead.
+
+Supply share leaked with iref open
+----------------------------------
+
+The first supply share was opened by a 2 um pfet gated from absent, the open-pin sense node.
+With the pin open, absent sits a threshold below vdd on its diode-connected pull-up, so the short
+enable pfet mirrored the sense device's leakage at a large ratio. Halfway up a 200 us supply ramp
+in full mode at ff, 125 C it put 1.25 uA into the reference, and the tail carried 352 uA
+(fast_hot_low, make crossings on commit 11e0523). The tt, 125 C crossings read 4.4 uA against the
+row's 1 uA, while the four locked corners passed. A pull-up with its gate on vss took absent to
+the rail, but the reference then read a transient of 3.8 uA near 0.95 V of the 1 us ramp, and
+the tail still 1.4 uA on the 200 us ramp (bias start-up bench on the schematic at fast_hot_low). The enable is now gated from absent restored to the rails by two
+inverters, and is 6 um at L 1, so that its off-state leakage stays below 0.1 uA. The tail then
+carries at most 0.09 uA with iref open at every crossing, as before the share (make crossings
+on commit 480f2b0).
