@@ -299,9 +299,10 @@ schematic, but no loop or frequency run (D1 to D5).
        ten crossings did not hold this case.
      - medium
      - Added as the crossing slow_hot_high. Wider cascodes and a resistor under vtri were tried
-       and lost margin on the extracted core (doc/failures.rst). It stays open in
-       signoff/pending with its extracted figure.
-     - headroom bench in make crossings (slow_hot_high)
+       and lost margin on the extracted core (doc/failures.rst). A share of the full-mode
+       reference from the supply, which falls with res high and at 1.62 V, now leaves 38.5 mV
+       there on the extracted core (make crossings on commit 480f2b0).
+     - headroom bench in make crossings (slow_hot_high) and in CI at the locked corners
      - yes
    * - D3
      - Switched from full to economy while running, the tail falls to 56% of its economy value
@@ -325,3 +326,55 @@ schematic, but no loop or frequency run (D1 to D5).
        gain near 1.1 at tt (signoff/attempts/loop_4.md). The datasheet states the ratio.
      - bias_startup operating point at tt (itail_op figures)
      - yes
+
+Supply share of the full-mode reference
+---------------------------------------
+
+The full-mode tail left saturation at slow_hot_high (D2), so gm_bias now takes about two fifths
+of the full-mode reference from the supply through a res_high_po, and a smaller copy of iref
+(doc/failures.rst). One reviewer who had no part in it was given the specification and the
+changed cells of commit 11e0523, and ran DC sweeps of gm_bias with the tail mirror on the
+schematic, bias start-up, push, loop, headroom and mode-switch runs. Push at ss_hot and ff_cold
+read 56.9 and 88.9 ppm/V, the loop at ff, -40 C, 1.98 V, res and cap low kept its spur at
+-7.07 dB, and the mode switch at slow_hot_high kept oscillating. Push at the crossings, tempco,
+the iref_open deck and mismatch of the share were not run in the review. F3 was found by make
+crossings on commit 11e0523.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - F1
+     - A partial reference switches the whole supply share in. From about 1 uA on the pin the
+       sense node falls and the full-mode tail carries 3.3 mA at tt, 1.62 V (45% of its
+       nominal 7.3 mA), so below 20 uA the full-mode tail follows iref in its flat part alone.
+       Between 1 and 2 uA at 1.98 V the share and the clamp both conduct.
+     - medium
+     - Not mended. The pin takes the 20 uA reference, and the datasheet says that the full-mode
+       tail scales with it in 0.63 of its current. Listed in signoff/pending.
+     - the reviewer's DC sweep of iref from 0 to 20 uA (not in the project)
+     - no
+   * - F2
+     - With iref open at 125 C the share's enable pfet, gated from a sense node a threshold below
+       vdd, still passed 6.5 to 8.7 uA at ff, res low, which the clamp sank.
+     - low
+     - The enable is gated from the sense node restored to the rails by two inverters, and is
+       6 um at L 1. The same sweep on the mended cells reads 0.04 uA through it.
+     - bias_startup (open-pin rows) in CI and in make crossings
+     - yes
+   * - F3
+     - Halfway up a 200 us supply ramp with iref open, in full mode at ff, 125 C, the share put
+       1.25 uA into the reference and the tail carried 352 uA (fast_hot_low, make crossings on
+       commit 11e0523), while the four locked corners passed.
+     - high
+     - The mend of F2. The tail carries at most 0.09 uA with iref open at every crossing (make
+       crossings on commit 480f2b0).
+     - bias_startup in make crossings
+     - yes
+

@@ -7,10 +7,11 @@ work as a capacitive transformer: they lift the compound motional resistance fro
 51 ohm and the series resonance to f_s' = 606.431 MHz, so a pair of a few milliamperes loads the
 resonator to about half its unloaded Q. A switched MIM bank on the drains holds down the
 spurious mode above f_p, a cascoded mirror sets the tail current and carries the mode pin, and a
-CML-to-CMOS buffer drives the clock. A bias block, gm_bias, feeds the mirror's reference: in full
-mode a copy of iref (3.9 mA a side at tt), in economy half a copy of iref plus a PTAT current, so the
-economy tail rises with temperature where the pair's gm falls (2.3 mA a side at tt, 2.1 to 2.8 mA
-over the corners). The core (pair, series capacitors, bank, bias and mirror) is drawn in Magic,
+CML-to-CMOS buffer drives the clock. A bias block, gm_bias, feeds the mirror's reference. In full
+mode it takes 0.63 of a copy of iref and a share from the supply through a res_high_po, which
+falls with res high and at 1.62 V and so holds the drop on the full-mode load (3.9 mA a side at
+tt). In economy it takes half a copy of iref plus a PTAT current, so the economy tail rises with
+temperature where the pair's gm falls (2.3 mA a side at tt, 2.1 to 2.8 mA over the corners). The core (pair, series capacitors, bank, bias and mirror) is drawn in Magic,
 and every bench simulates its extraction. A Verilog-A model of the core, with its parameters taken from block runs at each
 corner, runs the start-up from a 100 uV kick, which is too long for the transistors.
 
@@ -26,8 +27,8 @@ corner, runs the start-up from a 100 uV kick, which is too long for the transist
         sp -----+-||--xa==[FBAR]==xb--||---+----- sn  series_cap, 1.75 pF a side, pads biased
                 |  C_s                C_s  |          through about 200 kohm
               tail                       tail         tail_mirror, mode pin; its reference from
-                |                          |          gm_bias: iref copy in full, iref/2 + PTAT
-        vss ----+--------------------------+---- vss  in economy
+                |                          |          gm_bias: iref copy plus a supply share in
+        vss ----+--------------------------+---- vss  full, iref/2 + PTAT in economy
 ```
 
 ## Pins
@@ -203,8 +204,7 @@ Targets outside CI, whose results are recorded in doc/:
 |---|---|
 | `make crossings` | each block's shortest bench, the broken loop, the tail headroom and the bias start-up at eleven crossings of process, supply, temperature and passives, on the drawn core (doc/crossings.rst) |
 | `make review-cases` | a mode switch from economy to full while running, and an open iref pin then connected (doc/design_review.rst) |
-| `make warp` | osc at 2.5 and 5 ps of maximum step |
-| `make warp-push` | push and tempco at 5 and 10 ps, whose differences the step must not move |
+| `make warp-BENCH` | the bench at its own maximum step and at a finer one, at `CORNER` (osc, push, tempco, duty, model, headroom, startup, model_startup, model_growth) |
 | `make loop-map` | the broken loop at the four corners |
 | `make datasheet` | the datasheet plots, loop map and bench times from the last sign-off run |
 
