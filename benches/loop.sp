@@ -104,6 +104,11 @@ echo "xb_dc_full_v = $&v(xfull0.xb_a)"
 echo "drain_dc_econ_v = $&v(xecon0.dp_a)"
 echo "drain_dc_full_v = $&v(xfull0.dp_a)"
 
+* The second solve failed its source stepping at ff_cold on commit e38e3d7, and ngspice's
+* transient operating point then ran for more than 13 minutes, so the circuit is reset before it
+* and solved as for the first sweep. At tt that moved every spur by at most 0.00003 dB.
+reset
+option noopiter gminsteps=0 keepopinfo
 ac dec 25 100e6 20e9
 write loop_wide.raw
 .endc

@@ -262,3 +262,13 @@ the tail still 1.4 uA on the 200 us ramp (bias start-up bench on the schematic a
 inverters, and is 6 um at L 1, so that its off-state leakage stays below 0.1 uA. The tail then
 carries at most 0.09 uA with iref open at every crossing, as before the share (make crossings
 on commit 480f2b0).
+
+Loop deck hung at ff_cold
+-------------------------
+
+With the restored sense node in gm_bias, the second operating point of the loop deck (before the
+wide sweep) failed its source stepping at ff_cold, and ngspice's transient operating point then
+ran for more than 13 minutes in both configurations of the CI run of commit e38e3d7. The first
+solve of the same deck had converged. The deck now resets the circuit before the wide sweep and
+solves it as for the first, which converged at ff_cold and moved every spur at tt by at most
+0.00003 dB (scratch runs of the CI run's decks).

@@ -87,7 +87,7 @@ def frequency_plot(run, output):
         supply.plot(list(post.SUPPLIES.values()), [values[name] for name in names], "-", color=COLOURS[corner],
                     marker="o")
     temperature.set_xlabel("temperature (C)")
-    temperature.set_ylabel("offset from f_s' (ppm)")
+    temperature.set_ylabel("offset from f_s' at a 20 ps step (ppm)")
     temperature.set_title("full (solid), economy (dashed)", fontsize=9)
     temperature.legend(fontsize=8)
     supply.set_xlabel("supply (V)")

@@ -5,7 +5,9 @@ off-die resonator's compound series resonance, f_s' = 606.431 MHz with the drawn
 capacitors, from -40 to 125 C and over 1.62 to 1.98 V. A mode pin selects the full mode, for the
 lowest phase noise, or the economy mode, which takes 0.58 of the full-mode core current at tt. In
 economy mode the tail current rises with temperature, from a bias block that adds a PTAT current
-to half of the reference, so the start-up loop gain holds at 125 C.
+to half of the reference, so the start-up loop gain holds at 125 C. In full mode the bias block
+takes part of the reference from the supply through a resistor, so the full-mode current falls
+where the load resistor is high and the supply low, which keeps the tail in saturation.
 
 The core (pair, series capacitors, load bank, bias block and tail mirror) is drawn. Every figure below comes
 from `signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit 3da738d
@@ -135,7 +137,10 @@ operating point, so the envelope is flat well before the timed window of 200 cyc
 ![Frequency against temperature and supply](frequency.png)
 
 The frequency of each corner at -40, 27 and 125 C (tempco bench) and, in full mode, at 1.62,
-1.8 and 1.98 V (push bench), as offsets from the computed f_s'.
+1.8 and 1.98 V (push bench), as offsets from the computed f_s'. Both benches take a 20 ps step,
+at which the trapezoidal rule reads every frequency about 480 ppm low, (omega h)^2 / 12, so the
+curves give the span and the pushing. The osc bench gives the absolute offsets at 7 ps, where the
+same warp is 59 ppm.
 
 ![Start-up of the economy mode from a 100 uV kick, model and transistors, tt](startup.png)
 
@@ -149,13 +154,16 @@ model then runs on to its settled swing, which it reaches 90% of 11.7 us after t
 - The economy loop gain at code 0 is below the required 2 at every locked corner (worst at
   ss_hot), after three recorded attempts and a fourth with the bias block (signoff/attempts).
 - At ff and at ss, 125 C, 1.62 V with res and cap high, the least economy loop gain over the C_L
-  codes is 1.15 and 1.23, below the project's aim of 1.3, though above 1 at every code
+  codes is 1.17 and 1.24, below the project's aim of 1.3, though above 1 at every code
   (doc/crossings.rst).
-- At ss, 125 C, 1.62 V with res and cap high, the full-mode tail cascode leaves saturation by
-  23 mV at the bottom of the swing (doc/crossings.rst).
 - The model's drain swing is 38 to 50% below that of the transistors, so it serves frequency
   and start-up time but not amplitude.
 - The mode pin is a static strap. Switched from economy to full while running, the tail
   overshoots for some tens of ns before the full-mode swing builds up (doc/design_review.rst).
-- The full-mode tail current follows the supply by about 18%/V on average (26%/V at ss, -40 C),
-  because the copy of iref in the bias block has no cascode.
+- The full-mode tail current follows the supply, because two fifths of its reference come from
+  the supply through a resistor and the copy of iref has no cascode: at tt it rises from 7.3 to
+  8.8 mA over 1.62 to 1.98 V, about 53%/V (DC sweep of the bias block and tail mirror schematics
+  in the review of the supply share). The supply pushing row holds its effect on the frequency.
+- The full-mode tail scales with iref in 0.63 of its current only. From about 1 uA on the pin the
+  supply share is switched in whole, so a partial reference gives about half the nominal
+  full-mode tail (doc/design_review.rst, F1).
