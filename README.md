@@ -9,9 +9,9 @@ resonator to about half its unloaded Q. A switched MIM bank on the drains holds 
 spurious mode above f_p, a cascoded mirror sets the tail current and carries the mode pin, and a
 CML-to-CMOS buffer drives the clock. A bias block, gm_bias, feeds the mirror's reference. In full
 mode it takes 0.63 of a copy of iref and a share from the supply through a res_high_po, which
-falls with res high and at 1.62 V and so holds the drop on the full-mode load (3.9 mA a side at
+falls with res high and at 1.62 V and so holds the drop on the full-mode load (4.1 mA a side at
 tt). In economy it takes half a copy of iref plus a PTAT current, so the economy tail rises with
-temperature where the pair's gm falls (2.3 mA a side at tt, 2.1 to 2.8 mA over the corners). The core (pair, series capacitors, bank, bias and mirror) is drawn in Magic,
+temperature where the pair's gm falls (2.45 mA a side at tt, 2.1 to 2.8 mA over the corners). The core (pair, series capacitors, bank, bias and mirror) is drawn in Magic,
 and every bench simulates its extraction. A Verilog-A model of the core, with its parameters taken from block runs at each
 corner, runs the start-up from a 100 uV kick, which is too long for the transistors.
 
@@ -46,88 +46,89 @@ corner, runs the start-up from a 100 uV kick, which is too long for the transist
 ## Results
 
 The table below is spec/table.md of `signoff run signoff/bobreso.toml` in the .ci/run on a clean
-clone of commit 3da738d, with an empty HOME and shared/ beside it, copied as the command wrote
+clone of commit fedd8bb, with an empty HOME and shared/ beside it, copied as the command wrote
 it. Every bench simulates the extracted core (the C-only extraction of the drawn osc_core). The
 clock buffer is not drawn and stays a schematic with its estimated wire loads, so signoff marks
 each row whose bench holds the buffer as "on the schematic". The bias start-up rows simulate the
 gm_bias and tail_mirror schematics alone. The model rows come from the Verilog-A model, whose
 parameters each bench takes from its own runs of the pair, the bias block, the tail mirror and
-the extracted core at the corner (doc/model.rst). signoff/osc_core.toml ended SIGNOFF PASS in the
-same run (zero DRC errors in Magic and KLayout, LVS matched, spurious_mode_drawn met, the
-bank_contact fault caught). signoff/bobreso.toml ended SIGNOFF FAIL, with every row met but
-loop_gain_econ, which the lock lists as out of reach, and all three of its planted faults caught.
-That row had no row in signoff/pending then, and has one since (the only change after that run
-besides the docs), so the run as committed ends SIGNOFF OPEN, which was not confirmed by a second
-whole run.
+the extracted core at the corner (doc/model.rst). signoff/bobreso.toml ended SIGNOFF OPEN, with
+41 of 42 rows met and all three of its planted faults caught. The one miss is loop_gain_econ,
+which the lock lists as out of reach and signoff/pending holds. signoff/osc_core.toml ended
+SIGNOFF PASS in the same run (zero DRC errors in Magic and KLayout, LVS matched,
+spurious_mode_drawn met, the bank_contact fault caught). After that run only the docs, the plots
+and the figures quoted in signoff/pending changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 801.65 | ppm | tt | 801.65 | 801.65 | met on the schematic |
-| output clock frequency against the computed f_s', full mode | at most 3000 | 1276.2 | ppm | ss_cold | 449.39 | 1276.2 | met on the schematic |
-| oscillation frequency against the computed f_s', full mode | at most 3000 | 1276.3 | ppm | ss_cold | 453.37 | 1276.3 | met on the schematic |
-| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2216.4 | ppm | ss_cold | 895.15 | 2216.4 | met on the schematic |
-| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 81.156 | ppm/V | ss_cold | 46.175 | 81.156 | met on the schematic |
-| frequency span over -40 to 125 C, full mode | at most 1000 | 140.94 | ppm | ss_cold | 50.65 | 140.94 | met on the schematic |
-| frequency span over -40 to 125 C, economy mode | at most 1000 | 191.18 | ppm | ss_cold | 80.527 | 191.18 | met on the schematic |
-| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.5674 |  | ss_hot | 1.5674 | 1.7339 | missed |
-| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4774 | dB | ss_cold | -7.4907 | -6.4774 | met |
-| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.4 | us | ss_hot | 5.7714 | 13.4 | met on the schematic |
-| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.588 |  | ss_hot | 1.588 | 2.847 | met on the schematic |
-| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.911 | % | tt sample 15 | 48.358 | 52.911 | met on the schematic |
-| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 48.247 | % | tt sample 2 | 48.247 | 51.741 | met on the schematic |
-| output duty cycle, full mode | at least 45, at most 55 | 50.907 | % | ss_hot | 49.654 | 50.907 | met on the schematic |
-| output duty cycle, economy mode | at least 45, at most 55 | 50.924 | % | ss_hot | 49.717 | 50.924 | met on the schematic |
-| supply current at 1.8 V, 27 C, full mode | at most 13 | 8.9376 | mA | tt | 8.9376 | 8.9376 | met on the schematic |
-| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.382 | mA | tt | 5.382 | 5.382 | met on the schematic |
-| model frequency against the transistors, full mode | at most 200 | 33.31 | ppm | ss_hot | 14.518 | 33.31 | met on the schematic |
-| model frequency against the transistors, economy mode | at most 200 | 55.399 | ppm | ss_hot | 11.133 | 55.399 | met on the schematic |
+| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 830.4 | ppm | tt | 830.4 | 830.4 | met on the schematic |
+| output clock frequency against the computed f_s', full mode | at most 3000 | 1311.8 | ppm | ss_cold | 477.77 | 1311.8 | met on the schematic |
+| oscillation frequency against the computed f_s', full mode | at most 3000 | 1312.1 | ppm | ss_cold | 481.8 | 1312.1 | met on the schematic |
+| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2241.6 | ppm | ss_cold | 924.14 | 2241.6 | met on the schematic |
+| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 90.344 | ppm/V | ss_cold | 57.529 | 90.344 | met on the schematic |
+| frequency span over -40 to 125 C, full mode | at most 1000 | 132.87 | ppm | ss_cold | 50.298 | 132.87 | met on the schematic |
+| frequency span over -40 to 125 C, economy mode | at most 1000 | 199.83 | ppm | ss_cold | 81.661 | 199.83 | met on the schematic |
+| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.5784 |  | ss_hot | 1.5784 | 1.7448 | missed |
+| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4337 | dB | ss_cold | -7.4367 | -6.4337 | met |
+| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.229 | us | ss_hot | 5.6676 | 13.229 | met on the schematic |
+| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.6 |  | ss_hot | 1.6 | 2.9116 | met on the schematic |
+| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.781 | % | tt sample 11 | 48.7 | 52.781 | met on the schematic |
+| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 46.55 | % | tt sample 13 | 46.55 | 53.408 | met on the schematic |
+| output duty cycle, full mode | at least 45, at most 55 | 50.878 | % | ss_hot | 49.649 | 50.878 | met on the schematic |
+| output duty cycle, economy mode | at least 45, at most 55 | 50.895 | % | ss_hot | 49.696 | 50.895 | met on the schematic |
+| supply current at 1.8 V, 27 C, full mode | at most 13 | 8.8564 | mA | tt | 8.8564 | 8.8564 | met on the schematic |
+| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.4128 | mA | tt | 5.4128 | 5.4128 | met on the schematic |
+| model frequency against the transistors, full mode | at most 200 | 43.471 | ppm | ss_hot | 12.728 | 43.471 | met on the schematic |
+| model frequency against the transistors, economy mode | at most 200 | 55.717 | ppm | ss_hot | 10.886 | 55.717 | met on the schematic |
 | computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | 0.0533 | 0.07413 | met |
 | computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | 2.683 | 3.678 | met |
-| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -148.13 | dBc/Hz | ss_hot | -149.91 | -148.13 | met on the schematic (stretch) |
-| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.015 |  | ss_cold | 1.015 | 1.0299 | met on the schematic |
-| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.76501 | % | ss_hot | 0.039062 | 0.76501 | met on the schematic |
-| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0318 |  | ss_hot | 1.0318 | 1.0401 | met on the schematic |
-| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1275 | % | ss_hot | 0.65851 | 1.1275 | met on the schematic |
-| least broken-loop gain over the eight C_L codes, economy mode | at least 1.3 | 1.5348 |  | ss_hot | 1.5348 | 1.6864 | met |
-| least broken-loop gain over the eight C_L codes, full mode | at least 1.3 | 1.4637 |  | ss_hot | 1.4637 | 2.4161 | met |
+| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -147.79 | dBc/Hz | ss_cold | -149.67 | -147.79 | met on the schematic (stretch) |
+| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0152 |  | ss_cold | 1.0152 | 1.0301 | met on the schematic |
+| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.78631 | % | ss_hot | 0.041685 | 0.78631 | met on the schematic |
+| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0324 |  | ss_hot | 1.0324 | 1.0403 | met on the schematic |
+| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1277 | % | ss_hot | 0.61237 | 1.1277 | met on the schematic |
+| least broken-loop gain over the eight C_L codes, economy mode | at least 1.3 | 1.546 |  | ss_hot | 1.546 | 1.6973 | met |
+| least broken-loop gain over the eight C_L codes, full mode | at least 1.3 | 1.4658 |  | ss_hot | 1.4658 | 2.3994 | met |
 | reference and tail current at the end of a 1 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | 1 | 1 | met |
-| reference and tail current at the end of a 1 us supply ramp over their operating point, economy mode | at least 0.95 | 0.99999 |  | tt | 0.99999 | 1 | met |
+| reference and tail current at the end of a 1 us supply ramp over their operating point, economy mode | at least 0.95 | 0.99998 |  | tt | 0.99998 | 1 | met |
 | reference and tail current at the end of a 200 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | 1 | 1 | met |
 | reference and tail current at the end of a 200 us supply ramp over their operating point, economy mode | at least 0.95 | 1 |  | tt | 1 | 1 | met |
 | PTAT core's own branch current at the end of a 1 us supply ramp over its operating point | at least 0.95 | 1 |  | tt | 1 | 1 | met |
 | PTAT core's own branch current at the end of a 200 us supply ramp over its operating point | at least 0.95 | 1 |  | tt | 1 | 1 | met |
-| time for the reference and tail currents to reach 95% of their final value, 1 us ramp | at most 2 | 1.2957 | us | ss_cold | 1.0948 | 1.2957 | met |
-| time for the reference and tail currents to reach 95% of their final value, 200 us ramp | at most 210 | 195.07 | us | ss_cold | 173.03 | 195.07 | met |
-| largest reference current with iref open, either ramp | at most 2 | 0.09107 | uA | ff_cold | 0.073664 | 0.09107 | met |
-| largest tail current with iref open, either ramp | at most 1 | 0.04687 | uA | ss_hot | 0.012361 | 0.04687 | met |
-| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.020004 | V | ss_cold | 0.020004 | 0.040994 | met on the schematic |
-| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.026502 | V | ss_cold | 0.026502 | 0.051284 | met on the schematic |
-| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.2913 | mA | tt | 9.2913 | 9.2913 | met on the schematic |
-| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.7469 | mA | tt | 5.7469 | 5.7469 | met on the schematic |
-| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.6053 |  | ss_hot | 1.6053 | 2.7599 | met on the schematic |
+| time for the reference and tail currents to reach 95% of their final value, 1 us ramp | at most 2 | 1.2883 | us | ss_cold | 1.0915 | 1.2883 | met |
+| time for the reference and tail currents to reach 95% of their final value, 200 us ramp | at most 210 | 191.71 | us | ss_cold | 188.91 | 191.71 | met |
+| largest reference current with iref open, either ramp | at most 2 | 0.10313 | uA | ff_cold | 0.094607 | 0.10313 | met |
+| largest tail current with iref open, either ramp | at most 1 | 0.047683 | uA | ss_hot | 0.012478 | 0.047683 | met |
+| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.029274 | V | ss_cold | 0.029274 | 0.059 | met on the schematic |
+| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.036909 | V | ss_cold | 0.036909 | 0.071321 | met on the schematic |
+| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.2125 | mA | tt | 9.2125 | 9.2125 | met on the schematic |
+| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.778 | mA | tt | 5.778 | 5.778 | met on the schematic |
+| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.615 |  | ss_hot | 1.615 | 2.8147 | met on the schematic |
 
 The figures per corner, from the logs of the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| output clock against f_s', full mode (ppm) | 802 | 1276 | 449 | 1199 |
-| oscillation against f_s', economy mode (ppm) | 1441 | 2216 | 895 | 2082 |
-| supply pushing, full mode (ppm/V) | 56 | 81 | 46 | 71 |
-| span over -40 to 125 C, full / economy (ppm) | 70 / 106 | 141 / 191 | 51 / 81 | 75 / 113 |
-| broken-loop gain, economy / full, code 0 | 1.73 / 2.02 | 1.71 / 2.45 | 1.57 / 1.47 | 1.72 / 2.45 |
-| least gain over the codes, economy / full | 1.69 / 2.00 | 1.64 / 2.41 | 1.53 / 1.46 | 1.66 / 2.42 |
-| highest spur (dB) | -7.19 | -6.48 | -7.49 | -7.02 |
-| tail margin, full / economy (mV) | 41.0 / 46.1 | 20.0 / 26.5 | 40.9 / 51.3 | 40.7 / 43.2 |
-| economy reference / core tail (uA / mA) | 21.7 / 4.85 | 18.8 / 4.19 | 24.7 / 5.63 | 19.8 / 4.33 |
-| model against transistors, full / economy (ppm) | 14.5 / 11.1 | 27.2 / 14.2 | 33.3 / 55.4 | 21.9 / 55.4 |
-| model start-up to 90%, economy (us) | 8.4 | 5.8 | 13.4 | 6.6 |
-| phase noise at 100 kHz, full mode, with flicker / white (dBc/Hz) | -149.9 / -154.3 | -148.9 / -153.6 | -148.1 / -152.3 | -149.8 / -154.7 |
+| output clock against f_s', full mode (ppm) | 830 | 1312 | 478 | 1230 |
+| oscillation against f_s', economy mode (ppm) | 1468 | 2242 | 924 | 2108 |
+| supply pushing, full mode (ppm/V) | 70 | 90 | 58 | 87 |
+| span over -40 to 125 C, full / economy (ppm) | 77 / 113 | 133 / 200 | 50 / 82 | 93 / 129 |
+| broken-loop gain, economy / full, code 0 | 1.74 / 2.01 | 1.73 / 2.32 | 1.58 / 1.48 | 1.73 / 2.43 |
+| least gain over the codes, economy / full | 1.70 / 1.99 | 1.67 / 2.29 | 1.55 / 1.47 | 1.67 / 2.40 |
+| highest spur (dB) | -7.17 | -6.43 | -7.44 | -7.00 |
+| tail margin, full / economy (mV) | 54.7 / 60.6 | 29.3 / 36.9 | 59.0 / 71.3 | 51.2 / 54.0 |
+| full-mode reference / core tail (uA / mA) | 20.2 / 8.25 | 16.9 / 6.92 | 20.0 / 8.28 | 20.3 / 8.16 |
+| economy reference / core tail (uA / mA) | 21.7 / 4.90 | 18.8 / 4.24 | 24.7 / 5.67 | 19.8 / 4.38 |
+| model against transistors, full / economy (ppm) | 28.5 / 14.9 | 36.7 / 10.9 | 43.5 / 55.7 | 12.7 / 31.6 |
+| model start-up to 90%, economy (us) | 8.3 | 5.7 | 13.2 | 6.5 |
+| phase noise at 100 kHz, full mode, with flicker / white (dBc/Hz) | -149.7 / -154.1 | -147.8 / -152.2 | -148.0 / -152.2 | -149.5 / -154.4 |
 
-The crossings (doc/crossings.rst, make crossings on commit e8f903d, same circuit) add two misses
-that stand in signoff/pending: the least economy gain over the codes is 1.15 at ff, 125 C,
-1.62 V, res and cap high and 1.23 at ss, 125 C, 1.62 V, res and cap high, and the full-mode tail
-leaves saturation by 23 mV at ss, 125 C, 1.62 V, res and cap high. doc/design_review.rst holds
-the review of the bias block with its runs, and signoff/attempts/loop_4.md the map that chose it.
+The crossings (doc/crossings.rst, make crossings on commit 480f2b0, the same circuit) add one
+miss that stands in signoff/pending: the least economy gain over the codes is 1.17 at ff, 125 C,
+1.62 V, res and cap high and 1.24 at ss, 125 C, 1.62 V, res and cap high. The full-mode tail
+keeps 29.3 mV or more at every crossing, and the tail carries at most 0.09 uA with iref open.
+doc/design_review.rst holds the reviews of the bias block and of its supply share with their
+runs, and signoff/attempts/loop_4.md the map that chose the bias block.
 
 ### Planted faults
 
@@ -146,41 +147,41 @@ side from the run's own results and simulates only that row on the faulty copy.
 
 ### CI time
 
-The .ci/run above took 2,353 s of wall time (39 minutes) and 275 CPU-minutes on the 8-core
-machine, as the script prints them, against 20 minutes and 140 CPU-minutes; this stands in
-signoff/pending. `signoff run signoff/osc_core.toml` ran on one core beside the other
-configuration on eight. Each bench's run time, summed over its runs, from the run folders by
-`python3 doc/bench_times.py` (ngspice runs single-threaded, so each is close to its CPU time, and
-the command benches include their block runs):
+The .ci/run above took 947 s of wall time (16 minutes) and 103 CPU-minutes on the 8-core
+machine, as the script prints them, against 20 minutes and 140 CPU-minutes.
+`signoff run signoff/osc_core.toml` ran on one core beside the other configuration on eight.
+The script samples every ngspice process's CPU time from /proc once a second
+(doc/bench_cpu.py) and prints it by bench, which gives the table below. A run shorter than the
+sampling period can be missed (the transformer bench shows one of its four runs), and the command
+benches include their block runs. The other 7 CPU-minutes or so are Magic, Netgen, KLayout, signoff
+and Python.
 
-| Configuration | Bench | Runs | Run time (s) |
+| Configuration | Bench | Runs | CPU time (s) |
 |---|---|---|---|
-| bobreso | bias_startup | 4 | 9 |
-| bobreso | duty | 20 | 3794 |
-| bobreso | headroom | 4 | 507 |
-| bobreso | idd | 1 | 4 |
-| bobreso | loop | 4 | 268 |
-| bobreso | model | 4 | 2321 |
-| bobreso | model_growth | 4 | 64 |
-| bobreso | model_startup | 4 | 331 |
-| bobreso | noise | 4 | 177 |
-| bobreso | osc | 4 | 2346 |
-| bobreso | push | 4 | 2345 |
-| bobreso | startup | 4 | 329 |
-| bobreso | tempco | 4 | 3758 |
-| bobreso | transformer | 4 | 3 |
-| bobreso | planted faults (wall time of the check) | 3 | 68 |
-| osc_core | loop | 4 | 543 |
-| osc_core | DRC, extraction and LVS (wall time of the checks) | 1 | 218 |
-| osc_core | planted fault (wall time of the check) | 1 | 58 |
+| bobreso | bias_startup | 4 | 8 |
+| bobreso | duty | 20 | 697 |
+| bobreso | headroom | 4 | 159 |
+| bobreso | idd | 1 | 2 |
+| bobreso | loop | 4 | 297 |
+| bobreso | model | 4 | 512 |
+| bobreso | model_growth | 4 | 38 |
+| bobreso | model_startup | 4 | 168 |
+| bobreso | noise | 4 | 111 |
+| bobreso | osc | 4 | 1057 |
+| bobreso | planted faults | 9 | 45 |
+| bobreso | push | 4 | 978 |
+| bobreso | startup | 4 | 133 |
+| bobreso | tempco | 4 | 1291 |
+| bobreso | transformer | 1 | 0 |
+| osc_core | loop | 4 | 298 |
+| all | | 79 | 5792 |
 
-Run one or two at a time beside other work, the benches of the attempt-3 core took 387 s (osc),
-605 s (tempco), 111 s (one duty sample) and 404 s (model) at tt, and an 8 ns run of the osc deck
-at tt took 12.3 s on this core against 10.8 s on that one, so most of the excess is eight ngspice
-runs sharing the machine. On a 2-core machine the 275
-CPU-minutes would take about 140 minutes (an estimate, the CPU time over two cores, not a run),
-past CI's two hours; with the single-run times it would be about 70 minutes. The longest single
-run is tempco at one corner, about 16 minutes in this run.
+The longest single run was tempco at ff_cold, 380 s of wall time. On a 2-core machine the 103 CPU-minutes
+would take about 52 minutes (an estimate, the CPU time over two cores, not a run), and about 72
+minutes on a machine 40% slower. Each bench takes the longest maximum step that moves none of
+its rows by a tenth of that row's margin, recorded by `make warp-BENCH` in the bench's comment:
+20 ps for duty, push, tempco, model, headroom and both start-up runs, and 7 ps for osc, whose
+absolute frequency the trapezoidal rule reads low by (omega h)^2 / 12, 59 ppm at 7 ps.
 
 ## Use
 

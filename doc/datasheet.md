@@ -3,14 +3,14 @@
 Bobreso is a 600 MHz series-resonance FBAR oscillator for SKY130. It holds its frequency to the
 off-die resonator's compound series resonance, f_s' = 606.431 MHz with the drawn 1.75 pF series
 capacitors, from -40 to 125 C and over 1.62 to 1.98 V. A mode pin selects the full mode, for the
-lowest phase noise, or the economy mode, which takes 0.58 of the full-mode core current at tt. In
+lowest phase noise, or the economy mode, which takes 0.59 of the full-mode core current at tt. In
 economy mode the tail current rises with temperature, from a bias block that adds a PTAT current
 to half of the reference, so the start-up loop gain holds at 125 C. In full mode the bias block
 takes part of the reference from the supply through a resistor, so the full-mode current falls
 where the load resistor is high and the supply low, which keeps the tail in saturation.
 
 The core (pair, series capacitors, load bank, bias block and tail mirror) is drawn. Every figure below comes
-from `signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit 3da738d
+from `signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit fedd8bb
 (2026-12-21), on the core's C-only extraction, with the clock buffer as a schematic and
 estimated wire loads outside the core. The Source column of the table says where each figure
 comes from: the extracted core, the extracted core with the buffer schematic (which signoff
@@ -39,8 +39,8 @@ the tail mirror and the extracted core at each corner (doc/model.rst).
 | Resonator | mBVD, C0 = 5.3 pF, Rm = 1 ohm, Q = 2000 at 600 MHz, with 0.5 nH and 0.2 pF per pin |
 | Output load | 50 fF |
 | C_L code | 0 (default) to 7 |
-| Core current at tt | 2.3 mA a side in economy (2.1 to 2.8 mA over the corners), 3.9 mA in full |
-| Core area | 90,864 um2 (drawn osc_core) |
+| Core current at tt | 2.45 mA a side in economy (2.1 to 2.8 mA over the corners), 4.1 mA in full (3.5 to 4.1 mA) |
+| Core area | 92,551 um2 (drawn osc_core) |
 
 ## Specification
 
@@ -51,49 +51,49 @@ and the mismatch rows over 16 fixed-seed samples at tt.
 <!-- specification table: written by doc/spec_table.py -->
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 801.65 | ppm | tt | extracted core with the buffer schematic | met on the schematic |
-| output clock frequency against the computed f_s', full mode | at most 3000 | 1276.2 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| oscillation frequency against the computed f_s', full mode | at most 3000 | 1276.3 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2216.4 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 81.156 | ppm/V | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| frequency span over -40 to 125 C, full mode | at most 1000 | 140.94 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| frequency span over -40 to 125 C, economy mode | at most 1000 | 191.18 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.5674 |  | ss_hot | extracted core | missed |
-| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4774 | dB | ss_cold | extracted core | met |
-| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.4 | us | ss_hot | model, parameters from the extracted core | met on the schematic |
-| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.588 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.911 | % | tt sample 15 | extracted core with the buffer schematic | met on the schematic |
-| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 48.247 | % | tt sample 2 | extracted core with the buffer schematic | met on the schematic |
-| output duty cycle, full mode | at least 45, at most 55 | 50.907 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| output duty cycle, economy mode | at least 45, at most 55 | 50.924 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| supply current at 1.8 V, 27 C, full mode | at most 13 | 8.9376 | mA | tt | extracted core with the buffer schematic | met on the schematic |
-| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.382 | mA | tt | extracted core with the buffer schematic | met on the schematic |
-| model frequency against the transistors, full mode | at most 200 | 33.31 | ppm | ss_hot | model and transistors, extracted core with the buffer schematic | met on the schematic |
-| model frequency against the transistors, economy mode | at most 200 | 55.399 | ppm | ss_hot | model and transistors, extracted core with the buffer schematic | met on the schematic |
+| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 830.4 | ppm | tt | extracted core with the buffer schematic | met on the schematic |
+| output clock frequency against the computed f_s', full mode | at most 3000 | 1311.8 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| oscillation frequency against the computed f_s', full mode | at most 3000 | 1312.1 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2241.6 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 90.344 | ppm/V | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| frequency span over -40 to 125 C, full mode | at most 1000 | 132.87 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| frequency span over -40 to 125 C, economy mode | at most 1000 | 199.83 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.5784 |  | ss_hot | extracted core | missed |
+| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4337 | dB | ss_cold | extracted core | met |
+| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.229 | us | ss_hot | model, parameters from the extracted core | met on the schematic |
+| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.6 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.781 | % | tt sample 11 | extracted core with the buffer schematic | met on the schematic |
+| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 46.55 | % | tt sample 13 | extracted core with the buffer schematic | met on the schematic |
+| output duty cycle, full mode | at least 45, at most 55 | 50.878 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| output duty cycle, economy mode | at least 45, at most 55 | 50.895 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| supply current at 1.8 V, 27 C, full mode | at most 13 | 8.8564 | mA | tt | extracted core with the buffer schematic | met on the schematic |
+| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.4128 | mA | tt | extracted core with the buffer schematic | met on the schematic |
+| model frequency against the transistors, full mode | at most 200 | 43.471 | ppm | ss_hot | model and transistors, extracted core with the buffer schematic | met on the schematic |
+| model frequency against the transistors, economy mode | at most 200 | 55.717 | ppm | ss_hot | model and transistors, extracted core with the buffer schematic | met on the schematic |
 | computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | series capacitors, schematic | met |
 | computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | series capacitors, schematic | met |
-| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -148.13 | dBc/Hz | ss_hot | extracted core with the buffer schematic, estimate from .noise | met on the schematic (stretch) |
-| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.015 |  | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.76501 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0318 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1275 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| least broken-loop gain over the eight C_L codes, economy mode | at least 1.3 | 1.5348 |  | ss_hot | extracted core | met |
-| least broken-loop gain over the eight C_L codes, full mode | at least 1.3 | 1.4637 |  | ss_hot | extracted core | met |
+| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -147.79 | dBc/Hz | ss_cold | extracted core with the buffer schematic, estimate from .noise | met on the schematic (stretch) |
+| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0152 |  | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.78631 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0324 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1277 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| least broken-loop gain over the eight C_L codes, economy mode | at least 1.3 | 1.546 |  | ss_hot | extracted core | met |
+| least broken-loop gain over the eight C_L codes, full mode | at least 1.3 | 1.4658 |  | ss_hot | extracted core | met |
 | reference and tail current at the end of a 1 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
-| reference and tail current at the end of a 1 us supply ramp over their operating point, economy mode | at least 0.95 | 0.99999 |  | tt | bias block and tail mirror, schematic | met |
+| reference and tail current at the end of a 1 us supply ramp over their operating point, economy mode | at least 0.95 | 0.99998 |  | tt | bias block and tail mirror, schematic | met |
 | reference and tail current at the end of a 200 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
 | reference and tail current at the end of a 200 us supply ramp over their operating point, economy mode | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
 | PTAT core's own branch current at the end of a 1 us supply ramp over its operating point | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
 | PTAT core's own branch current at the end of a 200 us supply ramp over its operating point | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
-| time for the reference and tail currents to reach 95% of their final value, 1 us ramp | at most 2 | 1.2957 | us | ss_cold | bias block and tail mirror, schematic | met |
-| time for the reference and tail currents to reach 95% of their final value, 200 us ramp | at most 210 | 195.07 | us | ss_cold | bias block and tail mirror, schematic | met |
-| largest reference current with iref open, either ramp | at most 2 | 0.09107 | uA | ff_cold | bias block and tail mirror, schematic | met |
-| largest tail current with iref open, either ramp | at most 1 | 0.04687 | uA | ss_hot | bias block and tail mirror, schematic | met |
-| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.020004 | V | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.026502 | V | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.2913 | mA | tt | extracted core with the buffer schematic | met on the schematic |
-| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.7469 | mA | tt | extracted core with the buffer schematic | met on the schematic |
-| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.6053 |  | ss_hot | model, parameters from the extracted core | met on the schematic |
+| time for the reference and tail currents to reach 95% of their final value, 1 us ramp | at most 2 | 1.2883 | us | ss_cold | bias block and tail mirror, schematic | met |
+| time for the reference and tail currents to reach 95% of their final value, 200 us ramp | at most 210 | 191.71 | us | ss_cold | bias block and tail mirror, schematic | met |
+| largest reference current with iref open, either ramp | at most 2 | 0.10313 | uA | ff_cold | bias block and tail mirror, schematic | met |
+| largest tail current with iref open, either ramp | at most 1 | 0.047683 | uA | ss_hot | bias block and tail mirror, schematic | met |
+| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.029274 | V | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.036909 | V | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.2125 | mA | tt | extracted core with the buffer schematic | met on the schematic |
+| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.778 | mA | tt | extracted core with the buffer schematic | met on the schematic |
+| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.615 |  | ss_hot | model, parameters from the extracted core | met on the schematic |
 <!-- end of specification table -->
 
 The phase-noise row is an estimate, not a periodic noise analysis, which ngspice does not have.
@@ -110,10 +110,10 @@ core with the buffer schematic.
 
 | Corner | Flicker corner f_c (kHz) | White floor at 100 kHz (dBc/Hz) | With flicker at 100 kHz (dBc/Hz) |
 |---|---|---|---|
-| tt | 175 | -154.30 | -149.91 |
-| ss_cold | 193 | -153.61 | -148.94 |
-| ss_hot | 160 | -152.28 | -148.13 |
-| ff_cold | 208 | -154.70 | -149.81 |
+| tt | 178 | -154.11 | -149.67 |
+| ss_cold | 178 | -152.23 | -147.79 |
+| ss_hot | 165 | -152.21 | -147.98 |
+| ff_cold | 210 | -154.45 | -149.53 |
 
 The drawn core's own configuration, signoff/osc_core.toml, ends SIGNOFF PASS in the same run:
 zero DRC errors in Magic and KLayout, LVS matched, spurious_mode_drawn met, and its planted
@@ -145,7 +145,7 @@ same warp is 59 ppm.
 ![Start-up of the economy mode from a 100 uV kick, model and transistors, tt](startup.png)
 
 Over the 580 ns of the transistors' start-up run the model grows at nearly the same rate. The
-model then runs on to its settled swing, which it reaches 90% of 11.7 us after the kick at tt.
+model then runs on to its settled swing, which it reaches 90% of 8.3 us after the kick at tt.
 
 ![Layout of osc_core](osc_core_layout.png)
 

@@ -168,3 +168,12 @@ from 20 to 26 uA), so the ratio closest to a third that holds the starts is kept
 
 loop_gain_econ stays out of reach: 1.49 at ss_hot on the extracted core of this attempt's first
 cut (commit b02a3b1, loop bench), against 1.30 in attempt 3.
+
+## Later change in full mode
+
+The full-mode tail left saturation at ss, 125 C, 1.62 V with res and cap high, so gm_bias now takes
+about two fifths of the full-mode reference from the supply through a res_high_po, with the flat
+copy of iref cut to 0.63 (doc/failures.rst). The economy path is unchanged. On the extracted core
+of commit fedd8bb (README run) loop_gain_econ reads 1.58 at ss_hot and 1.58 to 1.74 over the
+corners, the least economy gain over the codes 1.55 to 1.70 and the least full-mode gain 1.47 to
+2.40.
