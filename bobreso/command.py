@@ -109,11 +109,16 @@ op
 """
 
 
+def run_step(own):
+    """The maximum step of a run: a max_step parameter of the run (signoff sim --at max_step=...)
+    takes the place of the bench's own, as in the plain decks."""
+    return os.environ.get("SIGNOFF_MAX_STEP", own)
+
+
 def kicked_deck(path, title, header, netlist, root, circuit, oscillators, stop, settings="", max_step="5e-12"):
     """A deck of oscillators named x<name> as the fixture's, each started below its settled swing
-    by the kick search and run to stop, which writes <deck>.raw. A max_step parameter of the run
-    (signoff sim --at max_step=...) takes the place of the bench's own step, as in the plain decks."""
-    max_step = os.environ.get("SIGNOFF_MAX_STEP", max_step)
+    by the kick search and run to stop, which writes <deck>.raw, at the run's step."""
+    max_step = run_step(max_step)
     kick_parameters, kick_search = kick_search_parts(Path(root) / "benches" / "kick_search.spice")
     path = Path(path)
     path.write_text(KICKED_DECK.format(

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -428,7 +427,7 @@ STARTUP_STEP = "20e-12"
 
 def startup_deck(folder, root, vdd, values, stop=STARTUP_STOP, name="model_startup"):
     deck = folder / f"{name}.sp"
-    step = os.environ.get("SIGNOFF_MAX_STEP", STARTUP_STEP)
+    step = command.run_step(STARTUP_STEP)
     core = MODEL_CORE
     for parameter in MODEL_PARAMETERS:
         core = core.replace(f"{{{parameter}}}", f"{values[parameter]:.9g}")
