@@ -35,9 +35,6 @@ set filetype=binary
 op
 echo "xa_dc_v = $&v(xa)"
 echo "xb_dc_v = $&v(xb)"
-* A maximum step of 10 ps rather than 5 ps moved growth_econ from 1.82844 to 1.82824 at tt, in
-* about half the time, and it read 1.3144 at ss_hot against 1.3145 in the CI run of commit
-* f2d08a1 (signoff sim, extracted core).
 tran 5p 580n 0 $&const.max_step
 write startup.raw
 .endc
