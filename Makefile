@@ -1,7 +1,8 @@
+SHELL := /bin/bash
 CONFIG := signoff/bobreso.toml
 CORNER ?= tt
 
-.PHONY: sim test unit model signoff loop-map crossings review-cases datasheet clean
+.PHONY: sim test unit model signoff release loop-map crossings review-cases datasheet clean
 
 # MAIN JOB AT ONE CORNER
 sim: layout model
@@ -13,17 +14,34 @@ test: model unit signoff
 unit:
 	python3 -m pytest -q tests
 
-# The drawn core's own configuration (DRC, LVS, four loop runs and the bank_contact fault) runs on
-# one core beside the whole IP on all eight. It needs a few CPU-minutes, and with seven the whole
-# IP would leave a core idle for the rest of its run once it is done.
-signoff: layout model
-	mkdir -p build
-	status=0; \
-	signoff run signoff/osc_core.toml -j 1 > build/osc_core.signoff.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG) -j 8 || status=1; \
-	wait $$core || status=1; \
-	cat build/osc_core.signoff.log; \
+# The whole IP runs on all eight cores, and every other configuration (the drawn blocks and the
+# macro) on one core each beside it. Each of those needs a few CPU-minutes, and with fewer cores
+# the whole IP would leave some idle for the rest of its run once they are done.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+define run_configurations
+	mkdir -p $(2)
+	set -o pipefail; status=0; pids=""; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+		signoff run $$config $(1) -j 1 > $(2)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(CONFIG) $(1) -j 8 2>&1 | tee $(2)/$(basename $(notdir $(CONFIG))).log || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do cat $(2)/$$(basename $$config .toml).log; done; \
+	echo "Verdicts:"; \
+	for config in $(CONFIGS); do \
+		echo "$$config: $$(tail -n 1 $(2)/$$(basename $$config .toml).log)"; \
+	done; \
 	exit $$status
+endef
+
+signoff: layout model
+	$(call run_configurations,,build/signoff_logs)
+
+# RELEASE
+# The release bars of every configuration, where only an out-of-reach row may stand open
+release: layout model
+	$(call run_configurations,--release,build/release)
 
 # VERILOG-A MODEL
 model: build/model/bobreso_core.osdi
@@ -74,8 +92,9 @@ crossings:
 		--label "$$run" || status=1; \
 	exit $$status
 
-# REVIEW CASES OF THE BIAS, OUTSIDE CI
+# REVIEW CASES, OUTSIDE CI
 review-cases: layout model
+	signoff sim crossings/review.toml mode_switch --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) --out build/review/mode_switch_locked
 	signoff sim crossings/bobreso.toml mode_switch --corner res_high_cap_low_hot --out build/review/mode_switch
 	signoff sim crossings/bobreso.toml iref_open --corner slow_cold_high,fast_hot_high --out build/review/iref_open
 

@@ -112,6 +112,27 @@ def duty_cycle(t, v, level, cycles, start):
     return float(np.mean(shares) * 100)
 
 
+class ClockGaps(NamedTuple):
+    longest_gap: float
+    shortest_pulse: float
+
+
+def clock_gaps(t, v, level, start, stop):
+    """Longest time without an edge and shortest time between two edges, over start to stop.
+
+    A clock that stops before the window ends counts its tail as a gap. A pulse is only ever
+    measured between two edges, so the ends of the window never pass for a short pulse."""
+    t, v = waveform(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the sweep")
+    edges = np.sort(np.concatenate([crossings(t, v, level, "rise"), crossings(t, v, level, "fall")]))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise MeasurementError(f"{edges.size} edges between {start:g} and {stop:g} s, no whole pulse")
+    bounded = np.diff(np.concatenate([[start], edges, [stop]]))
+    return ClockGaps(float(np.max(bounded)), float(np.min(np.diff(edges))))
+
+
 # ENVELOPE
 def cycle_amplitudes(t, v, start, level=0.0):
     t, v = waveform(t, v)

@@ -22,6 +22,8 @@ SUPPLIES = {"low": 1.62, "middle": 1.80, "high": 1.98}
 TEMPERATURES = (-40, 27, 125)
 DUTY_CYCLES = 40
 DUTY_START = 40e-9
+# economy to full at 400 ns and back at 1200 ns, each read until just before the next switch
+SWITCH_WINDOWS = {"up": (390e-9, 1190e-9), "down": (1190e-9, 1600e-9)}
 
 
 class PostError(RuntimeError):
@@ -224,7 +226,16 @@ def duty(folder):
         say(f"duty_{mode}_pct", measure.duty_cycle(t, plot[f"v(x{mode}.clk)"], supply_volts() / 2, DUTY_CYCLES, DUTY_START))
 
 
-BENCHES = {"loop": loop, "osc": osc, "startup": startup, "push": push, "tempco": tempco, "duty": duty}
+def mode_switch(folder):
+    plot = only_plot(folder / "mode_switch.raw", "transient")
+    for label, (start, stop) in SWITCH_WINDOWS.items():
+        reading = measure.clock_gaps(plot["time"].real, plot["v(clk)"].real, supply_volts() / 2, start, stop)
+        say(f"clk_gap_{label}_ns", reading.longest_gap * 1e9)
+        say(f"clk_pulse_{label}_ns", reading.shortest_pulse * 1e9)
+
+
+BENCHES = {"loop": loop, "osc": osc, "startup": startup, "push": push, "tempco": tempco, "duty": duty,
+           "mode_switch": mode_switch}
 
 
 def main(arguments=None):

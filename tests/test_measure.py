@@ -419,3 +419,51 @@ def test_span_in_any_order(frequencies):
 def test_span_refuses_one_frequency():
     with pytest.raises(MeasurementError):
         measure.span([606e6], 606e6)
+
+
+# CLOCK GAPS
+def stopped_clock(stop_at, restart_at, cycles=60):
+    t, v = pulse_train(0.3, cycles)
+    stopped = (t > stop_at) & (t < restart_at)
+    return t, np.where(stopped, 0.0, v)
+
+
+def test_clock_gaps_of_steady_clock():
+    t, v = pulse_train(0.3, 40)
+    reading = measure.clock_gaps(t, v, 0.9, 2.1 * PERIOD, 30.1 * PERIOD)
+    assert reading.shortest_pulse == pytest.approx(0.3 * PERIOD, rel=1e-3)
+    assert reading.longest_gap == pytest.approx(0.7 * PERIOD, rel=1e-3)
+
+
+def test_clock_gaps_reads_a_dropout():
+    t, v = stopped_clock(10.5 * PERIOD, 20.5 * PERIOD)
+    reading = measure.clock_gaps(t, v, 0.9, 2.1 * PERIOD, 50.1 * PERIOD)
+    # the last pulse falls at 10.3 periods and the next rises at 21
+    assert reading.longest_gap == pytest.approx(10.7 * PERIOD, rel=1e-3)
+    assert reading.shortest_pulse == pytest.approx(0.3 * PERIOD, rel=1e-3)
+
+
+def test_clock_gaps_reads_a_cut_pulse():
+    t, v = stopped_clock(10.1 * PERIOD, 20.5 * PERIOD)
+    reading = measure.clock_gaps(t, v, 0.9, 2.1 * PERIOD, 50.1 * PERIOD)
+    # the pulse rises half its 20 ps edge after the period starts and is cut at 10.1 periods
+    assert reading.shortest_pulse == pytest.approx(0.1 * PERIOD - 10e-12, rel=1e-2)
+
+
+def test_clock_gaps_counts_a_stopped_tail():
+    t, v = stopped_clock(10.5 * PERIOD, 100 * PERIOD)
+    reading = measure.clock_gaps(t, v, 0.9, 2.1 * PERIOD, 50.1 * PERIOD)
+    assert reading.longest_gap == pytest.approx(39.8 * PERIOD, rel=1e-3)
+
+
+def test_clock_gaps_without_a_whole_pulse_raises():
+    t, v = stopped_clock(2 * PERIOD, 100 * PERIOD)
+    with pytest.raises(MeasurementError):
+        measure.clock_gaps(t, v, 0.9, 2.1 * PERIOD, 50.1 * PERIOD)
+
+
+def test_clock_gaps_refuses_window_outside_sweep():
+    t, v = pulse_train(0.3, 10)
+    with pytest.raises(MeasurementError):
+        measure.clock_gaps(t, v, 0.9, 2 * PERIOD, 20 * PERIOD)
+

@@ -180,3 +180,32 @@ def test_loop_refuses_main_crossing_outside_fine_sweep(tmp_path, resonance):
     write_loop(tmp_path, resonance)
     with pytest.raises(post.PostError):
         post.loop(tmp_path)
+
+
+# MODE SWITCH
+def write_transient(path, t, vectors):
+    names = ["time", *vectors]
+    lines = ["Title: switch", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {t.size}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    columns = [t, *vectors.values()]
+    for point in range(t.size):
+        lines.append(f" {point}\t" + "\n\t".join(repr(float(column[point])) for column in columns))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_mode_switch_reads_each_dropout(tmp_path, monkeypatch, capsys):
+    period = 2e-9
+    t = np.linspace(0, 1600e-9, 32001)
+    clock = np.where((t % period) < 0.5 * period, 1.8, 0.0)
+    # the last pulse before each dropout falls at 401 and 1201 ns, and the next rises at 432 and 1208 ns
+    clock[(t > 401e-9) & (t < 431.5e-9)] = 0.0
+    clock[(t > 1201e-9) & (t < 1207.5e-9)] = 0.0
+    write_transient(tmp_path / "mode_switch.raw", t, {"v(clk)": clock})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    post.mode_switch(tmp_path)
+    printed = figures(capsys.readouterr().out)
+    assert printed["clk_gap_up_ns"] == pytest.approx(31, abs=0.1)
+    assert printed["clk_gap_down_ns"] == pytest.approx(7, abs=0.1)
+    assert printed["clk_pulse_up_ns"] == pytest.approx(1, abs=0.1)
