@@ -6,6 +6,9 @@ import subprocess
 from pathlib import Path
 
 
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -80,49 +83,51 @@ def kick_search_parts(path):
     return "\n".join(outside), "\n".join(lines[starts[0] + 1:ends[0]])
 
 
+# DECK FILES
+# A deck under benches/ marks each value that a command fills in as <<name>>, which ngspice never
+# uses, so the marker cannot be taken for a {param} expression or a vector.
+FIELD = re.compile(r"<<(\w+)>>")
+
+
+def filled(text, values, name="the deck"):
+    """text with every <<field>> replaced by its value. A field without a value, a value that no
+    field takes and a stray << all fail."""
+    fields = set(FIELD.findall(text))
+    missing = sorted(fields - set(values))
+    if missing:
+        raise BenchError(f"{name} needs a value for <<{missing[0]}>>")
+    unused = sorted(set(values) - fields)
+    if unused:
+        raise BenchError(f"{name} has no <<{unused[0]}>> for the value given")
+    stray = next((line for line in FIELD.sub("", text).splitlines() if "<<" in line), None)
+    if stray is not None:
+        raise BenchError(f"{name} holds a garbled field: {stray.strip()}")
+    return FIELD.sub(lambda match: str(values[match.group(1)]), text)
+
+
+def write_deck(template, path, **values):
+    """The deck file benches/template filled in and written to path."""
+    template = BENCHES / template
+    if not template.is_file():
+        raise BenchError(f"missing {template}")
+    path = Path(path)
+    path.write_text(filled(template.read_text(), values, str(template)))
+    return path
+
+
 # OSCILLATORS FROM A KICK SEARCH
-KICKED_DECK = """\
-{title}
-.include "{header}"
-.include "{netlist}"
-.include "{root}/benches/resonator.spice"
-.include "{root}/cells/bobreso.spice"
-.include "{root}/benches/fixture.spice"
-{circuit}
-
-.param max_step={max_step}
-.csparam max_step={{max_step}}
-.csparam stop_time={stop}
-{kick_parameters}
-.control
-set num_threads=1
-set filetype=binary
-set oscillators = ( {oscillators} )
-set tolerance = 0.01
-set suffix = ""
-{settings}
-set rawfile = {raw}
-op
-{kick_search}
-.endc
-.end
-"""
-
-
 def run_step(own):
     """The maximum step of a run: a max_step parameter of the run (signoff sim --at max_step=...)
     takes the place of the bench's own, as in the plain decks."""
     return os.environ.get("SIGNOFF_MAX_STEP", own)
 
 
-def kicked_deck(path, title, header, netlist, root, circuit, oscillators, stop, settings="", max_step="5e-12"):
-    """A deck of oscillators named x<name> as the fixture's, each started below its settled swing
-    by the kick search and run to stop, which writes <deck>.raw, at the run's step."""
-    max_step = run_step(max_step)
-    kick_parameters, kick_search = kick_search_parts(Path(root) / "benches" / "kick_search.spice")
-    path = Path(path)
-    path.write_text(KICKED_DECK.format(
-        title=title, header=header, netlist=netlist, root=root, circuit=circuit, stop=stop,
-        kick_parameters=kick_parameters, kick_search=kick_search, oscillators=" ".join(oscillators),
-        settings=settings, raw=path.with_suffix(".raw").name, max_step=max_step))
-    return path
+def kicked_deck(template, path, header, netlist, root, max_step="5e-12", **values):
+    """A deck of oscillators that the kick search of benches/kick_search.spice starts below their
+    settled swing, at the run's step."""
+    outside, kick_search = kick_search_parts(BENCHES / "kick_search.spice")
+    if any(line.strip() and not line.lstrip().startswith("*") for line in outside.splitlines()):
+        raise BenchError("benches/kick_search.spice holds lines outside its .control block, which a command "
+                         "deck would leave out")
+    return write_deck(template, path, header=header, netlist=netlist, root=root, max_step=run_step(max_step),
+                      kick_search=kick_search, **values)

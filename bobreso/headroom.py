@@ -17,13 +17,7 @@ CASCODE_GATES = {"a": "vcas", "b": "vcasb"}
 TAIL = "xtail"
 
 # RUN
-# The kick search starts each oscillator 5.5% below the swing its pilots read, which they read
-# 1 to 4.3% high, so each mode starts within a few percent of its settled swing. In scratch runs
-# of this bench to 435 ns on the schematic at tt and ss_cold (cells of commit f7604d1), the least
-# margin from 60 to 120 ns read 0.1 to 0.4 mV above that from 120 to 435 ns, in both modes.
-STOP = 120e-9
-# No frequency is read here. At ss_cold, 20 ps moved the least margin by 0.03 mV against 5 ps
-# (make warp-headroom).
+# benches/headroom.sp runs to 120 ns, and the margin is read from 60 ns on.
 MAX_STEP = "20e-12"
 SETTLED_START = 60e-9
 SETTLED_CYCLES = 30
@@ -213,10 +207,9 @@ def saved_nets(roles):
                    if net != GROUND})
 
 
-def circuit(roles):
-    lines = [f"x{mode} oscillator full={int(mode == 'full')} supply={{vdd}}" for mode in MODES]
+def tail_saves(roles):
+    lines = []
     for mode in MODES:
-        lines.append(f".save i(l.x{mode}.xfbar.xfbar.lm) i(v.x{mode}.vsupply)")
         lines.append(".save " + " ".join(node_vector(mode, net) for net in saved_nets(roles)))
         for members in roles.values():
             lines += [f".save {vdsat_vector(mode, device)}" for device in members]
@@ -291,9 +284,8 @@ def bench():
     roles = lookup(values["netlist"])
     for role, members in roles.items():
         print(f"{role}: {', '.join(device.path for device in members)}")
-    deck = command.kicked_deck(folder / "headroom.sp", "Tail headroom of the core, both modes", values["header"],
-                               values["netlist"], Path.cwd(), circuit(roles), MODES, f"{STOP:.4g}",
-                               max_step=MAX_STEP)
+    deck = command.kicked_deck("headroom.sp", folder / "headroom.sp", values["header"], values["netlist"],
+                               Path.cwd(), MAX_STEP, tail_saves=tail_saves(roles))
     command.run_ngspice(deck, folder)
     report(post.only_plot(folder / "headroom.raw", "transient"), roles)
 

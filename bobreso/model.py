@@ -17,9 +17,6 @@ GROWTH_SPAN = 580e-9              # the transistors' start-up run
 SETTLED_SPAN = 1e-6               # settled amplitude is the mean over the last microsecond
 SETTLED_TOLERANCE = 0.01
 START_GROWTH = 10.0               # least growth from the kick that counts as a start
-CELLS = Path("cells")
-BENCHES = Path("benches")
-MODULE = "bobreso_core"
 
 
 def run_ngspice(deck, folder):
@@ -27,60 +24,13 @@ def run_ngspice(deck, folder):
 
 
 # BLOCK BENCHES
-BLOCK_DECK = """\
-Pair with its bias and tail mirror
-.include "{header}"
-.include "{cells}/cross_pair.spice"
-.include "{cells}/gm_bias.spice"
-.include "{cells}/tail_mirror.spice"
-
-* PAIR AND TAIL
-* Each gate takes its DC level from the opposite drain, as in the core, so the mirror sets the
-* current and the pair its own gate-source voltage.
-.subckt pair_with_tail full=0
-vsupply vdd 0 {{vdd}}
-vfull full 0 {{full*vdd}}
-iref vdd iref 20u
-rref vdd iref 5meg
-xpair vdd 0 full dp dn gp gn sp sn cross_pair
-xbias vdd 0 iref full reference gm_bias
-xtail vdd 0 reference full sp sn tail_mirror
-lbias_p dn gp 1k
-lbias_n dp gn 1k
-.ends pair_with_tail
-
-xecon pair_with_tail full=0
-xfull pair_with_tail full=1
-
-.control
-set num_threads=1
-op
-{device_lines}
-.endc
-.end
-"""
-
-DEVICE_QUANTITIES = {"gm": "gm", "gds": "gds", "i_tail": "id"}
-
-
-def device_lines():
-    lines = []
-    for mode in MODES:
-        device = f"@m.x{mode}.xpair.xm_p.msky130_fd_pr__nfet_01v8_lvt"
-        for name, quantity in DEVICE_QUANTITIES.items():
-            lines.append(f"let value = {device}[{quantity}]")
-            lines.append(f'echo "{name}_{mode} = $&value"')
-    return "\n".join(lines)
+DEVICE_QUANTITIES = ("gm", "gds", "i_tail")
 
 
 def block_parameters(folder, header, root):
-    deck = folder / "model_blocks.sp"
-    deck.write_text(BLOCK_DECK.format(header=header, cells=root / CELLS, device_lines=device_lines()))
-    names = [f"{name}_{mode}" for mode in MODES for name in DEVICE_QUANTITIES]
-    values = echoed(run_ngspice(deck, folder), names)
-    parameters = {}
-    for mode in MODES:
-        parameters[mode] = {name: values[f"{name}_{mode}"] for name in DEVICE_QUANTITIES}
+    deck = command.write_deck("model_blocks.sp", folder / "model_blocks.sp", header=header, root=root)
+    values = echoed(run_ngspice(deck, folder), [f"{name}_{mode}" for mode in MODES for name in DEVICE_QUANTITIES])
+    parameters = {mode: {name: values[f"{name}_{mode}"] for name in DEVICE_QUANTITIES} for mode in MODES}
     check_blocks(parameters)
     return parameters
 
@@ -93,120 +43,55 @@ def check_blocks(parameters):
 
 
 # PROBES OF THE CORE
-# Run alike on the transistors and on the model, at f_s' and at a second frequency:
-# - drain: the differential drain impedance with both pads at AC ground, so that the gate and
-#   Miller capacitances load each drain as they do in the running oscillator
-# - source: the pad impedance with both drains and the other pad at AC ground, where each device
-#   looks into its source as a common-gate stage
-# - port: the impedance between the pads that the resonator sees, a check only
+# Run alike on the transistors and on the model, at f_s' and at a second frequency, by the probes
+# of benches/core_probes.spice. Each probe kind is read as this differential voltage.
 PROBES = {
-    "drain": ("cground_xa xa 0 1\ncground_xb xb 0 1\niprobe dn dp dc 0 ac 1", "v(x{name}.dp) - v(x{name}.dn)"),
-    "source": ("cground_dp dp 0 1\ncground_dn dn 0 1\ncground_xb xb 0 1\niprobe 0 xa dc 0 ac 1", "v(x{name}.xa)"),
-    "port": ("iprobe xb xa dc 0 ac 1", "v(x{name}.xa) - v(x{name}.xb)"),
+    "drain": "v(x{name}.dp) - v(x{name}.dn)",
+    "source": "v(x{name}.xa)",
+    "port": "v(x{name}.xa) - v(x{name}.xb)",
 }
+PROBE_NAMES = tuple(f"{kind}_{mode}" for mode in MODES for kind in PROBES)
 FREQUENCIES = (PROBE_FREQUENCY, 2 * PROBE_FREQUENCY)
-
-PROBE_DECK = """\
-{title}
-{includes}
-.include "{cells}/wire_loads.spice"
-.param vdd={vdd}
-
-.subckt composed vdd iref full dp dn xa xb {core_parameters}
-{core_lines}
-.ends composed
-{model_card}
-{probes}
-{instances}
-
-.control
-set num_threads=1
-op
-{readings}
-.endc
-.end
-"""
-
-PROBE_CIRCUIT = """\
-.subckt {kind}_probe full=0 {core_parameters}
-vsupply vdd 0 {{vdd}}
-vfull full 0 {{full*vdd}}
-iref vdd iref 20u
-rref vdd iref 5meg
-xip vdd iref full dp dn xa xb composed {core_arguments}
-{lines}
-.ends {kind}_probe
-"""
-
-TRANSISTOR_CORE = """\
-xcore vdd 0 iref full 0 0 0 dp dn dn dp xa xb osc_core
-xbuffer vdd 0 dp dn clk clock_buffer
-xwires dp dn xa xb clk 0 wire_loads
-cload clk 0 50f"""
-
-# The pads float at DC behind C_s, so 1 Gohm gives each a level. The transistor core holds
-# them through its own 200 kohm.
-MODEL_CORE = """\
-ncore vdd dp dn xa xb core gm={{gm}} gmb={{gmb}} gds={{gds}} i_tail={{i_tail}}
-+ r_load={{r_load}} c_drain={{c_drain}} c_source={{c_source}} c_series={{c_series}}
-rhold_a xa 0 1g
-rhold_b xb 0 1g
-xwires dp dn xa xb 0 0 wire_loads"""
-MODEL_CARD = f".model core {MODULE}"
-
 MODEL_PARAMETERS = ("gm", "gmb", "gds", "i_tail", "r_load", "c_drain", "c_source", "c_series")
 
 
-def probe_deck(path, title, includes, cells, vdd, instances, core_lines, model_card="", core_parameters="",
-               core_arguments=""):
-    """instances: (name, probe kind, instance arguments)"""
-    probes = "\n".join(PROBE_CIRCUIT.format(kind=kind, core_parameters=core_parameters,
-                                            core_arguments=core_arguments, lines=lines)
-                       for kind, (lines, _) in PROBES.items())
-    readings = []
+def readings():
+    """The AC run at each frequency and the real and imaginary part of every probe."""
+    lines = []
     for index, frequency in enumerate(FREQUENCIES):
-        readings.append(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
-        for name, kind, _ in instances:
-            readings += [f"let value = {PROBES[kind][1].format(name=name)}",
-                         "let part = real(value)", f'echo "{name}_{index}_re = $&part"',
-                         "let part = imag(value)", f'echo "{name}_{index}_im = $&part"']
-    path.write_text(PROBE_DECK.format(
-        title=title, includes=includes, cells=cells, vdd=vdd, core_parameters=core_parameters,
-        core_lines=core_lines, model_card=model_card, probes=probes,
-        instances="\n".join(f"x{name} {kind}_probe {arguments}" for name, kind, arguments in instances),
-        readings="\n".join(readings)))
-    return path
+        lines.append(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
+        for mode in MODES:
+            for kind, reading in PROBES.items():
+                name = f"{kind}_{mode}"
+                lines += [f"let value = {reading.format(name=name)}",
+                          "let part = real(value)", f'echo "{name}_{index}_re = $&part"',
+                          "let part = imag(value)", f'echo "{name}_{index}_im = $&part"']
+    return "\n".join(lines)
 
 
-def probe_readings(text, names):
+def probe_readings(text):
     """Each probe's complex reading at every frequency."""
-    keys = [f"{name}_{index}" for name in names for index in range(len(FREQUENCIES))]
+    keys = [f"{name}_{index}" for name in PROBE_NAMES for index in range(len(FREQUENCIES))]
     values = echoed(text, [f"{key}_{part}" for key in keys for part in ("re", "im")])
     return {name: np.array([complex(values[f"{name}_{index}_re"], values[f"{name}_{index}_im"])
-                            for index in range(len(FREQUENCIES))]) for name in names}
+                            for index in range(len(FREQUENCIES))]) for name in PROBE_NAMES}
 
 
 def transistor_probes(folder, header, netlist, root, vdd):
-    instances = [(f"{kind}_{mode}", kind, f"full={int(mode == 'full')}") for mode in MODES for kind in PROBES]
-    deck = probe_deck(folder / "model_probes.sp", "Drain, source and pad probes of the core at f_s'",
-                      f'.include "{header}"\n.include "{netlist}"', root / CELLS, vdd, instances, TRANSISTOR_CORE)
-    return probe_readings(run_ngspice(deck, folder), [name for name, _, _ in instances])
+    deck = command.write_deck("model_probes.sp", folder / "model_probes.sp", header=header, netlist=netlist,
+                              root=root, vdd=vdd, readings=readings())
+    return probe_readings(run_ngspice(deck, folder))
 
 
-def model_arguments(values):
-    return " ".join(f"{name}={values[name]:.9g}" for name in MODEL_PARAMETERS)
+def model_fields(parameters):
+    """The model parameters of both modes as the decks' fields gm_econ, gm_full and so on."""
+    return {f"{name}_{mode}": f"{parameters[mode][name]:.9g}" for mode in MODES for name in MODEL_PARAMETERS}
 
 
 def model_probes(folder, root, vdd, parameters, label):
-    instances = []
-    for mode in MODES:
-        arguments = f"full={int(mode == 'full')} {model_arguments(parameters[mode])}"
-        instances += [(f"{kind}_{mode}", kind, arguments) for kind in PROBES]
-    deck = probe_deck(folder / f"model_fit_{label}.sp", "Drain, source and pad probes of the model at f_s'",
-                      "", root / CELLS, vdd, instances, MODEL_CORE, MODEL_CARD,
-                      " ".join(f"{name}=0" for name in MODEL_PARAMETERS),
-                      " ".join(f"{name}={{{name}}}" for name in MODEL_PARAMETERS))
-    return probe_readings(run_ngspice(deck, folder), [name for name, _, _ in instances])
+    deck = command.write_deck("model_fit.sp", folder / f"model_fit_{label}.sp", root=root, vdd=vdd,
+                              readings=readings(), **model_fields(parameters))
+    return probe_readings(run_ngspice(deck, folder))
 
 
 # FIT
@@ -314,45 +199,16 @@ def print_parameters(parameters, residuals):
 # MODEL AGAINST THE TRANSISTORS
 # Two decks with one integration method and one maximum step, the transistors as in osc and the
 # model alone. Both start below their settled swing from a kick search of their own. The model
-# settles more slowly than the transistors from its start, and costs little, so it runs to 1.5 us
-# and is timed from 1.1 us.
-MODEL_OSCILLATOR = """\
-* MODEL OSCILLATOR
-* named as the fixture's, so the kick search drives both alike
-.subckt model_oscillator {placeholders}
-vsupply vdd 0 {{vdd}}
-{model_core}
-xfbar xa xb 0 fbar_package
-.ends model_oscillator
-{model_card}
-"""
-
-MODEL_START_SHARE = 0.9
-MODEL_STOP = 1.5e-6
+# settles more slowly than the transistors from its start, so it is timed from 1.1 us.
 MODEL_WINDOW_START = 1.1e-6
-TRANSISTOR_STOP = 435e-9
-# The row compares two oscillators at one step, whose warp of the resonance cancels. 20 ps moved
-# the difference by 3.9 ppm at tt and 0.6 ppm at ss_hot against 5 ps (make warp-model).
-OSCILLATOR_STEP = "20e-12"
+OSCILLATOR_STEP = "20e-12"        # make warp-model
 
 
 def oscillator_decks(folder, header, netlist, root, parameters):
-    def saves(prefix, drains):
-        return "\n".join(f".save v({prefix}{mode}{drains}.dp) v({prefix}{mode}{drains}.dn) "
-                         f"i(l.{prefix}{mode}.xfbar.xfbar.lm) i(v.{prefix}{mode}.vsupply)" for mode in MODES)
-
-    transistors = "\n".join(f"x{mode} oscillator full={int(mode == 'full')} supply={{vdd}}" for mode in MODES)
-    models = "\n".join(f"xmodel_{mode} model_oscillator {model_arguments(parameters[mode])}" for mode in MODES)
-    definition = MODEL_OSCILLATOR.format(placeholders=" ".join(f"{name}=0" for name in MODEL_PARAMETERS),
-                                         model_core=MODEL_CORE, model_card=MODEL_CARD)
-    return (
-        command.kicked_deck(folder / "model_transistors.sp", "Transistors beside the model, both modes", header,
-                            netlist, root, f"{transistors}\n{saves('x', '.xdut')}", MODES, TRANSISTOR_STOP,
-                            max_step=OSCILLATOR_STEP),
-        command.kicked_deck(folder / "model_oscillators.sp", "Model oscillation frequency in both modes", header,
-                            netlist, root, f"{definition}\n{models}\n{saves('xmodel_', '')}",
-                            [f"model_{mode}" for mode in MODES], MODEL_STOP,
-                            f"set start_share = {MODEL_START_SHARE}", OSCILLATOR_STEP))
+    return (command.kicked_deck("model_transistors.sp", folder / "model_transistors.sp", header, netlist, root,
+                                OSCILLATOR_STEP),
+            command.kicked_deck("model_oscillators.sp", folder / "model_oscillators.sp", header, netlist, root,
+                                OSCILLATOR_STEP, **model_fields(parameters)))
 
 
 def drains(plot, instance):
@@ -390,50 +246,15 @@ def frequency_delta(model, transistors):
 
 
 # START-UP OF THE MODEL
-STARTUP_DECK = """\
-Model start-up from a 100 uV differential kick in economy mode
-.include "{root}/cells/wire_loads.spice"
-.include "{root}/benches/resonator.spice"
-.param vdd={vdd}
-.options reltol=1e-5 vntol=1e-9 abstol=1e-15
-
-vsupply vdd 0 {{vdd}}
-{model_core}
-xfbar xa xb 0 fbar_package
-
-* KICK
-* the startup bench's 0.3 uA step between the drains
-ikick dp dn pwl(0 0 1n 0 1.01n 0.3u)
-{model_card}
-
-.save v(dp) v(dn) i(l.xfbar.xfbar.lm) v(xfbar.xfbar.motional_1) v(xfbar.xfbar.motional_2)
-
-.control
-set num_threads=1
-set filetype=binary
-option interp
-tran 0.1n {stop} 0 {step}
-write {name}.raw
-.endc
-.end
-"""
-
-
 # At ss_hot, 20 ps moved the time to 90% by 0.1% and the growth figure by 0.07% against 10 ps
 # (make warp-model_startup and warp-model_growth), and 10 ps had moved them by 0.02% and 0.01%
 # against 5 ps.
 STARTUP_STEP = "20e-12"
 
 
-def startup_deck(folder, root, vdd, values, stop=STARTUP_STOP, name="model_startup"):
-    deck = folder / f"{name}.sp"
-    step = command.run_step(STARTUP_STEP)
-    core = MODEL_CORE
-    for parameter in MODEL_PARAMETERS:
-        core = core.replace(f"{{{parameter}}}", f"{values[parameter]:.9g}")
-    deck.write_text(STARTUP_DECK.format(root=root, vdd=vdd, model_core=core, model_card=MODEL_CARD,
-                                        stop=stop, step=step, name=name))
-    return deck
+def startup_deck(folder, root, vdd, parameters, stop=STARTUP_STOP, name="model_startup"):
+    return command.write_deck("model_startup.sp", folder / f"{name}.sp", root=root, vdd=vdd, stop=stop,
+                              step=command.run_step(STARTUP_STEP), raw=f"{name}.raw", **model_fields(parameters))
 
 
 def motional_amplitude(current, capacitor_voltage, omega, capacitance=network.CM):
@@ -526,7 +347,7 @@ def startup_bench():
     root = Path.cwd()
     parameters, residuals = fit(folder, header, netlist, root, vdd)
     print_parameters(parameters, residuals)
-    run_ngspice(startup_deck(folder, root, vdd, parameters["econ"]), folder)
+    run_ngspice(startup_deck(folder, root, vdd, parameters), folder)
     startup(folder)
 
 
@@ -535,7 +356,7 @@ def growth_bench():
     root = Path.cwd()
     parameters, residuals = fit(folder, header, netlist, root, vdd)
     print_parameters(parameters, residuals)
-    run_ngspice(startup_deck(folder, root, vdd, parameters["econ"], GROWTH_SPAN, "model_growth"), folder)
+    run_ngspice(startup_deck(folder, root, vdd, parameters, GROWTH_SPAN, "model_growth"), folder)
     growth(folder)
 
 

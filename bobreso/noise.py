@@ -16,132 +16,28 @@ CELL = "osc_core"
 DRAINS = ("dp", "dn")
 
 # BENCH SETTINGS
+MODES = ("full", "econ")
 OFFSET = 100e3
-SWEEP_START = 604.5e6
-SWEEP_STOP = 608.5e6
-SWEEP_POINTS = 401
 SLOPE_POINTS = 8
-PROBE_FREQUENCY = 606e6
-PROBE_WIDTH = 5.73
-PROBE_LENGTH = 3.15
 NYQUIST_TOLERANCE = 0.05
 CARRIER_STOP = 40e-9
 CARRIER_WINDOW = 20e-9
 CARRIER_FLATNESS_PCT = 2.0
-FLICKER_START = 1e3
-FLICKER_STOP = 100e6
-FLICKER_POINTS = 20               # a decade
-PAIR_DEVICE = "onoise.m.xpair.xm_p.msky130_fd_pr__nfet_01v8_lvt"
 RESONATOR_FILE = Path("benches/resonator.spice")
 BOBRESO_FILE = Path("cells/bobreso.spice")
 FIXTURE_FILE = Path("benches/fixture.spice")
 KICK_FILE = Path("benches/kick_search.spice")
 
-LOOP_DECK = """\
-Bobreso opened loop, noise at the zero-phase crossing, full mode, C_L code 0
-.include "{header}"
-.include "{netlist}"
-.include "{resonator}"
-* The header's options select KLU, under which ngspice refuses .noise. A later option line
-* wins, so this deck goes back to the Sparse 1.3 solver.
-.option sparse
 
-* SUPPLY, REFERENCES AND STRAPS
-vsupply supply 0 {{vdd}}
-rsupply supply vdd 0.2
-vfull full_drive 0 {{vdd}}
-rfull full_drive full 1k
-rcode2 cl2 0 1k
-rcode1 cl1 0 1k
-rcode0 cl0 0 1k
-iref_a vdd iref_a 20u
-rref_a vdd iref_a 5meg
-iref_b vdd iref_b 20u
-rref_b vdd iref_b 5meg
-iref_c vdd iref_c 20u
-rref_c vdd iref_c 5meg
+def pair_device(mode):
+    """The noise vector of the p-side pair device in benches/noise_pair.sp."""
+    return f"onoise.m.x{mode}.xpair.xm_p.msky130_fd_pr__nfet_01v8_lvt"
 
-* BROKEN LOOP
-* as in benches/loop.sp: core a is driven at its gates, and whole replicas b and c load its drains
-xcore_a vdd 0 iref_a full cl2 cl1 cl0 dp_a dn_a gp_a gn_a xa_a xb_a osc_core
-xfbar_a xa_a xb_a 0 fbar_package
-xcore_b vdd 0 iref_b full cl2 cl1 cl0 dp_b dn_b dn_a dp_a xa_b xb_b osc_core
-xfbar_b xa_b xb_b 0 fbar_package
-xcore_c vdd 0 iref_c full cl2 cl1 cl0 dp_c dn_c dn_b dp_b xa_c xb_c osc_core
-xfbar_c xa_c xb_c 0 fbar_package
-lbias_p dn_a gp_a 1k
-lbias_n dp_a gn_a 1k
-cinject_p inject_p gp_a 1
-cinject_n inject_n gn_a 1
-vinject inject_p inject_n dc 0 ac 1
-rcommon_p inject_p 0 1k
-rcommon_n inject_n 0 1k
 
-* NYQUIST PROBE
-xprobe probe 0 0 sky130_fd_pr__res_high_po w={probe_width} l={probe_length}
-iprobe 0 probe dc 0 ac 1
-
-.control
-set num_threads=1
-set filetype=binary
-op
-ac lin {points} {start} {stop}
-write loop_ac.raw v(dp_a) v(dn_a) v(gp_a) v(gn_a)
-* one summary a point keeps every device's share
-noise v(dn_a, dp_a) vinject lin {points} {start} {stop} 1
-setplot noise1
-write loop_noise.raw all
-ac lin 1 {probe} {probe}
-write probe_ac.raw v(probe)
-noise v(probe) iprobe lin 1 {probe} {probe}
-setplot noise3
-write probe_noise.raw onoise_spectrum
-.endc
-.end
-"""
-
-PAIR_DECK = """\
-Bobreso pair device noise at its full-mode bias
-.include "{header}"
-.include "{cells}/cross_pair.spice"
-.include "{cells}/gm_bias.spice"
-.include "{cells}/tail_mirror.spice"
-* Sparse 1.3, because ngspice refuses .noise under the header's KLU
-.option sparse
-
-* PAIR AND TAIL
-* The bias block and the mirror set the current as in the core, and each gate takes its level from the opposite
-* drain. Gates and sources are held at AC ground from 1 Hz up, so each drain carries its own
-* device's noise current into the load alone.
-vsupply vdd 0 {{vdd}}
-vfull full 0 {{vdd}}
-iref vdd iref 20u
-rref vdd iref 5meg
-xpair vdd 0 full dp dn gp gn sp sn cross_pair
-xbias vdd 0 iref full reference gm_bias
-xtail vdd 0 reference full sp sn tail_mirror
-lbias_p dn gp 1k
-lbias_n dp gn 1k
-cground_p gp ground_p 1
-vground ground_p 0 dc 0 ac 1
-cground_n gn 0 1
-csource_p sp 0 1
-csource_n sn 0 1
-
-.control
-set num_threads=1
-set filetype=binary
-op
-noise v(dp) vground dec {points} {start} {stop} 1
-setplot noise1
-write pair_noise.raw {device} {device}.1overf
-.endc
-.end
-"""
-
-CARRIER_CIRCUIT = """\
-xfull oscillator full=1 supply={vdd}
-.save v(xfull.xdut.dp) v(xfull.xdut.dn) i(l.xfull.xfbar.xfbar.lm) i(v.xfull.vsupply)"""
+def figure_name(name, mode, unit=""):
+    """A figure's name, with the mode before the unit in economy mode; full-mode names carry no mode."""
+    parts = [name] + ([mode] if mode != "full" else []) + ([unit] if unit else [])
+    return "_".join(parts)
 
 
 # LOOP FIGURES
@@ -313,28 +209,23 @@ def device_share(plot, f0, prefixes):
 
 
 # SIMULATION
-def write_decks(folder, header, netlist, root):
+def write_decks(folder, header, netlist, root, mode):
     files = {"header": header, "netlist": netlist, "resonator": root / RESONATOR_FILE,
              "bobreso": root / BOBRESO_FILE, "fixture": root / FIXTURE_FILE}
     for path in list(files.values()) + [root / KICK_FILE]:
         if not path.is_file():
             raise BenchError(f"missing {path}")
 
-    loop = folder / "loop.sp"
-    loop.write_text(LOOP_DECK.format(
-        header=header, netlist=netlist, resonator=files["resonator"],
-        points=SWEEP_POINTS, start=SWEEP_START, stop=SWEEP_STOP, probe=PROBE_FREQUENCY,
-        probe_width=PROBE_WIDTH, probe_length=PROBE_LENGTH))
-
-    carrier = command.kicked_deck(folder / "carrier.sp", "Bobreso carrier amplitude, full mode, C_L code 0",
-                                  header, netlist, root, CARRIER_CIRCUIT, ["full"], CARRIER_STOP)
-
-    pair = folder / "pair_noise.sp"
-    pair.write_text(PAIR_DECK.format(header=header, cells=root / "cells", points=FLICKER_POINTS,
-                                     start=FLICKER_START, stop=FLICKER_STOP, device=PAIR_DEVICE))
+    fields = {"mode": mode, "full": int(mode == "full")}
+    loop = command.write_deck("noise_loop.sp", folder / f"loop_{mode}.sp", header=header, netlist=netlist,
+                              root=root, **fields)
+    carrier = command.kicked_deck("noise_carrier.sp", folder / f"carrier_{mode}.sp", header, netlist, root,
+                                  stop=CARRIER_STOP, **fields)
+    pair = command.write_deck("noise_pair.sp", folder / f"pair_noise_{mode}.sp", header=header, root=root,
+                              **fields)
 
     for name in ("loop_ac", "loop_noise", "probe_ac", "probe_noise", "carrier", "pair_noise"):
-        stale = folder / f"{name}.raw"
+        stale = folder / f"{name}_{mode}.raw"
         if stale.exists():
             stale.unlink()
     return loop, carrier, pair
@@ -354,14 +245,14 @@ def only_plot(path, kind):
 
 
 # FIGURES FROM THE RUNS
-def loop_figures(folder, netlist_text, temperature, target):
-    sweep = only_plot(folder / "loop_ac.raw", "ac")
+def loop_figures(folder, netlist_text, temperature, target, mode):
+    sweep = only_plot(folder / f"loop_ac_{mode}.raw", "ac")
     frequency = np.real(sweep["frequency"])
     transfer = (sweep["v(dn_a)"] - sweep["v(dp_a)"]) / (sweep["v(gp_a)"] - sweep["v(gn_a)"])
     f0, gain = main_crossing(frequency, transfer, target)
     q = loaded_q(frequency, transfer, f0)
 
-    noise = only_plot(folder / "loop_noise.raw", "noise")
+    noise = only_plot(folder / f"loop_noise_{mode}.raw", "noise")
     if not np.allclose(np.real(noise["frequency"]), frequency, rtol=1e-9):
         raise MeasurementError("noise and AC sweeps differ")
     input_noise = density_at(frequency, noise["inoise_spectrum"] ** 2, f0)
@@ -369,8 +260,8 @@ def loop_figures(folder, netlist_text, temperature, target):
     loads = [f"onoise_r.xcore_a.{path}." for path in drain_resistors(netlist_text)]
     load_share = device_share(noise, f0, loads)
 
-    probe = only_plot(folder / "probe_ac.raw", "ac")
-    probe_noise = only_plot(folder / "probe_noise.raw", "noise")
+    probe = only_plot(folder / f"probe_ac_{mode}.raw", "ac")
+    probe_noise = only_plot(folder / f"probe_noise_{mode}.raw", "noise")
     impedance = probe["v(probe)"]
     density = probe_noise["onoise_spectrum"]
     if impedance.size != 1 or density.size != 1:
@@ -379,18 +270,18 @@ def loop_figures(folder, netlist_text, temperature, target):
     return f0, abs(gain), q, input_noise, load_share, ratio, len(loads)
 
 
-def pair_figures(folder):
-    """The flicker corner of the pair device's drain noise and its white density at the drain."""
-    plot = only_plot(folder / "pair_noise.raw", "noise")
-    total = np.real(plot[PAIR_DEVICE]) ** 2
-    flicker = np.real(plot[f"{PAIR_DEVICE}.1overf"]) ** 2
+def pair_figures(folder, mode):
+    """The flicker corner of the pair device's drain noise at the bias of mode."""
+    plot = only_plot(folder / f"pair_noise_{mode}.raw", "noise")
+    total = np.real(plot[pair_device(mode)]) ** 2
+    flicker = np.real(plot[f"{pair_device(mode)}.1overf"]) ** 2
     return flicker_corner(plot["frequency"], flicker, total - flicker)
 
 
-def carrier_figures(folder):
-    plot = only_plot(folder / "carrier.raw", "transient")
+def carrier_figures(folder, mode):
+    plot = only_plot(folder / f"carrier_{mode}.raw", "transient")
     t = np.real(plot["time"])
-    drains = np.real(plot["v(xfull.xdut.dp)"] - plot["v(xfull.xdut.dn)"])
+    drains = np.real(plot[f"v(x{mode}.xdut.dp)"] - plot[f"v(x{mode}.xdut.dn)"])
     if t[-1] < CARRIER_STOP * 0.999:
         raise MeasurementError(f"the carrier run stopped at {t[-1]:g} s")
     return carrier_amplitude(t, drains, CARRIER_WINDOW)
@@ -407,47 +298,53 @@ def say(name, value, digits=5):
     print(f"{name} = {value:.{digits}g}")
 
 
-def bench():
-    header, netlist, folder, temperature = environment()
-    root = Path.cwd()
-    loop_deck, carrier_deck, pair_deck = write_decks(folder, header, netlist, root)
-    target = network.series_resonance(SERIES_CAP)[0]
-
+def mode_figures(folder, header, netlist, root, temperature, target, mode):
+    loop_deck, carrier_deck, pair_deck = write_decks(folder, header, netlist, root, mode)
     loop_seconds = run_ngspice(loop_deck, folder)
     f0, gain, q, input_noise, load_share, ratio, loads = loop_figures(
-        folder, netlist.read_text(), temperature, target)
+        folder, netlist.read_text(), temperature, target, mode)
     carrier_seconds = run_ngspice(carrier_deck, folder)
-    carrier, change = carrier_figures(folder)
+    carrier, change = carrier_figures(folder, mode)
     pair_seconds = run_ngspice(pair_deck, folder)
-    corner = pair_figures(folder)
+    corner = pair_figures(folder, mode)
 
     if abs(change) > CARRIER_FLATNESS_PCT:
-        raise MeasurementError(f"the carrier moves {change:.2f}% across its window")
+        raise MeasurementError(f"the {mode}-mode carrier moves {change:.2f}% across its window")
     if abs(ratio - 1) > NYQUIST_TOLERANCE or load_share <= 0:
         print(f"poly resistors do not make their thermal noise in .noise: a res_high_po reads "
               f"{ratio:.3g} of 4kTR, and core a's drain resistors make {load_share * 100:.3g}% "
-              f"of the output noise")
+              f"of the {mode}-mode output noise")
         raise MeasurementError("the noise analysis misses resistor noise")
 
-    say("pn_100k_dbc", leeson(input_noise, carrier, f0, q, OFFSET, corner))
-    say("pn_100k_white_dbc", leeson(input_noise, carrier, f0, q, OFFSET))
-    say("flicker_corner_hz", corner)
-    say("loaded_q", q)
-    say("f0_mhz", f0 / 1e6, 9)
-    say("f0_offset_ppm", (f0 / target - 1) * 1e6)
-    say("loop_gain", gain)
-    say("input_noise_nv", math.sqrt(input_noise) * 1e9)
-    say("carrier_v", carrier)
-    say("carrier_change_pct", change)
-    say("load_noise_pct", load_share * 100)
-    say("poly_nyquist_ratio", ratio)
-    say("loop_cpu_s", loop_seconds, 3)
-    say("carrier_cpu_s", carrier_seconds, 3)
-    say("pair_cpu_s", pair_seconds, 3)
-    print(f"The input noise is that of the opened loop at its operating point, from .noise, "
+    say(figure_name("pn_100k", mode, "dbc"), leeson(input_noise, carrier, f0, q, OFFSET, corner))
+    say(figure_name("pn_100k_white", mode, "dbc"), leeson(input_noise, carrier, f0, q, OFFSET))
+    say(figure_name("flicker_corner", mode, "hz"), corner)
+    say(figure_name("loaded_q", mode), q)
+    say(figure_name("f0", mode, "mhz"), f0 / 1e6, 9)
+    say(figure_name("f0_offset", mode, "ppm"), (f0 / target - 1) * 1e6)
+    say(figure_name("loop_gain", mode), gain)
+    say(figure_name("input_noise", mode, "nv"), math.sqrt(input_noise) * 1e9)
+    say(figure_name("carrier", mode, "v"), carrier)
+    say(figure_name("carrier_change", mode, "pct"), change)
+    say(figure_name("load_noise", mode, "pct"), load_share * 100)
+    say(figure_name("poly_nyquist_ratio", mode), ratio)
+    say(figure_name("loop_cpu", mode, "s"), loop_seconds, 3)
+    say(figure_name("carrier_cpu", mode, "s"), carrier_seconds, 3)
+    say(figure_name("pair_cpu", mode, "s"), pair_seconds, 3)
+    return loads
+
+
+def bench():
+    header, netlist, folder, temperature = environment()
+    root = Path.cwd()
+    target = network.series_resonance(SERIES_CAP)[0]
+    for mode in MODES:
+        loads = mode_figures(folder, header, netlist, root, temperature, target, mode)
+    print(f"In each mode the input noise is that of the opened loop at its operating point, from .noise, "
           f"and the carrier comes from a {CARRIER_STOP * 1e9:.0f} ns transient after the kick search. "
-          f"The flicker corner is that of the drain noise of one pair device at its full-mode bias "
-          f"(schematic pair and tail mirror), and pn_100k_white_dbc leaves it out. "
+          f"The flicker corner is that of the drain noise of one pair device at the mode's bias "
+          f"(schematic pair, bias block and tail mirror), and pn_100k_white_dbc leaves it out. "
+          f"Economy-mode figures carry econ before their unit. "
           f"The drain resistors counted are {loads} kit resistors of core a.")
 
 

@@ -12,47 +12,9 @@ from bobreso.measure import MeasurementError, crossings
 SWEEP_CS_PF = (0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 4.0, 5.0)
 
 # BENCH SETTINGS
-SWEEP_START = 603e6
-SWEEP_STOP = 610e6
-SWEEP_POINTS = 20001
-PROBE_FREQUENCY = 606e6
 PAD_PROBE_VOLTAGE = 0.1
 CELL_FILE = Path("cells/series_cap.spice")
 RESONATOR_FILE = Path("benches/resonator.spice")
-
-DECK = """\
-Transformer bench, series capacitors against the bench resonator
-.include "{header}"
-.include "{cell}"
-.include "{resonator}"
-
-* IMPEDANCE BETWEEN THE SOURCE NODES
-xtransformer sp sn xa xb 0 series_cap
-xresonator xa xb fbar
-itest sn sp dc 0 ac 1
-* The source nodes touch only capacitors, so 1 Gohm gives each a DC level.
-* Both in series load the sweep by under 0.1 ppm.
-rhold_p sp 0 1g
-rhold_n sn 0 1g
-
-* ONE C_S AND ONE PAD RESISTOR
-xprobe cp 0 pa 0 0 series_cap
-vcs cp 0 dc 0 ac 1
-vpad pa 0 dc {pad_voltage}
-
-.control
-set num_threads=1
-set filetype=binary
-op
-write {raw} vpad#branch
-set appendwrite
-ac lin 1 {probe} {probe}
-write {raw} vcs#branch
-ac lin {points} {start} {stop}
-write {raw} v(sp) v(sn)
-.endc
-.end
-"""
 
 
 # NETWORK FIGURES
@@ -76,12 +38,9 @@ def write_deck(folder, header, cell, resonator):
         if not path.is_file():
             raise BenchError(f"missing {path}")
 
-    deck = folder / "transformer.sp"
     raw = folder / "transformer.raw"
-    deck.write_text(DECK.format(
-        header=header, cell=cell, resonator=resonator, raw=raw,
-        pad_voltage=PAD_PROBE_VOLTAGE, probe=PROBE_FREQUENCY,
-        points=SWEEP_POINTS, start=SWEEP_START, stop=SWEEP_STOP))
+    deck = command.write_deck("transformer.sp", folder / "transformer.sp", header=header, cell=cell,
+                              resonator=resonator, raw=raw, pad_voltage=PAD_PROBE_VOLTAGE)
     if raw.exists():
         raw.unlink()
     return deck, raw

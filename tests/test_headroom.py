@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bobreso import headroom
+from bobreso import command, headroom
 from bobreso.headroom import NetlistError
 from bobreso.measure import MeasurementError
 from bobreso.rawfile import Plot, RawFileError
@@ -159,9 +159,11 @@ def test_lookup_of_missing_file_fails(tmp_path):
         headroom.lookup(tmp_path / "none.spice")
 
 
-def test_deck_saves_nodes_and_vdsat_but_not_ground():
+def test_deck_saves_nodes_and_vdsat_but_not_ground(tmp_path):
     found = headroom.tail_devices(headroom.flatten(headroom.subcircuits(SCHEMATIC)))
-    text = headroom.circuit(found)
+    deck = command.kicked_deck("headroom.sp", tmp_path / "headroom.sp", "h.spice", "n.spice", command.BENCHES.parent,
+                               headroom.MAX_STEP, tail_saves=headroom.tail_saves(found))
+    text = deck.read_text()
     assert "xfull oscillator full=1 supply={vdd}" in text
     assert "xecon oscillator full=0 supply={vdd}" in text
     assert f".save @m.xecon.xdut.xcore.xtail.xmcb_n.m{NFET}[vdsat]" in text

@@ -174,19 +174,17 @@ def test_growth_without_a_run_fails(tmp_path):
 def test_kicked_deck_takes_the_bench_step_or_the_run_step(tmp_path, monkeypatch):
     root = Path(__file__).resolve().parent.parent
     monkeypatch.delenv("SIGNOFF_MAX_STEP", raising=False)
-    deck = command.kicked_deck(tmp_path / "own.sp", "Own step", "h.spice", "n.spice", root, "", ["full"],
-                                     435e-9, max_step="20e-12")
+    deck = command.kicked_deck("model_transistors.sp", tmp_path / "own.sp", "h.spice", "n.spice", root, "20e-12")
     assert ".param max_step=20e-12\n" in deck.read_text()
 
     monkeypatch.setenv("SIGNOFF_MAX_STEP", "5e-12")
-    deck = command.kicked_deck(tmp_path / "run.sp", "Run step", "h.spice", "n.spice", root, "", ["full"],
-                                     435e-9, max_step="20e-12")
+    deck = command.kicked_deck("model_transistors.sp", tmp_path / "run.sp", "h.spice", "n.spice", root, "20e-12")
     assert ".param max_step=5e-12\n" in deck.read_text()
     assert ".param max_step=20e-12" not in deck.read_text()
 
 
 def test_startup_deck_takes_the_bench_step_or_the_run_step(tmp_path, monkeypatch):
-    values = {name: 1.0 for name in model.MODEL_PARAMETERS}
+    values = {mode: {name: 1.0 for name in model.MODEL_PARAMETERS} for mode in model.MODES}
     monkeypatch.delenv("SIGNOFF_MAX_STEP", raising=False)
     assert f"0 {model.STARTUP_STEP}\n" in model.startup_deck(tmp_path, tmp_path, 1.8, values).read_text()
 

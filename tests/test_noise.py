@@ -20,7 +20,8 @@ def series_resonator(frequency, q, f0=F0, gain=1.0):
 
 
 def sweep():
-    return np.linspace(noise.SWEEP_START, noise.SWEEP_STOP, noise.SWEEP_POINTS)
+    # the loop sweep of benches/noise_loop.sp
+    return np.linspace(604.5e6, 608.5e6, 401)
 
 
 # LEESON
@@ -278,32 +279,32 @@ Q = 900.0
 GAIN = 1.3
 
 
-def write_run(folder):
+def write_run(folder, mode="full", q=Q, gain=GAIN):
     f = sweep().astype(complex)
-    a = series_resonator(f.real, Q, gain=GAIN)
+    a = series_resonator(f.real, q, gain=gain)
     gate = 0.5 + 0.1j
-    write_raw(folder / "loop_ac.raw", "AC Analysis", ["frequency", "v(dp_a)", "v(dn_a)", "v(gp_a)", "v(gn_a)"],
+    write_raw(folder / f"loop_ac_{mode}.raw", "AC Analysis", ["frequency", "v(dp_a)", "v(dn_a)", "v(gp_a)", "v(gn_a)"],
               [f, -a * gate / 2, a * gate / 2, gate / 2 + 0 * f, -gate / 2 + 0 * f], True)
 
     output = INPUT_NOISE * np.abs(a)
     load = output * math.sqrt(LOAD_SHARE / 2)
     rest = output * math.sqrt(1 - LOAD_SHARE)
-    write_raw(folder / "loop_noise.raw", "Noise Spectral Density Curves",
+    write_raw(folder / f"loop_noise_{mode}.raw", "Noise Spectral Density Curves",
               ["frequency", "inoise_spectrum", "onoise_spectrum",
                "onoise_r.xcore_a.x38.x0.rbody", "onoise_r.xcore_a.x38.x0.rbody_thermal",
                "onoise_r.xcore_a.x60.x0.rbody", "onoise.m.xcore_a.x0.msky130_fd_pr__nfet_01v8",
                "onoise_r.xcore_a.x8.x0.rbody"],
               [f.real, INPUT_NOISE + 0 * f.real, output, load, load, load, rest, 0.1 * rest], False)
 
-    write_raw(folder / "probe_ac.raw", "AC Analysis", ["frequency", "v(probe)"],
+    write_raw(folder / f"probe_ac_{mode}.raw", "AC Analysis", ["frequency", "v(probe)"],
               [np.array([606e6 + 0j]), np.array([250 - 20j])], True)
-    write_raw(folder / "probe_noise.raw", "Noise Spectral Density Curves", ["frequency", "onoise_spectrum"],
+    write_raw(folder / f"probe_noise_{mode}.raw", "Noise Spectral Density Curves", ["frequency", "onoise_spectrum"],
               [np.array([606e6]), np.array([math.sqrt(FOUR_KT * 250)])], False)
 
 
 def test_loop_figures_of_written_run(tmp_path):
     write_run(tmp_path)
-    f0, gain, q, input_noise, share, ratio, loads = noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6)
+    f0, gain, q, input_noise, share, ratio, loads = noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6, "full")
     assert f0 == pytest.approx(F0, rel=1e-7)
     assert gain == pytest.approx(GAIN, rel=2e-3)
     assert q == pytest.approx(Q, rel=2e-3)
@@ -316,74 +317,75 @@ def test_loop_figures_of_written_run(tmp_path):
 @pytest.mark.parametrize("name", ["loop_ac", "loop_noise", "probe_ac", "probe_noise"])
 def test_missing_raw_fails(tmp_path, name):
     write_run(tmp_path)
-    (tmp_path / f"{name}.raw").unlink()
+    (tmp_path / f"{name}_full.raw").unlink()
     with pytest.raises(noise.BenchError):
-        noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6)
+        noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6, "full")
 
 
 @pytest.mark.parametrize("name", ["loop_ac", "loop_noise", "probe_noise"])
 def test_garbled_raw_fails(tmp_path, name):
     write_run(tmp_path)
-    path = tmp_path / f"{name}.raw"
+    path = tmp_path / f"{name}_full.raw"
     text = path.read_text()
     path.write_text(text[:len(text) * 2 // 3])
     with pytest.raises(RawFileError):
-        noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6)
+        noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6, "full")
 
 
 def test_noise_with_a_zero_density_fails(tmp_path):
     write_run(tmp_path)
-    path = tmp_path / "loop_noise.raw"
+    path = tmp_path / "loop_noise_full.raw"
     lines = path.read_text().splitlines()
     start = lines.index("Values:") + 1
     lines[start + 1] = "\t0.0"  # inoise_spectrum of the first point
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
-        noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6)
+        noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6, "full")
 
 
 def test_noise_without_load_vectors_fails(tmp_path):
     write_run(tmp_path)
-    path = tmp_path / "loop_noise.raw"
+    path = tmp_path / "loop_noise_full.raw"
     path.write_text(path.read_text().replace("xcore_a.x60", "xcore_a.x61"))
     with pytest.raises(MeasurementError):
-        noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6)
+        noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6, "full")
 
 
 def test_noise_on_other_sweep_fails(tmp_path):
     write_run(tmp_path)
-    path = tmp_path / "loop_noise.raw"
+    path = tmp_path / "loop_noise_full.raw"
     lines = path.read_text().splitlines()
     start = lines.index("Values:") + 1
     lines[start] = " 0\t604000000.0"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
-        noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6)
+        noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6, "full")
 
 
-def write_pair_run(folder, corner=2.6e5, white=4e-18):
+def write_pair_run(folder, corner=2.6e5, white=4e-18, mode="full"):
     f, flicker, white = flicker_spectrum(corner, 1.2, white)
-    write_raw(folder / "pair_noise.raw", "Noise Spectral Density Curves",
-              ["frequency", noise.PAIR_DEVICE, f"{noise.PAIR_DEVICE}.1overf"],
+    device = noise.pair_device(mode)
+    write_raw(folder / f"pair_noise_{mode}.raw", "Noise Spectral Density Curves",
+              ["frequency", device, f"{device}.1overf"],
               [f, np.sqrt(flicker + white), np.sqrt(flicker)], False)
 
 
 def test_pair_figures_of_written_run(tmp_path):
     write_pair_run(tmp_path)
-    assert noise.pair_figures(tmp_path) == pytest.approx(2.6e5, rel=1e-6)
+    assert noise.pair_figures(tmp_path, "full") == pytest.approx(2.6e5, rel=1e-6)
 
 
 def test_pair_figures_without_run_fails(tmp_path):
     with pytest.raises(noise.BenchError):
-        noise.pair_figures(tmp_path)
+        noise.pair_figures(tmp_path, "full")
 
 
 def test_pair_figures_without_flicker_vector_fails(tmp_path):
     write_pair_run(tmp_path)
-    path = tmp_path / "pair_noise.raw"
+    path = tmp_path / "pair_noise_full.raw"
     path.write_text(path.read_text().replace(".1overf", ".id"))
     with pytest.raises(RawFileError):
-        noise.pair_figures(tmp_path)
+        noise.pair_figures(tmp_path, "full")
 
 
 def test_bench_without_environment_fails(monkeypatch, capsys):
@@ -391,3 +393,77 @@ def test_bench_without_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert noise.main(["bench"]) == 1
     assert "noise:" in capsys.readouterr().err
+
+
+# BOTH MODES
+def test_figure_names_keep_the_full_mode_row_figure():
+    assert noise.figure_name("pn_100k", "full", "dbc") == "pn_100k_dbc"
+    assert noise.figure_name("pn_100k", "econ", "dbc") == "pn_100k_econ_dbc"
+    assert noise.figure_name("loaded_q", "econ") == "loaded_q_econ"
+
+
+@pytest.mark.parametrize("first", noise.MODES)
+def test_each_mode_reads_its_own_loop_run(tmp_path, first):
+    own = {"full": (900.0, 1.3), "econ": (600.0, 1.1)}
+    for mode in sorted(noise.MODES, key=lambda mode: mode != first):
+        write_run(tmp_path, mode, *own[mode])
+    for mode in noise.MODES:
+        _, gain, q, *_ = noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6, mode)
+        assert q == pytest.approx(own[mode][0], rel=2e-3)
+        assert gain == pytest.approx(own[mode][1], rel=2e-3)
+
+
+def test_economy_loop_without_its_own_run_fails(tmp_path):
+    write_run(tmp_path, "full")
+    with pytest.raises(noise.BenchError):
+        noise.loop_figures(tmp_path, EXTRACTED, TEMPERATURE, 606.43e6, "econ")
+
+
+def test_each_mode_reads_its_own_pair_run(tmp_path):
+    write_pair_run(tmp_path, corner=2.6e5, mode="full")
+    write_pair_run(tmp_path, corner=1.3e5, mode="econ")
+    assert noise.pair_figures(tmp_path, "full") == pytest.approx(2.6e5, rel=1e-6)
+    assert noise.pair_figures(tmp_path, "econ") == pytest.approx(1.3e5, rel=1e-6)
+
+
+def test_economy_pair_run_with_full_mode_vectors_fails(tmp_path):
+    write_pair_run(tmp_path, mode="full")
+    (tmp_path / "pair_noise_full.raw").rename(tmp_path / "pair_noise_econ.raw")
+    with pytest.raises(RawFileError):
+        noise.pair_figures(tmp_path, "econ")
+
+
+def write_carrier_run(folder, mode, amplitude):
+    t = np.arange(0, noise.CARRIER_STOP + 1e-12, 5e-12)
+    drains = amplitude * np.sin(2 * np.pi * F0 * t)
+    write_raw(folder / f"carrier_{mode}.raw", "Transient Analysis",
+              ["time", f"v(x{mode}.xdut.dp)", f"v(x{mode}.xdut.dn)"], [t, drains / 2, -drains / 2], False)
+
+
+def test_carrier_of_each_mode(tmp_path):
+    write_carrier_run(tmp_path, "full", 0.65)
+    write_carrier_run(tmp_path, "econ", 0.4)
+    assert noise.carrier_figures(tmp_path, "full")[0] == pytest.approx(0.65, rel=2e-3)
+    assert noise.carrier_figures(tmp_path, "econ")[0] == pytest.approx(0.4, rel=2e-3)
+    (tmp_path / "carrier_full.raw").rename(tmp_path / "carrier_econ.raw")
+    with pytest.raises(RawFileError):
+        noise.carrier_figures(tmp_path, "econ")
+
+
+def test_economy_figures_from_written_runs(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "econ", 600.0, 1.1)
+    write_carrier_run(tmp_path, "econ", 0.4)
+    write_pair_run(tmp_path, corner=1.3e5, mode="econ")
+    monkeypatch.setattr(noise, "write_decks", lambda *arguments: ("loop", "carrier", "pair"))
+    monkeypatch.setattr(noise, "run_ngspice", lambda deck, folder: 1.0)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+
+    noise.mode_figures(tmp_path, None, netlist, None, TEMPERATURE, 606.43e6, "econ")
+    out = capsys.readouterr().out
+    printed = command.echoed(out, ["pn_100k_econ_dbc", "pn_100k_white_econ_dbc", "flicker_corner_econ_hz"])
+    white = noise.leeson(INPUT_NOISE ** 2, 0.4, F0, 600.0, noise.OFFSET)
+    assert printed["pn_100k_white_econ_dbc"] == pytest.approx(white, abs=0.02)
+    assert printed["pn_100k_econ_dbc"] == pytest.approx(white + 10 * math.log10(1 + 1.3e5 / noise.OFFSET), abs=0.02)
+    assert printed["flicker_corner_econ_hz"] == pytest.approx(1.3e5, rel=1e-4)
+    assert "pn_100k_dbc =" not in out

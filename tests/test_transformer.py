@@ -46,7 +46,7 @@ def test_bad_cs_option_fails(capsys):
 
 # RESONANCE FROM A SWEEP
 def test_resonance_from_sampled_network():
-    frequency = np.linspace(transformer.SWEEP_START, transformer.SWEEP_STOP, transformer.SWEEP_POINTS)
+    frequency = np.linspace(603e6, 610e6, 20001)   # the sweep of benches/transformer.sp
     impedance = network.compound_impedance(frequency, 1.75e-12, 200e3)
     found_frequency, found_resistance = transformer.simulated_resonance(frequency, impedance)
 
