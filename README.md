@@ -207,7 +207,7 @@ Targets outside CI, whose results are recorded in doc/:
 | `make review-cases` | a mode switch from economy to full while running, and an open iref pin then connected (doc/design_review.rst) |
 | `make warp-BENCH` | the bench at its own maximum step and at a finer one, at `CORNER` (osc, push, tempco, duty, model, headroom, startup, model_startup, model_growth) |
 | `make loop-map` | the broken loop at the four corners |
-| `make datasheet` | the datasheet plots, loop map and bench times from the last sign-off run |
+| `make datasheet` | the datasheet plots, specification and mode tables, loop map and bench times from the last sign-off run |
 
 ## Layout of the project
 
@@ -216,7 +216,7 @@ Targets outside CI, whose results are recorded in doc/:
 | cells/ | one block a file: cross_pair, series_cap, load_bank, gm_bias, tail_mirror, clock_buffer, osc_core, bobreso and the estimated wire loads outside the drawn core |
 | layout/ | the Magic script that draws osc_core, and the script of its picture |
 | model/ | the Verilog-A model of the core |
-| benches/ | ngspice decks, the shared resonator with its package, the kick search, and the block benches |
+| benches/ | ngspice decks, the shared resonator with its package, the kick search, the block benches, and the decks that the command benches fill in at their fields in double angle brackets |
 | bobreso/ | Python: the transformer computation, the measurements of the benches, and the command benches of the model, the noise estimate and the tail headroom |
 | crossings/ | the configuration of the crossings and the script that tabulates them |
 | tests/ | pytest, with the inputs it writes itself in tests/cases, and the planted faults in tests/faults |
