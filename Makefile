@@ -86,6 +86,7 @@ LABEL ?= the last signoff run
 datasheet:
 	PYTHONPATH=. python3 doc/plots.py $(RUN) doc
 	python3 doc/spec_table.py $(RUN) doc/datasheet.md
+	python3 doc/modes_table.py $(RUN) doc/datasheet.md "$(LABEL)"
 	python3 doc/loop_map.py $(RUN) doc/loop_map.rst "$(LABEL)"
 	python3 doc/model_table.py $(RUN) doc/model_table.rst "$(LABEL)"
 	python3 doc/bench_times.py $(RUN)

@@ -48,12 +48,12 @@ def table(text):
     return "\n".join(out)
 
 
-def replace(document, new_table):
-    if document.count(BEGIN) != 1 or document.count(END) != 1:
+def replace(document, new_table, begin=BEGIN, end=END):
+    if document.count(begin) != 1 or document.count(end) != 1:
         raise ValueError("the datasheet must hold each marker line once")
-    head, rest = document.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{new_table}\n{END}{tail}"
+    head, rest = document.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{new_table}\n{end}{tail}"
 
 
 if __name__ == "__main__":

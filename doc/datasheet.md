@@ -96,28 +96,58 @@ and the mismatch rows over 16 fixed-seed samples at tt.
 | model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.615 |  | ss_hot | model, parameters from the extracted core | met on the schematic |
 <!-- end of specification table -->
 
-The phase-noise row is an estimate, not a periodic noise analysis, which ngspice does not have.
-It is Leeson's formula over the white noise of a .noise run of the opened loop at the
-zero-phase crossing, with the loaded Q from the phase slope of the same loop and the carrier
-from a short transient of the full-mode oscillator. The flicker term multiplies it by
-(1 + f_c/f_m), where f_c is the frequency at which the 1/f drain noise of one pair device meets
-its white drain noise, from a .noise run of the pair and tail mirror schematics at the
-full-mode bias. The poly load resistors make their full thermal noise in the loop run (a lone
-res_high_po reads 1.000 of 4kTR), and they give about 10% of the output noise at tt.
-
-The phase-noise figures below come from the noise bench of the same CI run, on the extracted
-core with the buffer schematic.
-
-| Corner | Flicker corner f_c (kHz) | White floor at 100 kHz (dBc/Hz) | With flicker at 100 kHz (dBc/Hz) |
-|---|---|---|---|
-| tt | 178 | -154.11 | -149.67 |
-| ss_cold | 178 | -152.23 | -147.79 |
-| ss_hot | 165 | -152.21 | -147.98 |
-| ff_cold | 210 | -154.45 | -149.53 |
-
 The drawn core's own configuration, signoff/osc_core.toml, ends SIGNOFF PASS in the same run:
 zero DRC errors in Magic and KLayout, LVS matched, spurious_mode_drawn met, and its planted
 fault caught. doc/extraction.rst compares schematic and extracted figures of the attempt-3 core.
+
+## Full and economy modes
+
+The economy mode trades phase noise and swing for current. The table below sets the two modes
+side by side at each corner. The core current is the drain current of one pair device at the
+operating point, from the model bench's run of the pair, bias block and tail mirror schematics.
+The supply current and the drain swing come from the osc bench on the extracted core with the
+buffer schematic, over the timed window, and the drain swing is the peak of v(dp) - v(dn). The
+phase noise is the noise bench's estimate in each mode, from the opened loop and the carrier on
+the extracted core and the flicker corner of the schematics. Only the full-mode figure has a
+row (the stretch row above). The same bench prints the economy figures, and no row judges them.
+
+<!-- mode table: written by doc/modes_table.py -->
+Figures from our scratch runs on branch decks (commit b15563a, signoff sim of osc, model and noise, one run a bench and corner), not the CI run named above.
+
+| Corner | Core current a side, full (mA) | Core current a side, economy (mA) | Core current a side, economy over full | Supply current, full (mA) | Supply current, economy (mA) | Supply current, economy over full | Drain swing, full (V) | Drain swing, economy (V) | Phase noise at 100 kHz, full (dBc/Hz) | Phase noise at 100 kHz, economy (dBc/Hz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.07 | 2.40 | 0.59 | 8.86 | 5.41 | 0.61 | 0.660 | 0.464 | -149.7 | -138.6 |
+| ss_cold | 3.40 | 2.08 | 0.61 | 7.22 | 4.56 | 0.63 | 0.574 | 0.389 | -147.8 | -133.9 |
+| ss_hot | 4.08 | 2.78 | 0.68 | 8.70 | 5.98 | 0.69 | 0.578 | 0.501 | -148.0 | -140.5 |
+| ff_cold | 4.03 | 2.15 | 0.53 | 9.05 | 5.15 | 0.57 | 0.694 | 0.414 | -149.5 | -134.9 |
+
+At tt the economy mode takes 0.59 of the full-mode core current and 0.61 of the full-mode supply current. For that it gives up 11.0 dB of phase noise at 100 kHz and 30% of the drain swing.
+
+The terms of the phase-noise estimate in each mode:
+
+| Corner | Flicker corner, full (kHz) | Flicker corner, economy (kHz) | White floor at 100 kHz, full (dBc/Hz) | White floor at 100 kHz, economy (dBc/Hz) | Loaded Q, full | Loaded Q, economy |
+|---|---|---|---|---|---|---|
+| tt | 178 | 105 | -154.1 | -141.8 | 650 | 256 |
+| ss_cold | 178 | 112 | -152.2 | -137.1 | 467 | 152 |
+| ss_hot | 165 | 111 | -152.2 | -143.7 | 753 | 362 |
+| ff_cold | 210 | 117 | -154.4 | -138.3 | 521 | 165 |
+<!-- end of mode table -->
+
+Most of the phase noise that the economy mode gives up comes from its loaded Q, which is less
+than half that of the full mode at every corner. In the noise bench at tt on branch decks, the
+white floor of the economy mode lies 12.4 dB above that of the full mode. The loaded Q (256
+against 650) accounts for 8.1 dB of it, the smaller carrier (0.447 against 0.649 V) for 3.2 dB
+and the input noise for 1.2 dB. The economy mode's lower flicker corner takes 1.3 dB back.
+
+The phase noise is an estimate, not a periodic noise analysis, which ngspice does not have. It
+is Leeson's formula over the white noise of a .noise run of the opened loop at the zero-phase
+crossing, with the loaded Q from the phase slope of the same loop and the carrier from a short
+transient of the oscillator, each in the mode that it estimates. The flicker term multiplies it
+by (1 + f_c/f_m), where f_c is the frequency at which the 1/f drain noise of one pair device
+meets its white drain noise, from a .noise run of the pair, bias block and tail mirror
+schematics at the bias of that mode. The poly load resistors make their full thermal noise in
+the loop run (a lone res_high_po reads 1.000 of 4kTR in both modes). In the noise bench at tt on
+branch decks they give 10% of the output noise in full mode and 5.8% in economy.
 
 ## Curves
 
