@@ -13,6 +13,9 @@ rcode2 cl2 0 1k
 rcode1 cl1 0 1k
 rcode0 cl0 0 1k
 xdut vdd 0 iref full cl2 cl1 cl0 xa xb clk bobreso
+* Top-level wiring that the configuration estimates, on the drains inside xdut. The drawn
+* macro's configuration gives an empty wire_loads, because its extraction holds the wiring.
+xwires xdut.dp xdut.dn xa xb clk 0 wire_loads
 * no kick until the deck's search sets one
 xfbar xa xb 0 fbar_package
 cload clk 0 50f

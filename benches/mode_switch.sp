@@ -14,6 +14,7 @@ rcode2 cl2 0 1k
 rcode1 cl1 0 1k
 rcode0 cl0 0 1k
 xdut vdd 0 iref full cl2 cl1 cl0 xa xb clk bobreso
+xwires xdut.dp xdut.dn xa xb clk 0 wire_loads
 * a kick near the economy swing, so the economy envelope is settled before the switch
 xfbar xa xb 0 fbar_package kick=18m
 cload clk 0 50f

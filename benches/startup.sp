@@ -1,7 +1,6 @@
 Bobreso start-up from a 100 uV differential kick in economy mode
 .param vdd=1.8
 .include resonator.spice
-.include ../cells/wire_loads.spice
 .options reltol=1e-5 vntol=1e-9 abstol=1e-15
 
 * ECONOMY OSCILLATOR WITH ITS DRAINS REACHABLE

@@ -109,7 +109,6 @@ FREQUENCIES = (PROBE_FREQUENCY, 2 * PROBE_FREQUENCY)
 PROBE_DECK = """\
 {title}
 {includes}
-.include "{cells}/wire_loads.spice"
 .param vdd={vdd}
 
 .subckt composed vdd iref full dp dn xa xb {core_parameters}
@@ -202,8 +201,9 @@ def model_probes(folder, root, vdd, parameters, label):
     for mode in MODES:
         arguments = f"full={int(mode == 'full')} {model_arguments(parameters[mode])}"
         instances += [(f"{kind}_{mode}", kind, arguments) for kind in PROBES]
+    # The model's decks read no header, so they take the estimated wire loads themselves.
     deck = probe_deck(folder / f"model_fit_{label}.sp", "Drain, source and pad probes of the model at f_s'",
-                      "", root / CELLS, vdd, instances, MODEL_CORE, MODEL_CARD,
+                      f'.include "{root / CELLS}/wire_loads.spice"', root / CELLS, vdd, instances, MODEL_CORE, MODEL_CARD,
                       " ".join(f"{name}=0" for name in MODEL_PARAMETERS),
                       " ".join(f"{name}={{{name}}}" for name in MODEL_PARAMETERS))
     return probe_readings(run_ngspice(deck, folder), [name for name, _, _ in instances])
