@@ -93,10 +93,13 @@ datasheet:
 clean:
 	rm -rf build spec
 
-# LAYOUT OF THE CORE
+# LAYOUT OF THE CORE AND THE CLOCK BUFFER
+# The buffer has few fingers, so signoff extracts it itself and only its GDS is written here.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
 layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/osc_core.tcl
 	test -s build/layout/osc_core.gds -a -s build/layout/osc_core.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/clock_buffer.tcl
+	test -s build/layout/clock_buffer.gds

@@ -1,0 +1,341 @@
+# SIZES
+# Named after the schematic instances, in um as in cells/clock_buffer.spice: MOS {w l nf},
+# resistors {w l}, MIM capacitors by side.
+
+# bias and input pair
+set xrbias {1.41 44}
+set xrbias_segments 4
+set xmbias {4 0.5 1}
+set xmtail {16 0.5 4}
+set xmtail_units 2              ;# either side of xmbias
+set xmpair {8 0.15 4}
+set xmpair_units 2              ;# a side, placed a b b a
+set xrload {0.69 4.5}
+
+# coupling and trip point
+set xcouple 7
+set xrtrip {0.35 100}
+set xrtrip_segments 8
+
+# inverter paths
+set inverter_n {2 0.15 1}
+set inverter_p {5 0.15 1}
+set inverter2_n {4 0.15 2}
+set inverter2_p {10 0.15 2}
+set output_n {2 0.15 1}
+set output_p {6 0.15 1}
+
+# core-off detector
+set xrsense {0.35 100}
+set xrsense_b {0.35 75}
+set xrreference_t {0.35 76}
+set xrreference_b {0.35 100}
+set divider_segments 4
+set xmdetect {2 0.5 1}
+set xmdetect_t {0.42 0.5 1}
+set xmdetect_m {1 0.5 1}
+set xmidle_n {0.42 0.15 1}
+set xmidle_p {1 0.15 1}
+set xmforce {0.42 0.15 1}
+
+source layout/draw.tcl
+
+# port label in the schematic's pin order
+set ports {vdd vss inp inn clk}
+
+# SETUP
+set topcell clock_buffer
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set gap 0.8
+set track_space 0.45
+set mim_cover 15
+set half_metal {}
+set space 1.5
+dict set track_width vss 0.8
+dict set track_width vdd 0.8
+
+file delete -force build/layout/clock_buffer.gds
+cellname create $topcell
+load $topcell
+snap internal
+
+# Every vertical run is a met4 column and is booked here with its span, so that columns of
+# different nets keep apart and none crosses a MIM.
+set booked {}
+proc book {x0 y0 x1 y1} {
+    global booked
+    lappend booked [list $x0 $y0 $x1 $y1]
+}
+proc free_x {x width low high} {
+    global booked
+    for {set k 0} {$k < 200} {incr k} {
+        set candidate [expr {$x + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.25}]
+        set clear 1
+        foreach b $booked {
+            lassign $b bx0 by0 bx1 by1
+            if {$candidate + $width / 2.0 + 0.6 > $bx0 && $candidate - $width / 2.0 - 0.6 < $bx1 && $high + 0.6 > $by0 && $low - 0.6 < $by1} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} { return $candidate }
+    }
+    error "no room for a column near $x"
+}
+# met4 column of one net near x, joining tracks and pads
+proc column {x width tracks {extra {}} {fixed 0}} {
+    set low 1e9
+    set high -1e9
+    foreach t $tracks {
+        set low [expr {min($low, [lindex $t 1])}]
+        set high [expr {max($high, [lindex $t 3])}]
+    }
+    foreach y $extra {
+        set low [expr {min($low, $y)}]
+        set high [expr {max($high, $y)}]
+    }
+    if {!$fixed} { set x [free_x $x $width $low $high] }
+    join_tracks $x $width $tracks $extra
+    book [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
+    return $x
+}
+proc pad_x {pad} { return [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}] }
+
+# DIVIDER AND BIAS RESISTORS
+# The detector's two dividers side by side, the sense divider between its taps, then the bias
+# resistor. Every end sits at the bottom, on a met3 pad.
+set resistor_floor 4.0
+proc divider_resistor {name spec segments x0} {
+    global resistor_floor
+    lassign $spec w l
+    return [series_resistor $name $w $l $segments $x0 [expr {$resistor_floor + ($l / $segments + 4) / 2.0}]]
+}
+set x -20
+foreach name {xrsense_p xrsense_b xrsense_n xrreference_b xrreference_t} spec [list $xrsense $xrsense_b $xrsense $xrreference_b $xrreference_t] {
+    set divider($name) [divider_resistor $name $spec $divider_segments $x]
+    set x [expr {[dict get $divider($name) x1] + 1.5}]
+}
+set rbias [series_resistor xrbias {*}$xrbias $xrbias_segments [expr {$x + 0.5}] [expr {$resistor_floor + ([lindex $xrbias 1] / $xrbias_segments + 4) / 2.0}]]
+set resistor_top [dict get $rbias y1]
+foreach name [array names divider] { set resistor_top [expr {max($resistor_top, [dict get $divider($name) y1])}] }
+
+# DETECTOR MIRROR
+set units {}
+lappend units [unit xmdetect_md $pfet $xmdetect_m detect_mirror vdd detect_mirror]
+lappend units [unit xmdetect_mo $pfet $xmdetect_m run vdd detect_mirror]
+lappend units [unit xmidle_p $pfet $xmidle_p idle vdd run]
+set row_detect_p [stack_row $units 0 [expr {$resistor_top + $space}]]
+
+# BIAS AND DETECTOR
+# xmbias between the halves of xmtail, dummies of the same finger at both ends
+set units [list [dummy bdl $nfet $xmtail]]
+set tail_fingers [share [lindex $xmtail 2] $xmtail_units]
+set tail_finger [expr {[lindex $xmtail 0] / double([lindex $xmtail 2])}]
+for {set k 0} {$k < $xmtail_units} {incr k} {
+    if {$k == $xmtail_units / 2} { lappend units [unit xmbias $nfet $xmbias nbias vss nbias] }
+    lappend units [list xmtail$k $nfet $tail_finger [lindex $xmtail 1] [lindex $tail_fingers $k] tail vss nbias]
+}
+lappend units [dummy bdr $nfet $xmtail]
+lappend units [unit xmdetect_t $nfet $xmdetect_t detect_tail vss nbias]
+lappend units [unit xmdetect_s $nfet $xmdetect run detect_tail sense]
+lappend units [unit xmdetect_r $nfet $xmdetect detect_mirror detect_tail reference]
+lappend units [unit xmidle_n $nfet $xmidle_n idle vss run]
+set row_bias [stack_row $units 0 [expr {[row_top $row_detect_p] + $space}]]
+
+# INPUT PAIR
+# Units of xmpair_p (a) and xmpair_n (b) as a b b a, with dummies at both ends. The gates take
+# the lower tracks, which run out to the west edge as the input pins.
+set units [list [dummy pdl $nfet $xmpair]]
+set pair_fingers [share [lindex $xmpair 2] $xmpair_units]
+set pair_finger [expr {[lindex $xmpair 0] / double([lindex $xmpair 2])}]
+set count [dict create a 0 b 0]
+foreach device {a b b a} {
+    set k [dict get $count $device]
+    dict incr count $device
+    if {$device eq "a"} {
+        lappend units [list xmpair_p$k $nfet $pair_finger [lindex $xmpair 1] [lindex $pair_fingers $k] limit_n tail inp]
+    } else {
+        lappend units [list xmpair_n$k $nfet $pair_finger [lindex $xmpair 1] [lindex $pair_fingers $k] limit_p tail inn]
+    }
+}
+lappend units [dummy pdr $nfet $xmpair]
+set row_pair [stack_row $units 0 [expr {[row_top $row_bias] + $space}] bottom]
+
+# LOAD RESISTORS
+# Two strips of one device, xrload_p on the left; each head is lifted to its own met3 pad.
+set load_floor [expr {[row_top $row_pair] + $space}]
+set load [resistor xrload {*}$xrload 2 0 [expr {$load_floor + ([lindex $xrload 1] + 4) / 2.0}]]
+set shift [expr {-([dict get $load x0] + [dict get $load x1]) / 2.0}]
+select clear
+select cell xrload
+lassign [select bbox] bx0 by0 bx1 by1
+move to [um [expr {[real $bx0] + $shift}]] [um [real $by0]]
+select clear
+foreach key {x0 x1} { dict set load $key [expr {[dict get $load $key] + $shift}] }
+dict set load centres [lmap c [dict get $load centres] {expr {$c + $shift}}]
+foreach side {p n} centre [dict get $load centres] {
+    foreach which {top bottom} {
+        lassign [dict get $load $which] y0 y1
+        terminal $centre $y0 $y1
+        set load_pad($side,$which) [list [expr {$centre - 0.3}] $y0 [expr {$centre + 0.3}] $y1]
+    }
+}
+
+# COUPLING AND TRIP RESISTORS
+# Mirrored about the axis: trip resistors either side of it, their trip ends inward, and the
+# coupling MIMs outside with the bottom-plate strip facing the gate end of the resistor.
+set trip_floor [expr {[dict get $load y1] + $space}]
+set trip_height [expr {[lindex $xrtrip 1] / $xrtrip_segments + 4}]
+set trip(n) [series_resistor xrtrip_n {*}$xrtrip $xrtrip_segments 1.5 [expr {$trip_floor + $trip_height / 2.0}]]
+set trip_width [expr {[dict get $trip(n) x1] - [dict get $trip(n) x0]}]
+set trip(p) [series_resistor xrtrip_p {*}$xrtrip $xrtrip_segments [expr {-1.5 - $trip_width}] [expr {$trip_floor + $trip_height / 2.0}]]
+set mim_yc [expr {[lindex [dict get $trip(p) first] 3] + 2.0 + ($xcouple + 2.25) / 2.0}]
+set couple(p) [mim xcouple_p [expr {[dict get $trip(p) x0] - 1.5 - $xcouple - 2.25}] $mim_yc $xcouple 0]
+set couple(n) [mim xcouple_n [expr {[dict get $trip(n) x1] + 1.5}] $mim_yc $xcouple 1]
+foreach side {p n} {
+    book [dict get $couple($side) x0] [dict get $couple($side) y0] [dict get $couple($side) x1] [dict get $couple($side) y1]
+}
+set trip_top [expr {max([dict get $trip(p) y1], [dict get $couple(p) y1])}]
+
+# INVERTER PATHS
+# The p path on the left and the n path on the right of the trip replica, unit for unit, with
+# dummies where the other path has a device. inv3_p on the left loads inv2_p as xmout_nn
+# on the right loads inv2_n.
+proc path_units {type} {
+    global nfet pfet inverter_n inverter_p inverter2_n inverter2_p output_n output_p xmforce
+    set nmos [expr {$type eq $nfet}]
+    set unit [expr {$nmos ? $inverter_n : $inverter_p}]
+    set double [expr {$nmos ? $inverter2_n : $inverter2_p}]
+    set output [expr {$nmos ? $output_n : $output_p}]
+    set rail [expr {$nmos ? "vss" : "vdd"}]
+    set x [expr {$nmos ? "n" : "p"}]
+    set units {}
+    if {$nmos} {
+        lappend units [unit xmforce_p $type $xmforce gate_p vss idle]
+    } else {
+        lappend units [dummy fdl $type $xmforce]
+    }
+    lappend units [unit xmout_p$x $type $output clk $rail inv3_p]
+    lappend units [unit xminv3_p$x $type $output inv3_p $rail inv2_p]
+    lappend units [unit xminv2_p$x $type $double inv2_p $rail inv1_p]
+    lappend units [unit xminv1_p$x $type $unit inv1_p $rail gate_p]
+    lappend units [unit xmtrip_$x $type $unit trip $rail trip]
+    lappend units [unit xminv1_n$x $type $unit inv1_n $rail gate_n]
+    lappend units [unit xminv2_n$x $type $double inv2_n $rail inv1_n]
+    lappend units [unit xmout_n$x $type $output clk $rail inv2_n]
+    lappend units [dummy odr $type [list [expr {2 * [lindex $output 0]}] [lindex $output 1] 2]]
+    if {$nmos} {
+        lappend units [dummy fdr $type $xmforce]
+    } else {
+        lappend units [unit xmforce_n $type $xmforce gate_n vdd run]
+    }
+    return $units
+}
+set row_inverter_n [stack_row [path_units $nfet] 0 [expr {$trip_top + $space}]]
+set row_inverter_p [stack_row [path_units $pfet] 0 [expr {[row_top $row_inverter_n] + $space}]]
+
+# RAILS
+# Both supplies run as met3 rails across the whole width, at the bottom and at the top.
+select top cell
+lassign [select bbox] bx0 by0 bx1 by1
+select clear
+set west [expr {[real $bx0] - 4}]
+set east [expr {[real $bx1] + 4}]
+set rail_width 1.0
+set rails(vss,bottom) [list $west 0 $east $rail_width]
+set rails(vdd,bottom) [list $west [expr {$rail_width + 0.6}] $east [expr {2 * $rail_width + 0.6}]]
+set top [expr {[real $by1] + 1.5}]
+set rails(vss,top) [list $west $top $east [expr {$top + $rail_width}]]
+set rails(vdd,top) [list $west [expr {$top + $rail_width + 0.6}] $east [expr {$top + 2 * $rail_width + 0.6}]]
+foreach key [array names rails] { rect m3 {*}$rails($key) }
+set supply_x [list [expr {$west + 1}] [expr {$west + 2.6}] [expr {$east - 2.6}] [expr {$east - 1}]]
+foreach x $supply_x { book [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$top + 2 * $rail_width + 0.6}] }
+
+# WIRING
+# Horizontal runs are met3, every vertical run a met4 column.
+proc pad_column {net pad tracks} {
+    return [column [pad_x $pad] 0.6 [concat [list $pad] $tracks] {} 1]
+}
+
+# resistor ends
+lassign [list [dict get $divider(xrsense_p) first] [dict get $divider(xrsense_p) last]] inp_pad sense_pad_p
+pad_column inp $inp_pad [list [track $row_pair down:inp]]
+pad_column sense $sense_pad_p [list [track $row_bias up:sense]]
+pad_column sense [dict get $divider(xrsense_b) first] [list [track $row_bias up:sense]]
+pad_column vss [dict get $divider(xrsense_b) last] [list $rails(vss,bottom)]
+pad_column sense [dict get $divider(xrsense_n) first] [list [track $row_bias up:sense]]
+pad_column inn [dict get $divider(xrsense_n) last] [list [track $row_pair down:inn]]
+pad_column vss [dict get $divider(xrreference_b) first] [list $rails(vss,bottom)]
+pad_column reference [dict get $divider(xrreference_b) last] [list [track $row_bias up:reference]]
+pad_column reference [dict get $divider(xrreference_t) first] [list [track $row_bias up:reference]]
+pad_column vdd [dict get $divider(xrreference_t) last] [list $rails(vdd,bottom)]
+pad_column nbias [dict get $rbias first] [list [track $row_bias up:nbias]]
+pad_column vdd [dict get $rbias last] [list $rails(vdd,bottom)]
+
+# detector outputs up to the force devices
+column -9 0.8 [list [track $row_detect_p up:idle] [track $row_bias up:idle] [track $row_inverter_n up:idle]]
+column 9 0.8 [list [track $row_detect_p up:run] [track $row_bias up:run] [track $row_inverter_p up:run]]
+
+# bias and detector
+column 0 0.8 [list [track $row_bias up:tail] [track $row_pair down:tail]]
+column 10 0.8 [list [track $row_bias up:detect_tail] [track $row_bias down:detect_tail]]
+column 12 0.8 [list [track $row_detect_p up:detect_mirror] [track $row_bias up:detect_mirror]]
+
+# drains to loads and coupling capacitors
+foreach side {p n} sign {-1 1} {
+    lassign [dict get $couple($side) plate] px0 py0 px1 py1
+    set x [expr {($px0 + $px1) / 2.0}]
+    column $x [expr {min(2.0, $px1 - $px0)}] [list [track $row_pair up:limit_$side] $load_pad($side,bottom)] [list [expr {($py0 + $py1) / 2.0}]] 1
+}
+
+# gates: coupling strip, trip resistor, first inverters and the force device
+foreach side {p n} {
+    lassign [dict get $couple($side) strip] sx0 sy0 sx1 sy1
+    set x [expr {($sx0 + $sx1) / 2.0}]
+    set pad [dict get $trip($side) [expr {$side eq "p" ? "first" : "last"}]]
+    set tracks [list $pad [track $row_inverter_n up:gate_$side] [track $row_inverter_p up:gate_$side]]
+    column $x 0.5 $tracks [list [expr {($sy0 + $sy1) / 2.0}]] 1
+}
+
+# trip replica on the axis
+column 0 0.8 [list [dict get $trip(p) last] [dict get $trip(n) first] [track $row_inverter_n up:trip] [track $row_inverter_p up:trip]] {} 1
+
+# inverter nets, p path left of the axis and n path right of it at the same distance
+foreach net {inv1 inv2} offset {2.5 5.0} {
+    foreach side {p n} sign {-1 1} {
+        set tracks [list [track $row_inverter_n up:${net}_$side] [track $row_inverter_p up:${net}_$side]]
+        column [expr {$sign * $offset}] 0.8 $tracks {} 1
+    }
+}
+column -7.5 0.8 [list [track $row_inverter_n up:inv3_p] [track $row_inverter_p up:inv3_p]] {} 1
+column 7.5 0.8 [list [track $row_inverter_n up:clk] [track $row_inverter_p up:clk]] {} 1
+
+
+# SUPPLIES
+# A column at each side joins every supply track and pad to the rails.
+set vss_tracks [list $rails(vss,bottom) $rails(vss,top) [track $row_bias down:vss] [track $row_inverter_n down:vss]]
+set vdd_tracks [list $rails(vdd,bottom) $rails(vdd,top) [track $row_detect_p down:vdd] [track $row_inverter_p down:vdd] $load_pad(p,top) $load_pad(n,top)]
+foreach x $supply_x net {vss vdd vdd vss} {
+    join_tracks $x 1.0 [set ${net}_tracks]
+}
+
+# PORTS
+# inp and inn leave at the west edge on met3, one above the other, and clk at the east edge.
+# vdd and vss are met3 rails across the whole width at both the top and the bottom edge.
+foreach net {inp inn} {
+    lassign [track $row_pair down:$net] tx0 ty0 tx1 ty1
+    rect m3 $west $ty0 $tx1 $ty1
+    label_at $net m3 [expr {$west + 0.2}] [expr {($ty0 + $ty1) / 2.0}]
+}
+lassign [track $row_inverter_p up:clk] tx0 ty0 tx1 ty1
+rect m3 $tx0 $ty0 $east $ty1
+label_at clk m3 [expr {$east - 0.2}] [expr {($ty0 + $ty1) / 2.0}]
+label_at vss m3 [expr {$west + 0.2}] [expr {$rail_width / 2.0}]
+label_at vdd m3 [expr {$west + 0.2}] [expr {$top + 1.5 * $rail_width + 0.6}]
+
+# OUTPUT
+select top cell
+file mkdir build/layout
+gds write build/layout/clock_buffer.gds
+quit -noprompt
