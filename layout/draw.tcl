@@ -487,3 +487,27 @@ proc stack_row {units x floor {gate_side top}} {
     return [mos_row $units [expr {$x - [row_width $units $gap] / 2.0}] $yc $gap $gate_side]
 }
 proc track {row key} { return [dict get $row tracks $key] }
+
+# NETLIST
+# Flattens the cell and writes Magic's C-only extraction of it to folder, with parallel fingers
+# merged by m.
+proc write_netlist {cell folder} {
+    cellname rename $cell ${cell}_drawn
+    flatten $cell
+    load $cell
+    set here [pwd]
+    file mkdir $folder
+    cd $folder
+    extract do local
+    extract no resistance
+    extract do aliases
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice merge conservative
+    ext2spice -o $cell.spice
+    file delete $cell.ext
+    cd $here
+}

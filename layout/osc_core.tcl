@@ -570,19 +570,5 @@ label_at full m4 [expr {$outer_left - 6}] $middle_y
 select top cell
 file mkdir build/layout
 gds write build/layout/osc_core.gds
-cellname rename osc_core osc_core_drawn
-flatten osc_core
-load osc_core
-cd build/layout
-extract do local
-extract no resistance
-extract do aliases
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice merge conservative
-ext2spice -o osc_core.spice
-file delete osc_core.ext
+write_netlist osc_core build/layout
 quit -noprompt
