@@ -1,7 +1,7 @@
 CONFIG := signoff/bobreso.toml
 CORNER ?= tt
 
-.PHONY: sim test unit model signoff loop-map crossings review-cases datasheet clean
+.PHONY: sim test unit model signoff loop-map crossings review-cases datasheet wiring clean
 
 # MAIN JOB AT ONE CORNER
 sim: layout model
@@ -13,16 +13,19 @@ test: model unit signoff
 unit:
 	python3 -m pytest -q tests
 
-# The drawn core's own configuration (DRC, LVS, four loop runs and the bank_contact fault) runs on
-# one core beside the whole IP on all eight. It needs a few CPU-minutes, and with seven the whole
-# IP would leave a core idle for the rest of its run once it is done.
+# The drawn core's own configuration (DRC, LVS, four loop runs and the bank_contact fault) and the
+# macro's (DRC, LVS, LEF and one osc run) each run on one core beside the whole IP on all eight.
+# They need a few CPU-minutes each, and a whole IP on fewer cores would leave those idle once
+# both are done.
 signoff: layout model
 	mkdir -p build
 	status=0; \
 	signoff run signoff/osc_core.toml -j 1 > build/osc_core.signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/macro.toml -j 1 > build/macro.signoff.log 2>&1 & macro=$$!; \
 	signoff run $(CONFIG) -j 8 || status=1; \
 	wait $$core || status=1; \
-	cat build/osc_core.signoff.log; \
+	wait $$macro || status=1; \
+	cat build/osc_core.signoff.log build/macro.signoff.log; \
 	exit $$status
 
 # VERILOG-A MODEL
@@ -90,11 +93,20 @@ datasheet:
 	python3 doc/model_table.py $(RUN) doc/model_table.rst "$(LABEL)"
 	python3 doc/bench_times.py $(RUN)
 
+# TOP-LEVEL WIRING AGAINST ITS ESTIMATE
+# The buffer is extracted alone as the core and the macro are, so that the three netlists compare.
+wiring: layout
+	CELL=clock_buffer magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/netlist.tcl
+	test -s build/wiring/clock_buffer.spice
+	python3 doc/wiring.py build/layout/bobreso.spice build/layout/osc_core.spice build/wiring/clock_buffer.spice \
+		cells/wire_loads.spice doc/wiring_table.rst "make wiring on commit $$(git rev-parse --short HEAD)"
+
 clean:
 	rm -rf build spec
 
-# LAYOUT OF THE CORE AND THE CLOCK BUFFER
+# LAYOUT OF THE CORE, THE CLOCK BUFFER AND THE MACRO
 # The buffer has few fingers, so signoff extracts it itself and only its GDS is written here.
+# The macro places both GDS and wires them at the pins that their labels mark.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
@@ -103,3 +115,7 @@ layout:
 	test -s build/layout/osc_core.gds -a -s build/layout/osc_core.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/clock_buffer.tcl
 	test -s build/layout/clock_buffer.gds
+	python3 layout/labels.py build/layout/osc_core.gds > build/layout/osc_core.labels.tcl
+	python3 layout/labels.py build/layout/clock_buffer.gds > build/layout/clock_buffer.labels.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bobreso.tcl
+	test -s build/layout/bobreso.gds -a -s build/layout/bobreso.lef -a -s build/layout/bobreso.spice
