@@ -1,10 +1,12 @@
 .subckt wire_loads dp dn xa xb clk vss
-* gate crossing and the run to the buffer outside the drawn core, about 70 um of met3
-cwire_dp dp vss 15f
+* Gate crossing and the run to the buffer. The drawn macro adds 7.4 fF to ground on dp and 4.7 fF
+* on dn, and 4.8 fF between them, which counts twice for the differential swing, so dp is raised
+* to its 17.0 fF (doc/extraction.rst).
+cwire_dp dp vss 17f
 cwire_dn dn vss 15f
-* pad routing, about 100 um of met4
+* pad routing; xb runs round the buffer to the east edge and draws 20.3 fF, so it is raised
 cwire_xa xa vss 20f
-cwire_xb xb vss 20f
+cwire_xb xb vss 21f
 * output to the block edge
 cwire_clk clk vss 10f
 .ends wire_loads
