@@ -22,3 +22,38 @@ loads and the smaller bank steps. They were not repeated for this design, whose 
 the extracted core alone (README, doc/crossings.rst).
 
 .. include:: extraction_table.rst
+
+Top-level wiring of the macro
+-----------------------------
+
+The benches of signoff/bobreso.toml simulate the extracted core and the clock buffer joined by
+schematic wiring, and cells/wire_loads.spice puts an estimate of the top-level wiring on those
+nets (placed by benches/fixture.spice, and included only by the configurations of the leaf
+blocks). The drawn macro carries that wiring itself: the gate crossing and the drain lines to
+the buffer in met3 and met4, xa out to the west edge, and xb round the buffer to the east edge
+(layout/bobreso.tcl, doc/bobreso_layout.png).
+
+The table sets each estimate beside what the drawing adds. The drawn figure of a net is its total
+capacitance in the merged-finger Magic extraction of the whole macro (build/layout/bobreso.spice),
+less that of the nets that it joins in the core's own extraction (build/layout/osc_core.spice,
+where gn is part of dp and gp part of dn) and in the buffer's, extracted alone in the same way.
+It holds the wiring's capacitance to ground, to the supplies and to every other net. Only the
+drains couple to each other in a measurable amount, and that capacitance counts twice for the
+differential swing, so the last column adds it once more to each drain for comparison with an
+estimate to ground.
+
+.. include:: wiring_table.rst
+
+The drain lines add less to ground than the 15 fF a drain that was estimated. A third of what
+they add lies between the two drains, where the lines and the crossing straps run side by side,
+and for the oscillation dp then carries 17.0 fF, so its estimate was raised from 15 to 17 fF.
+dn stays below its 15 fF, because its track already reaches past the pair row to the bank's
+columns, and its stub to the crossing strap is shorter. xb runs about 180 um of met3 round the
+buffer, against 100 um for xa, and its estimate was raised from 20 to 21 fF. The clock pin lies
+on the buffer's own east edge, so clk carries almost no top-level wiring, and its 10 fF stands
+for the route beyond the macro.
+
+The whole macro, simulated from its extraction with no estimate, reads function_macro_tt
+828.8 ppm (``signoff run signoff/macro.toml -j 2`` on commit 2a95494). The function row at tt
+on the leaf blocks reads 830.4 ppm with the old estimates and 830.8 ppm with the raised ones
+(``signoff sim signoff/bobreso.toml osc --corner tt`` on commits af6999e and 2a95494).
