@@ -48,10 +48,13 @@ WARP_STEPS_headroom := 5e-12,20e-12
 WARP_STEPS_startup := 5e-12,20e-12
 WARP_STEPS_model_startup := 10e-12,20e-12
 WARP_STEPS_model_growth := 10e-12,20e-12
+# the lean duty deck of the clock buffer's own configuration
+WARP_STEPS_block_clock_buffer := 5e-12,20e-12
+WARP_CONFIG_block_clock_buffer := signoff/clock_buffer.toml
 
 warp-%: layout model
 	$(if $(WARP_STEPS_$*),,$(error no steps are listed for the bench $*))
-	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0 --at max_step=$(WARP_STEPS_$*) --out build/warp/$*_$(CORNER)
+	signoff sim $(or $(WARP_CONFIG_$*),$(CONFIG)) $* --corner $(CORNER) --samples 0 --at max_step=$(WARP_STEPS_$*) --out build/warp/$*_$(CORNER)
 	sort -s -t, -k1,1 build/warp/$*_$(CORNER)/spec/values.csv
 
 # CROSSINGS OUTSIDE CI

@@ -1,9 +1,16 @@
 .subckt clock_buffer vdd vss inp inn clk
 
 * BIAS
-xrbias vdd nbias vss sky130_fd_pr__res_high_po w=1.41 l=44 $ 10.4 kohm, 85 uA at tt and 63 to 92 uA over the corners
+* The tail is four fingers of the width of xmbias, as drawn, so that the 4:1 ratio holds within
+* one model bin. A single w 16 device sits in another bin and gave 9% more current at ss_cold.
+* The resistor is drawn as two strips, whose heads add to it.
+xrbias_a vdd bias_mid vss sky130_fd_pr__res_high_po w=1.41 l=18 $ with xrbias_b, 381 uA of tail at tt and 300 uA at ss_cold
+xrbias_b bias_mid nbias vss sky130_fd_pr__res_high_po w=1.41 l=18 $ second strip
 xmbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for mirror accuracy
-xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4:1, 355 uA at tt
+xmtail0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four fingers, 4:1
+xmtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second finger
+xmtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ third finger
+xmtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fourth finger
 
 * INPUT PAIR
 xmpair_p limit_n inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ steers about 90% of the tail at 0.3 V differential, most of the 18 fF per input
@@ -15,9 +22,11 @@ xrload_n vdd limit_n vss sky130_fd_pr__res_high_po w=0.69 l=4.5 $ matched to xrl
 * The gates are biased from a replica inverter, not by a resistor around each
 * inverter. Feedback around the inverter centres the mean of its clipped
 * output rather than its crossing, which costs about 4% of duty cycle at ss_cold.
-xcouple_p limit_p gate_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, 8 times the 12 fF gate node
-xcouple_n limit_n gate_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched to xcouple_p
-xrtrip_p trip gate_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, 11 ns with the coupling cap
+* The top plate is on the gate, so that the bottom plate's share to the substrate
+* loads the driven drain instead of the gate node.
+xcouple_p gate_p limit_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 210 fF, five times the gate node with its wiring as drawn
+xcouple_n gate_n limit_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xcouple_p
+xrtrip_p trip gate_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, 21 ns with the coupling cap
 xrtrip_n trip gate_n vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matched to xrtrip_p
 xmtrip_n trip trip vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the inverter unit, so the trip point tracks the first inverters
 xmtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the inverter unit
@@ -28,9 +37,13 @@ xmtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd
 * inverted p path meets the n path. Every inverter before the output is built
 * from the replica unit, because a different width lands in another model bin
 * with another trip point. The unit is twice as wide as speed needs, since its
-* mismatch sets most of the duty-cycle spread at ss_cold.
-xminv1_pn inv1_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, light load on the coupling cap
-xminv1_pp inv1_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit
+* mismatch sets most of the duty-cycle spread at ss_cold. The drawn wiring adds
+* about 18 fF to each inverter node, so the first inverter has two units. With
+* one, the drawn buffer spread by 4.7 points (one sigma) at ss_cold.
+xminv1_pn inv1_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, to drive their output's wiring at ss_cold
+xminv1_pn2 inv1_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
+xminv1_pp inv1_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units
+xminv1_pp2 inv1_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second unit
 xminv2_pn1 inv2_p inv1_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units for 8 um of gate
 xminv2_pn2 inv2_p inv1_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
 xminv2_pp1 inv2_p inv1_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units
@@ -38,7 +51,9 @@ xminv2_pp2 inv2_p inv1_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1
 xminv3_pn inv3_p inv2_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmout_nn, so inv2_p and inv2_n carry equal loads
 xminv3_pp inv3_p inv2_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmout_np
 xminv1_nn inv1_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xminv1_pn
+xminv1_nn2 inv1_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
 xminv1_np inv1_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xminv1_pp
+xminv1_np2 inv1_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second unit
 xminv2_nn1 inv2_n inv1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xminv2_pn1
 xminv2_nn2 inv2_n inv1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xminv2_pn2
 xminv2_np1 inv2_n inv1_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xminv2_pp1

@@ -3,17 +3,17 @@
 # resistors {w l}, MIM capacitors by side.
 
 # bias and input pair
-set xrbias {1.41 44}
-set xrbias_segments 4
+set xrbias {1.41 36}              ;# xrbias_a and xrbias_b
+set xrbias_segments 2
 set xmbias {4 0.5 1}
-set xmtail {16 0.5 4}
+set xmtail {16 0.5 4}            ;# xmtail0 to xmtail3
 set xmtail_units 2              ;# either side of xmbias
 set xmpair {8 0.15 4}
 set xmpair_units 2              ;# a side, placed a b b a
 set xrload {0.69 4.5}
 
 # coupling and trip point
-set xcouple 7
+set xcouple 10
 set xrtrip {0.35 100}
 set xrtrip_segments 8
 
@@ -50,7 +50,7 @@ set pfet sky130_fd_pr__pfet_01v8
 set gap 0.8
 set track_space 0.45
 set mim_cover 15
-set half_metal {}
+set half_metal {xminv* xmout* xmtrip*}
 set space 1.5
 dict set track_width vss 0.8
 dict set track_width vdd 0.8
@@ -199,11 +199,13 @@ foreach side {p n} {
 set trip_top [expr {max([dict get $trip(p) y1], [dict get $couple(p) y1])}]
 
 # INVERTER PATHS
-# The p path on the left and the n path on the right of the trip replica, unit for unit, with
-# dummies where the other path has a device. inv3_p on the left loads inv2_p as xmout_nn
-# on the right loads inv2_n.
-proc path_units {type} {
-    global nfet pfet inverter_n inverter_p inverter2_n inverter2_p output_n output_p xmforce
+# Each path has its own short rows, the p path left of the trip replica and the n path right of
+# it, so that no inverter net runs past the other path. Units mirror about the axis, inverter
+# by inverter from the replica outwards, with dummies where the other path has a device:
+# xminv3_pn and xmout_nn are the loads of inv2_p and inv2_n. Each gate track lies next to its
+# own first inverter's output.
+proc path_units {type side} {
+    global nfet inverter_n inverter_p inverter2_n inverter2_p output_n output_p xmforce
     set nmos [expr {$type eq $nfet}]
     set unit [expr {$nmos ? $inverter_n : $inverter_p}]
     set double [expr {$nmos ? $inverter2_n : $inverter2_p}]
@@ -211,29 +213,46 @@ proc path_units {type} {
     set rail [expr {$nmos ? "vss" : "vdd"}]
     set x [expr {$nmos ? "n" : "p"}]
     set units {}
-    if {$nmos} {
-        lappend units [unit xmforce_p $type $xmforce gate_p vss idle]
+    if {$side eq "p"} {
+        lappend units [unit xmout_p$x $type $output clk $rail inv3_p]
+        lappend units [unit xminv3_p$x $type $output inv3_p $rail inv2_p]
+        lappend units [unit xminv2_p$x $type $double inv2_p $rail inv1_p]
+        lappend units [unit xminv1_p$x $type $double inv1_p $rail gate_p]
+        if {$nmos} {
+            lappend units [unit xmforce_p $type $xmforce gate_p vss idle]
+        }
     } else {
-        lappend units [dummy fdl $type $xmforce]
-    }
-    lappend units [unit xmout_p$x $type $output clk $rail inv3_p]
-    lappend units [unit xminv3_p$x $type $output inv3_p $rail inv2_p]
-    lappend units [unit xminv2_p$x $type $double inv2_p $rail inv1_p]
-    lappend units [unit xminv1_p$x $type $unit inv1_p $rail gate_p]
-    lappend units [unit xmtrip_$x $type $unit trip $rail trip]
-    lappend units [unit xminv1_n$x $type $unit inv1_n $rail gate_n]
-    lappend units [unit xminv2_n$x $type $double inv2_n $rail inv1_n]
-    lappend units [unit xmout_n$x $type $output clk $rail inv2_n]
-    lappend units [dummy odr $type [list [expr {2 * [lindex $output 0]}] [lindex $output 1] 2]]
-    if {$nmos} {
-        lappend units [dummy fdr $type $xmforce]
-    } else {
-        lappend units [unit xmforce_n $type $xmforce gate_n vdd run]
+        if {!$nmos} {
+            lappend units [unit xmforce_n $type $xmforce gate_n vdd run]
+        }
+        lappend units [unit xminv1_n$x $type $double inv1_n $rail gate_n]
+        lappend units [unit xminv2_n$x $type $double inv2_n $rail inv1_n]
+        lappend units [unit xmout_n$x $type $output clk $rail inv2_n]
     }
     return $units
 }
-set row_inverter_n [stack_row [path_units $nfet] 0 [expr {$trip_top + $space}]]
-set row_inverter_p [stack_row [path_units $pfet] 0 [expr {[row_top $row_inverter_n] + $space}]]
+set order(p) {idle gate_p inv1_p inv2_p inv3_p clk}
+set order(n) {run gate_n inv1_n inv2_n clk}
+# Coupling from the first inverter's output back onto the high-impedance gate slows the gate's
+# crossing and multiplies the effect of mismatch, so the output track keeps well clear of it.
+set track_gaps [dict create inv1_p 2.5 inv1_n 2.5]
+set replica_gap 3.0
+# the inverter nets swing rail to rail side by side, so their tracks keep further apart
+set track_space 1.2
+foreach type [list $nfet $pfet] level {n p} {
+    set floor [expr {$level eq "n" ? $trip_top + $space : max([row_top $row_path(n,p)], [row_top $row_path(n,n)]) + $space}]
+    set replica [list [unit xmtrip_$level $type [expr {$level eq "n" ? $inverter_n : $inverter_p}] trip [expr {$level eq "n" ? "vss" : "vdd"}] trip]]
+    set row_path($level,trip) [stack_row $replica 0 $floor]
+    set half [expr {[dict get $row_path($level,trip) right] + $replica_gap}]
+    foreach side {p n} sign {-1 1} {
+        set units [path_units $type $side]
+        set width [row_width $units $gap]
+        set row_path($level,$side) [stack_row $units [expr {$sign * ($half + $width / 2.0)}] $floor top $order($side)]
+    }
+}
+set track_space 0.45
+set track_gaps {}
+set path_rows [list $row_path(n,p) $row_path(n,trip) $row_path(n,n) $row_path(p,p) $row_path(p,trip) $row_path(p,n)]
 
 # RAILS
 # Both supplies run as met3 rails across the whole width, at the bottom and at the top.
@@ -273,49 +292,66 @@ pad_column vdd [dict get $divider(xrreference_t) last] [list $rails(vdd,bottom)]
 pad_column nbias [dict get $rbias first] [list [track $row_bias up:nbias]]
 pad_column vdd [dict get $rbias last] [list $rails(vdd,bottom)]
 
+# gates: top plate, trip resistor, first inverters and the force device
+foreach side {p n} {
+    lassign [dict get $couple($side) plate] px0 py0 px1 py1
+    set pad [dict get $trip($side) [expr {$side eq "p" ? "first" : "last"}]]
+    set tracks [list $pad [track $row_path(n,$side) up:gate_$side] [track $row_path(p,$side) up:gate_$side]]
+    column [expr {($px0 + $px1) / 2.0}] [expr {min(2.0, $px1 - $px0)}] $tracks [list [expr {($py0 + $py1) / 2.0}]] 1
+}
+
+# trip replica on the axis
+column 0 0.8 [list [dict get $trip(p) last] [dict get $trip(n) first] [track $row_path(n,trip) up:trip] [track $row_path(p,trip) up:trip]] {} 1
+
+# inverter nets, at the same distance either side of the axis
+proc path_tracks {net side} {
+    global row_path
+    set key [expr {$net eq "clk" ? "up:clk" : "up:${net}_$side"}]
+    return [list [track $row_path(n,$side) $key] [track $row_path(p,$side) $key]]
+}
+foreach net {inv1 inv2 clk} preferred {1.5 3.5 5.5} {
+    set low 1e9
+    set high -1e9
+    foreach t [concat [path_tracks $net p] [path_tracks $net n]] {
+        set low [expr {min($low, [lindex $t 1])}]
+        set high [expr {max($high, [lindex $t 3])}]
+    }
+    for {set k 0} {$k < 40} {incr k} {
+        set x [free_x [expr {[dict get $row_path(n,p) right] - $preferred - $k * 0.25}] 0.8 $low $high]
+        if {[free_x [expr {-$x}] 0.8 $low $high] == -$x} break
+    }
+    column $x 0.8 [path_tracks $net p] {} 1
+    column [expr {-$x}] 0.8 [path_tracks $net n] {} 1
+}
+column [expr {[dict get $row_path(n,p) left] + 1.5}] 0.8 [list [track $row_path(n,p) up:inv3_p] [track $row_path(p,p) up:inv3_p]]
+
+# clk joins the two paths over the replica and leaves at the east edge
+lassign [track $row_path(p,p) up:clk] cx0 cy0 cx1 cy1
+rect m3 $cx0 $cy0 $east $cy1
+
+# drains to loads and the bottom plates
+foreach side {p n} {
+    lassign [dict get $couple($side) strip] sx0 sy0 sx1 sy1
+    column [expr {($sx0 + $sx1) / 2.0}] 0.5 [list [track $row_pair up:limit_$side] $load_pad($side,bottom)] [list [expr {($sy0 + $sy1) / 2.0}]] 1
+}
+
 # detector outputs up to the force devices
-column -9 0.8 [list [track $row_detect_p up:idle] [track $row_bias up:idle] [track $row_inverter_n up:idle]]
-column 9 0.8 [list [track $row_detect_p up:run] [track $row_bias up:run] [track $row_inverter_p up:run]]
+column -9 0.8 [list [track $row_detect_p up:idle] [track $row_bias up:idle] [track $row_path(n,p) up:idle]]
+column 9 0.8 [list [track $row_detect_p up:run] [track $row_bias up:run] [track $row_path(p,n) up:run]]
 
 # bias and detector
 column 0 0.8 [list [track $row_bias up:tail] [track $row_pair down:tail]]
 column 10 0.8 [list [track $row_bias up:detect_tail] [track $row_bias down:detect_tail]]
 column 12 0.8 [list [track $row_detect_p up:detect_mirror] [track $row_bias up:detect_mirror]]
 
-# drains to loads and coupling capacitors
-foreach side {p n} sign {-1 1} {
-    lassign [dict get $couple($side) plate] px0 py0 px1 py1
-    set x [expr {($px0 + $px1) / 2.0}]
-    column $x [expr {min(2.0, $px1 - $px0)}] [list [track $row_pair up:limit_$side] $load_pad($side,bottom)] [list [expr {($py0 + $py1) / 2.0}]] 1
-}
-
-# gates: coupling strip, trip resistor, first inverters and the force device
-foreach side {p n} {
-    lassign [dict get $couple($side) strip] sx0 sy0 sx1 sy1
-    set x [expr {($sx0 + $sx1) / 2.0}]
-    set pad [dict get $trip($side) [expr {$side eq "p" ? "first" : "last"}]]
-    set tracks [list $pad [track $row_inverter_n up:gate_$side] [track $row_inverter_p up:gate_$side]]
-    column $x 0.5 $tracks [list [expr {($sy0 + $sy1) / 2.0}]] 1
-}
-
-# trip replica on the axis
-column 0 0.8 [list [dict get $trip(p) last] [dict get $trip(n) first] [track $row_inverter_n up:trip] [track $row_inverter_p up:trip]] {} 1
-
-# inverter nets, p path left of the axis and n path right of it at the same distance
-foreach net {inv1 inv2} offset {2.5 5.0} {
-    foreach side {p n} sign {-1 1} {
-        set tracks [list [track $row_inverter_n up:${net}_$side] [track $row_inverter_p up:${net}_$side]]
-        column [expr {$sign * $offset}] 0.8 $tracks {} 1
-    }
-}
-column -7.5 0.8 [list [track $row_inverter_n up:inv3_p] [track $row_inverter_p up:inv3_p]] {} 1
-column 7.5 0.8 [list [track $row_inverter_n up:clk] [track $row_inverter_p up:clk]] {} 1
-
-
 # SUPPLIES
 # A column at each side joins every supply track and pad to the rails.
-set vss_tracks [list $rails(vss,bottom) $rails(vss,top) [track $row_bias down:vss] [track $row_inverter_n down:vss]]
-set vdd_tracks [list $rails(vdd,bottom) $rails(vdd,top) [track $row_detect_p down:vdd] [track $row_inverter_p down:vdd] $load_pad(p,top) $load_pad(n,top)]
+set vss_tracks [list $rails(vss,bottom) $rails(vss,top) [track $row_bias down:vss]]
+set vdd_tracks [list $rails(vdd,bottom) $rails(vdd,top) [track $row_detect_p down:vdd] $load_pad(p,top) $load_pad(n,top)]
+foreach side {p trip n} {
+    lappend vss_tracks [track $row_path(n,$side) down:vss]
+    lappend vdd_tracks [track $row_path(p,$side) down:vdd]
+}
 foreach x $supply_x net {vss vdd vdd vss} {
     join_tracks $x 1.0 [set ${net}_tracks]
 }
@@ -328,8 +364,7 @@ foreach net {inp inn} {
     rect m3 $west $ty0 $tx1 $ty1
     label_at $net m3 [expr {$west + 0.2}] [expr {($ty0 + $ty1) / 2.0}]
 }
-lassign [track $row_inverter_p up:clk] tx0 ty0 tx1 ty1
-rect m3 $tx0 $ty0 $east $ty1
+lassign [track $row_path(p,n) up:clk] tx0 ty0 tx1 ty1
 label_at clk m3 [expr {$east - 0.2}] [expr {($ty0 + $ty1) / 2.0}]
 label_at vss m3 [expr {$west + 0.2}] [expr {$rail_width / 2.0}]
 label_at vdd m3 [expr {$west + 0.2}] [expr {$top + 1.5 * $rail_width + 0.6}]

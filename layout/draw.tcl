@@ -103,10 +103,17 @@ proc track_height {net} {
     return 0.5
 }
 
-# the n-side track keeps away from its p-side twin, which it would couple differentially
-proc track_gap {net} { return [expr {$net in {dn source_n} ? 1.5 : 0}] }
+# the n-side track keeps away from its p-side twin, which it would couple differentially; a
+# layout may set other gaps in track_gaps
+proc track_gap {net} {
+    global track_gaps
+    if {[info exists track_gaps] && [dict exists $track_gaps $net]} { return [dict get $track_gaps $net] }
+    return [expr {$net in {dn source_n} ? 1.5 : 0}]
+}
 
-proc mos_row {units x0 yc gap {gate_side top}} {
+# order, where given, lists the nets of the upper tracks from the ring outwards; nets it leaves
+# out follow in their own order
+proc mos_row {units x0 yc gap {gate_side top} {order {}}} {
     global track_space half_metal
     set placed {}
     set x $x0
@@ -153,6 +160,10 @@ proc mos_row {units x0 yc gap {gate_side top}} {
     set below [lmap net $sources {list down:$net}]
     foreach net $gates {
         if {$gate_side eq "top"} { lappend above up:$net } else { lappend below down:$net }
+    }
+    if {[llength $order]} {
+        set first [lmap net $order {expr {"up:$net" in $above ? "up:$net" : [continue]}}]
+        set above [concat $first [lmap key $above {expr {$key in $first ? [continue] : $key}}]]
     }
     set tracks [dict create]
     set y [expr {$top + 0.6}]
@@ -481,9 +492,9 @@ proc row_top {row} {
     return $top
 }
 # row centred on x, its lowest track at floor
-proc stack_row {units x floor {gate_side top}} {
+proc stack_row {units x floor {gate_side top} {order {}}} {
     global gap
     set yc [expr {$floor + [depth_below $units $gate_side]}]
-    return [mos_row $units [expr {$x - [row_width $units $gap] / 2.0}] $yc $gap $gate_side]
+    return [mos_row $units [expr {$x - [row_width $units $gap] / 2.0}] $yc $gap $gate_side $order]
 }
 proc track {row key} { return [dict get $row tracks $key] }
