@@ -13,16 +13,18 @@ test: model unit signoff
 unit:
 	python3 -m pytest -q tests
 
-# The drawn core's own configuration (DRC, LVS, four loop runs and the bank_contact fault) runs on
-# one core beside the whole IP on all eight. It needs a few CPU-minutes, and with seven the whole
-# IP would leave a core idle for the rest of its run once it is done.
+# The drawn blocks' own configurations (DRC, LVS, four loop runs and the bank_contact fault for the
+# core, 64 short duty runs for the clock buffer) run one after the other on one core beside the
+# whole IP on all eight. They need a few CPU-minutes, and with seven the whole IP would leave a
+# core idle for the rest of its run once they are done.
 signoff: layout model
 	mkdir -p build
 	status=0; \
-	signoff run signoff/osc_core.toml -j 1 > build/osc_core.signoff.log 2>&1 & core=$$!; \
+	{ signoff run signoff/osc_core.toml -j 1 > build/osc_core.signoff.log 2>&1; core=$$?; \
+	  signoff run signoff/clock_buffer.toml -j 1 > build/clock_buffer.signoff.log 2>&1 && exit $$core; } & blocks=$$!; \
 	signoff run $(CONFIG) -j 8 || status=1; \
-	wait $$core || status=1; \
-	cat build/osc_core.signoff.log; \
+	wait $$blocks || status=1; \
+	cat build/clock_buffer.signoff.log build/osc_core.signoff.log; \
 	exit $$status
 
 # VERILOG-A MODEL

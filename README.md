@@ -188,13 +188,13 @@ absolute frequency the trapezoidal rule reads low by (omega h)^2 / 12, 59 ppm at
 The project needs ngspice, OpenVAF, Magic, Netgen and KLayout, Python 3 with numpy and pytest, the SKY130
 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The last line that `signoff run`
 prints decides the state of the design: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failing item is on the list of open items, `signoff/pending`. `make test` runs both
-configurations, so the last line it prints is the verdict of signoff/osc_core.toml, and the
-verdict of signoff/bobreso.toml stands above it.
+every failing item is on the list of open items, `signoff/pending`. `make test` runs the three
+configurations, so the last line it prints is the verdict of signoff/osc_core.toml, with those of
+signoff/clock_buffer.toml and signoff/bobreso.toml above it.
 
 ```
 make sim       # the whole IP at the typical corner, both modes (signoff sim, bench osc); builds the layout and model first
-make layout    # draws osc_core and writes build/layout/osc_core.gds and its extraction
+make layout    # draws osc_core and the clock buffer, and writes their GDS and the core's extraction
 make model     # compiles model/bobreso_core.va with OpenVAF into build/model/bobreso_core.osdi
 make test      # the model, unit tests, the layout, then signoff run on both configurations
 ```
@@ -205,7 +205,7 @@ Targets outside CI, whose results are recorded in doc/:
 |---|---|
 | `make crossings` | each block's shortest bench, the broken loop, the tail headroom and the bias start-up at eleven crossings of process, supply, temperature and passives, on the drawn core (doc/crossings.rst) |
 | `make review-cases` | a mode switch from economy to full while running, and an open iref pin then connected (doc/design_review.rst) |
-| `make warp-BENCH` | the bench at its own maximum step and at a finer one, at `CORNER` (osc, push, tempco, duty, model, headroom, startup, model_startup, model_growth) |
+| `make warp-BENCH` | the bench at its own maximum step and at a finer one, at `CORNER` (osc, push, tempco, duty, model, headroom, startup, model_startup, model_growth, and block_clock_buffer of signoff/clock_buffer.toml) |
 | `make loop-map` | the broken loop at the four corners |
 | `make datasheet` | the datasheet plots, loop map and bench times from the last sign-off run |
 
@@ -214,7 +214,7 @@ Targets outside CI, whose results are recorded in doc/:
 | Folder | Content |
 |---|---|
 | cells/ | one block a file: cross_pair, series_cap, load_bank, gm_bias, tail_mirror, clock_buffer, osc_core, bobreso and the estimated wire loads outside the drawn core |
-| layout/ | the Magic script that draws osc_core, and the script of its picture |
+| layout/ | the Magic scripts that draw osc_core and clock_buffer with the procedures of draw.tcl, and the script of a picture |
 | model/ | the Verilog-A model of the core |
 | benches/ | ngspice decks, the shared resonator with its package, the kick search, and the block benches |
 | bobreso/ | Python: the transformer computation, the measurements of the benches, and the command benches of the model, the noise estimate and the tail headroom |
