@@ -13,19 +13,20 @@ test: model unit signoff
 unit:
 	python3 -m pytest -q tests
 
-# The drawn core's own configuration (DRC, LVS, four loop runs and the bank_contact fault) and the
-# macro's (DRC, LVS, LEF and one osc run) each run on one core beside the whole IP on all eight.
-# They need a few CPU-minutes each, and a whole IP on fewer cores would leave those idle once
-# both are done.
+# The drawn blocks' own configurations (DRC, LVS, four loop runs and the bank_contact fault for the
+# core, 64 short duty runs for the clock buffer) and the macro's (DRC, LVS, LEF and one osc run)
+# run one after the other on one core beside the whole IP on all eight. They need a few
+# CPU-minutes each, and with seven the whole IP would leave a core idle for the rest of its run
+# once they are done.
 signoff: layout model
 	mkdir -p build
 	status=0; \
-	signoff run signoff/osc_core.toml -j 1 > build/osc_core.signoff.log 2>&1 & core=$$!; \
-	signoff run signoff/macro.toml -j 1 > build/macro.signoff.log 2>&1 & macro=$$!; \
+	{ signoff run signoff/osc_core.toml -j 1 > build/osc_core.signoff.log 2>&1; core=$$?; \
+	  signoff run signoff/clock_buffer.toml -j 1 > build/clock_buffer.signoff.log 2>&1; buffer=$$?; \
+	  signoff run signoff/macro.toml -j 1 > build/macro.signoff.log 2>&1 && exit $$((core | buffer)); } & blocks=$$!; \
 	signoff run $(CONFIG) -j 8 || status=1; \
-	wait $$core || status=1; \
-	wait $$macro || status=1; \
-	cat build/osc_core.signoff.log build/macro.signoff.log; \
+	wait $$blocks || status=1; \
+	cat build/clock_buffer.signoff.log build/osc_core.signoff.log build/macro.signoff.log; \
 	exit $$status
 
 # VERILOG-A MODEL
@@ -51,10 +52,13 @@ WARP_STEPS_headroom := 5e-12,20e-12
 WARP_STEPS_startup := 5e-12,20e-12
 WARP_STEPS_model_startup := 10e-12,20e-12
 WARP_STEPS_model_growth := 10e-12,20e-12
+# the lean duty deck of the clock buffer's own configuration
+WARP_STEPS_block_clock_buffer := 5e-12,20e-12
+WARP_CONFIG_block_clock_buffer := signoff/clock_buffer.toml
 
 warp-%: layout model
 	$(if $(WARP_STEPS_$*),,$(error no steps are listed for the bench $*))
-	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0 --at max_step=$(WARP_STEPS_$*) --out build/warp/$*_$(CORNER)
+	signoff sim $(or $(WARP_CONFIG_$*),$(CONFIG)) $* --corner $(CORNER) --samples 0 --at max_step=$(WARP_STEPS_$*) --out build/warp/$*_$(CORNER)
 	sort -s -t, -k1,1 build/warp/$*_$(CORNER)/spec/values.csv
 
 # CROSSINGS OUTSIDE CI
