@@ -46,14 +46,18 @@ estimate to ground.
 
 The drain lines add less to ground than the 15 fF a drain that was estimated. A third of what
 they add lies between the two drains, where the lines and the crossing straps run side by side,
-and for the oscillation dp then carries 17.0 fF, so its estimate was raised from 15 to 17 fF.
+and for the oscillation dp then carries 17.1 fF, so its estimate was raised from 15 to 18 fF.
 dn stays below its 15 fF, because its track already reaches past the pair row to the bank's
-columns, and its stub to the crossing strap is shorter. xb runs about 180 um of met3 round the
-buffer, against 100 um for xa, and its estimate was raised from 20 to 21 fF. The clock pin lies
+columns, and its stub to the crossing strap is shorter. xb runs about 190 um of met3 round the
+buffer, against 100 um for xa, and its estimate was raised from 20 to 22 fF. The clock pin lies
 on the buffer's own east edge, so clk carries almost no top-level wiring, and its 10 fF stands
 for the route beyond the macro.
 
 The whole macro, simulated from its extraction with no estimate, reads function_macro_tt
-828.8 ppm (``signoff run signoff/macro.toml -j 2`` on commit 2a95494). The function row at tt
-on the leaf blocks reads 830.4 ppm with the old estimates and 830.8 ppm with the raised ones
-(``signoff sim signoff/bobreso.toml osc --corner tt`` on commits af6999e and 2a95494).
+828.7 ppm (``signoff run signoff/macro.toml -j 2`` on commit fffac71). The function row at tt
+on the leaf blocks, with the buffer's schematic and the raised estimates, reads 831.6 ppm
+(``signoff sim signoff/bobreso.toml osc --corner tt`` on commit 72d5bdf). The supply current
+of the osc bench is 0.17 mA higher in both modes on the macro (9.07 and 5.64 mA, against 8.91
+and 5.47 mA). The top-level wiring switches a few fF and cannot draw that, so we take it to be
+the buffer's own extracted capacitance (0.11 mA for each 100 fF switched at 1.8 V and 606 MHz).
+No run separates the two.
