@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/bobreso.toml
 CORNER ?= tt
 
-.PHONY: sim test unit model signoff release loop-map crossings review-cases datasheet clean
+.PHONY: sim test unit model signoff release loop-map crossings review-cases datasheet wiring clean
 
 # MAIN JOB AT ONE CORNER
 sim: layout model
@@ -66,10 +66,13 @@ WARP_STEPS_headroom := 5e-12,20e-12
 WARP_STEPS_startup := 5e-12,20e-12
 WARP_STEPS_model_startup := 10e-12,20e-12
 WARP_STEPS_model_growth := 10e-12,20e-12
+# the lean duty deck of the clock buffer's own configuration
+WARP_STEPS_block_clock_buffer := 5e-12,20e-12
+WARP_CONFIG_block_clock_buffer := signoff/clock_buffer.toml
 
 warp-%: layout model
 	$(if $(WARP_STEPS_$*),,$(error no steps are listed for the bench $*))
-	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0 --at max_step=$(WARP_STEPS_$*) --out build/warp/$*_$(CORNER)
+	signoff sim $(or $(WARP_CONFIG_$*),$(CONFIG)) $* --corner $(CORNER) --samples 0 --at max_step=$(WARP_STEPS_$*) --out build/warp/$*_$(CORNER)
 	sort -s -t, -k1,1 build/warp/$*_$(CORNER)/spec/values.csv
 
 # CROSSINGS OUTSIDE CI
@@ -110,13 +113,29 @@ datasheet:
 	python3 doc/model_table.py $(RUN) doc/model_table.rst "$(LABEL)"
 	python3 doc/bench_times.py $(RUN)
 
+# TOP-LEVEL WIRING AGAINST ITS ESTIMATE
+# The buffer is extracted alone as the core and the macro are, so that the three netlists compare.
+wiring: layout
+	CELL=clock_buffer magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/netlist.tcl
+	test -s build/wiring/clock_buffer.spice
+	python3 doc/wiring.py build/layout/bobreso.spice build/layout/osc_core.spice build/wiring/clock_buffer.spice \
+		cells/wire_loads.spice doc/wiring_table.rst "make wiring on commit $$(git rev-parse --short HEAD)"
+
 clean:
 	rm -rf build spec
 
-# LAYOUT OF THE CORE
+# LAYOUT OF THE CORE, THE CLOCK BUFFER AND THE MACRO
+# The buffer has few fingers, so signoff extracts it itself and only its GDS is written here.
+# The macro places both GDS and wires them at the pins that their labels mark.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
 layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/osc_core.tcl
 	test -s build/layout/osc_core.gds -a -s build/layout/osc_core.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/clock_buffer.tcl
+	test -s build/layout/clock_buffer.gds
+	python3 layout/labels.py build/layout/osc_core.gds > build/layout/osc_core.labels.tcl
+	python3 layout/labels.py build/layout/clock_buffer.gds > build/layout/clock_buffer.labels.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bobreso.tcl
+	test -s build/layout/bobreso.gds -a -s build/layout/bobreso.lef -a -s build/layout/bobreso.spice

@@ -2,7 +2,6 @@ Drain, source and pad probes of the transistor core at f_s'
 * Fields in double angle brackets are filled in by bobreso/model.py: paths, the supply, and the AC runs with their readings of each probe.
 .include "<<header>>"
 .include "<<netlist>>"
-.include "<<root>>/cells/wire_loads.spice"
 .param vdd=<<vdd>>
 
 * CORE UNDER TEST
