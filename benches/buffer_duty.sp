@@ -12,8 +12,8 @@ Clock buffer duty cycle at the economy drain swing
 .csparam vmid={vdd/2}
 
 * The duty cycle is read at interpolated edges, so it takes 20 ps. At ss_cold that moved it by
-* 0.03 points against 5 ps (make warp-block_clock_buffer CORNER=ss_cold), where the nearest
-* sample keeps 0.74 points to its limit, and it halves the run's CPU time.
+* 0.04 points against 5 ps (make warp-block_clock_buffer CORNER=ss_cold), where the nearest
+* sample keeps 1.9 points to its limit, and it halves the run's CPU time.
 .param max_step=20e-12
 .csparam max_step={max_step}
 

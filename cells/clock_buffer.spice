@@ -24,7 +24,7 @@ xrload_n vdd limit_n vss sky130_fd_pr__res_high_po w=0.69 l=4.5 $ matched to xrl
 * output rather than its crossing, which costs about 4% of duty cycle at ss_cold.
 * The top plate is on the gate, so that the bottom plate's share to the substrate
 * loads the driven drain instead of the gate node.
-xcouple_p gate_p limit_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 210 fF, five times the gate node with its wiring as drawn
+xcouple_p gate_p limit_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 210 fF, four times the gate node with its wiring as drawn
 xcouple_n gate_n limit_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xcouple_p
 xrtrip_p trip gate_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, 21 ns with the coupling cap
 xrtrip_n trip gate_n vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matched to xrtrip_p
@@ -37,27 +37,31 @@ xmtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd
 * inverted p path meets the n path. Every inverter before the output is built
 * from the replica unit, because a different width lands in another model bin
 * with another trip point. The unit is twice as wide as speed needs, since its
-* mismatch sets most of the duty-cycle spread at ss_cold. The drawn wiring adds
-* about 18 fF to each inverter node, so the first inverter has two units. With
-* one, the drawn buffer spread by 4.7 points (one sigma) at ss_cold.
-xminv1_pn inv1_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, to drive their output's wiring at ss_cold
+* mismatch sets most of the duty-cycle spread at ss_cold.
+* The drawn wiring adds about 18 fF to each inverter node. Near its trip point
+* the first inverter then charges its output slowly, and with two units in each
+* inverter its mismatch moved an edge by up to 150 ps at ss_cold. The first
+* inverter now has three units and the second one, which lightens the first
+* one's load: on the extraction at ss_cold the buffer's duty cycle spread by
+* 2.1 points (one sigma) with two units in each, and by 1.0 now.
+xminv1_pn1 inv1_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three units
 xminv1_pn2 inv1_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
-xminv1_pp inv1_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units
+xminv1_pn3 inv1_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ third unit
+xminv1_pp1 inv1_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ three units
 xminv1_pp2 inv1_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second unit
-xminv2_pn1 inv2_p inv1_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units for 8 um of gate
-xminv2_pn2 inv2_p inv1_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
-xminv2_pp1 inv2_p inv1_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units
-xminv2_pp2 inv2_p inv1_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second unit
+xminv1_pp3 inv1_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ third unit
+xminv2_pn inv2_p inv1_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, a light load on inv1_p
+xminv2_pp inv2_p inv1_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit
 xminv3_pn inv3_p inv2_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmout_nn, so inv2_p and inv2_n carry equal loads
 xminv3_pp inv3_p inv2_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmout_np
-xminv1_nn inv1_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xminv1_pn
-xminv1_nn2 inv1_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
-xminv1_np inv1_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xminv1_pp
-xminv1_np2 inv1_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second unit
-xminv2_nn1 inv2_n inv1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xminv2_pn1
-xminv2_nn2 inv2_n inv1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xminv2_pn2
-xminv2_np1 inv2_n inv1_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xminv2_pp1
-xminv2_np2 inv2_n inv1_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xminv2_pp2
+xminv1_nn1 inv1_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xminv1_pn1
+xminv1_nn2 inv1_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xminv1_pn2
+xminv1_nn3 inv1_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xminv1_pn3
+xminv1_np1 inv1_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xminv1_pp1
+xminv1_np2 inv1_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xminv1_pp2
+xminv1_np3 inv1_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xminv1_pp3
+xminv2_nn inv2_n inv1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xminv2_pn
+xminv2_np inv2_n inv1_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xminv2_pp
 
 * OUTPUT
 * Two halves with shorted drains average the p and n edges into 50 fF

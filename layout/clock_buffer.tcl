@@ -18,10 +18,10 @@ set xrtrip {0.35 100}
 set xrtrip_segments 8
 
 # inverter paths
-set inverter_n {2 0.15 1}
+set inverter_n {2 0.15 1}        ;# the unit: xmtrip, xminv2
 set inverter_p {5 0.15 1}
-set inverter2_n {4 0.15 2}
-set inverter2_p {10 0.15 2}
+set inverter1_n {6 0.15 3}       ;# xminv1, three units
+set inverter1_p {15 0.15 3}
 set output_n {2 0.15 1}
 set output_p {6 0.15 1}
 
@@ -205,10 +205,10 @@ set trip_top [expr {max([dict get $trip(p) y1], [dict get $couple(p) y1])}]
 # xminv3_pn and xmout_nn are the loads of inv2_p and inv2_n. Each gate track lies next to its
 # own first inverter's output.
 proc path_units {type side} {
-    global nfet inverter_n inverter_p inverter2_n inverter2_p output_n output_p xmforce
+    global nfet inverter_n inverter_p inverter1_n inverter1_p output_n output_p xmforce
     set nmos [expr {$type eq $nfet}]
     set unit [expr {$nmos ? $inverter_n : $inverter_p}]
-    set double [expr {$nmos ? $inverter2_n : $inverter2_p}]
+    set first [expr {$nmos ? $inverter1_n : $inverter1_p}]
     set output [expr {$nmos ? $output_n : $output_p}]
     set rail [expr {$nmos ? "vss" : "vdd"}]
     set x [expr {$nmos ? "n" : "p"}]
@@ -216,8 +216,8 @@ proc path_units {type side} {
     if {$side eq "p"} {
         lappend units [unit xmout_p$x $type $output clk $rail inv3_p]
         lappend units [unit xminv3_p$x $type $output inv3_p $rail inv2_p]
-        lappend units [unit xminv2_p$x $type $double inv2_p $rail inv1_p]
-        lappend units [unit xminv1_p$x $type $double inv1_p $rail gate_p]
+        lappend units [unit xminv2_p$x $type $unit inv2_p $rail inv1_p]
+        lappend units [unit xminv1_p$x $type $first inv1_p $rail gate_p]
         if {$nmos} {
             lappend units [unit xmforce_p $type $xmforce gate_p vss idle]
         }
@@ -225,8 +225,8 @@ proc path_units {type side} {
         if {!$nmos} {
             lappend units [unit xmforce_n $type $xmforce gate_n vdd run]
         }
-        lappend units [unit xminv1_n$x $type $double inv1_n $rail gate_n]
-        lappend units [unit xminv2_n$x $type $double inv2_n $rail inv1_n]
+        lappend units [unit xminv1_n$x $type $first inv1_n $rail gate_n]
+        lappend units [unit xminv2_n$x $type $unit inv2_n $rail inv1_n]
         lappend units [unit xmout_n$x $type $output clk $rail inv2_n]
     }
     return $units
