@@ -146,20 +146,7 @@ set row_bias [stack_row $units 0 [expr {[row_top $row_detect_p] + $space}]]
 # INPUT PAIR
 # Units of xmpair_p (a) and xmpair_n (b) as a b b a, with dummies at both ends. The gates take
 # the lower tracks, which run out to the west edge as the input pins.
-set units [list [dummy pdl $nfet $xmpair]]
-set pair_fingers [share [lindex $xmpair 2] $xmpair_units]
-set pair_finger [expr {[lindex $xmpair 0] / double([lindex $xmpair 2])}]
-set count [dict create a 0 b 0]
-foreach device {a b b a} {
-    set k [dict get $count $device]
-    dict incr count $device
-    if {$device eq "a"} {
-        lappend units [list xmpair_p$k $nfet $pair_finger [lindex $xmpair 1] [lindex $pair_fingers $k] limit_n tail inp]
-    } else {
-        lappend units [list xmpair_n$k $nfet $pair_finger [lindex $xmpair 1] [lindex $pair_fingers $k] limit_p tail inn]
-    }
-}
-lappend units [dummy pdr $nfet $xmpair]
+set units [concat [list [dummy pdl $nfet $xmpair]] [interleaved $nfet $xmpair $xmpair_units {xmpair_p limit_n tail inp} {xmpair_n limit_p tail inn}] [list [dummy pdr $nfet $xmpair]]]
 set row_pair [stack_row $units 0 [expr {[row_top $row_bias] + $space}] bottom]
 
 # LOAD RESISTORS

@@ -453,6 +453,25 @@ proc net_label {name t} {
     label $name c m3
 }
 
+# matched pair interleaved a b b a, each side in groups that share the fingers of spec;
+# a and b are {name drain source gate}, and every group is named after its side with its index
+proc interleaved {type spec groups a b} {
+    lassign $spec w l nf
+    set fingers [share $nf $groups]
+    set finger [expr {$w / double($nf)}]
+    set index [dict create a 0 b 0]
+    set result {}
+    for {set i 0} {$i < $groups / 2} {incr i} {
+        foreach side {a b b a} {
+            lassign [set $side] name drain source gate
+            set k [dict get $index $side]
+            dict incr index $side
+            lappend result [list $name$k $type $finger $l [lindex $fingers $k] $drain $source $gate]
+        }
+    }
+    return $result
+}
+
 proc unit {name type spec drain source gate} {
     lassign $spec w l nf
     return [list $name $type [expr {$w / double($nf)}] $l $nf $drain $source $gate]

@@ -329,22 +329,7 @@ foreach side {p n} sign {-1 1} {
 
 # PAIR
 # Units of xm_p (a) and xm_n (b) as a b b a a b b a, with dummies at both ends.
-set pair_units [list [dummy pdl $xm_model $xm]]
-set pair_fw [expr {[lindex $xm 0] / double([lindex $xm 2])}]
-set pf [share [lindex $xm 2] $xm_units]
-set order {}
-for {set i 0} {$i < $xm_units / 2} {incr i} { lappend order a b b a }
-set count [dict create a 0 b 0]
-foreach device $order {
-    set k [dict get $count $device]
-    dict incr count $device
-    if {$device eq "a"} {
-        lappend pair_units [list xm_p$k $xm_model $pair_fw [lindex $xm 1] [lindex $pf $k] dp source_p gp]
-    } else {
-        lappend pair_units [list xm_n$k $xm_model $pair_fw [lindex $xm 1] [lindex $pf $k] dn source_n gn]
-    }
-}
-lappend pair_units [dummy pdr $xm_model $xm]
+set pair_units [concat [list [dummy pdl $xm_model $xm]] [interleaved $xm_model $xm $xm_units {xm_p dp source_p gp} {xm_n dn source_n gn}] [list [dummy pdr $xm_model $xm]]]
 set row_pair [stack_row $pair_units 0 [expr {$cs_top + $space}]]
 
 # LOAD BANK CAPACITORS
