@@ -170,8 +170,8 @@ foreach side {p n} centre [dict get $load centres] {
 }
 
 # COUPLING AND TRIP RESISTORS
-# Mirrored about the axis: trip resistors either side of it, their trip ends inward, and the
-# coupling MIMs outside with the bottom-plate strip facing the gate end of the resistor.
+# Mirrored about the axis: trip resistors either side of it with their trip ends inward, and
+# the coupling MIMs outside, each with its top plate on the gate end of its resistor.
 set trip_floor [expr {[dict get $load y1] + $space}]
 set trip_height [expr {[lindex $xrtrip 1] / $xrtrip_segments + 4}]
 set trip(n) [series_resistor xrtrip_n {*}$xrtrip $xrtrip_segments 1.5 [expr {$trip_floor + $trip_height / 2.0}]]
@@ -188,9 +188,8 @@ set trip_top [expr {max([dict get $trip(p) y1], [dict get $couple(p) y1])}]
 # INVERTER PATHS
 # Each path has its own short rows, the p path left of the trip replica and the n path right of
 # it, so that no inverter net runs past the other path. Units mirror about the axis, inverter
-# by inverter from the replica outwards, with dummies where the other path has a device:
-# xminv3_pn and xmout_nn are the loads of inv2_p and inv2_n. Each gate track lies next to its
-# own first inverter's output.
+# by inverter from the replica outwards: xminv3_pn and xmout_nn are the loads of inv2_p and
+# inv2_n. A dummy at the row end would lengthen every track of the row.
 proc path_units {type side} {
     global nfet inverter_n inverter_p inverter1_n inverter1_p output_n output_p xmforce
     set nmos [expr {$type eq $nfet}]
@@ -239,7 +238,6 @@ foreach type [list $nfet $pfet] level {n p} {
 }
 set track_space 0.45
 set track_gaps {}
-set path_rows [list $row_path(n,p) $row_path(n,trip) $row_path(n,n) $row_path(p,p) $row_path(p,trip) $row_path(p,n)]
 
 # RAILS
 # Both supplies run as met3 rails across the whole width, at the bottom and at the top.
@@ -265,9 +263,8 @@ proc pad_column {net pad tracks} {
 }
 
 # resistor ends
-lassign [list [dict get $divider(xrsense_p) first] [dict get $divider(xrsense_p) last]] inp_pad sense_pad_p
-pad_column inp $inp_pad [list [track $row_pair down:inp]]
-pad_column sense $sense_pad_p [list [track $row_bias up:sense]]
+pad_column inp [dict get $divider(xrsense_p) first] [list [track $row_pair down:inp]]
+pad_column sense [dict get $divider(xrsense_p) last] [list [track $row_bias up:sense]]
 pad_column sense [dict get $divider(xrsense_b) first] [list [track $row_bias up:sense]]
 pad_column vss [dict get $divider(xrsense_b) last] [list $rails(vss,bottom)]
 pad_column sense [dict get $divider(xrsense_n) first] [list [track $row_bias up:sense]]
