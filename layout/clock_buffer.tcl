@@ -18,10 +18,10 @@ set xrtrip {0.35 100}
 set xrtrip_segments 8
 
 # inverter paths
-set inverter_n {2 0.15 1}
+set inverter_n {2 0.15 1}        ;# the unit: xmtrip, xminv2
 set inverter_p {5 0.15 1}
-set inverter2_n {4 0.15 2}
-set inverter2_p {10 0.15 2}
+set inverter1_n {6 0.15 3}       ;# xminv1, three units
+set inverter1_p {15 0.15 3}
 set output_n {2 0.15 1}
 set output_p {6 0.15 1}
 
@@ -146,20 +146,7 @@ set row_bias [stack_row $units 0 [expr {[row_top $row_detect_p] + $space}]]
 # INPUT PAIR
 # Units of xmpair_p (a) and xmpair_n (b) as a b b a, with dummies at both ends. The gates take
 # the lower tracks, which run out to the west edge as the input pins.
-set units [list [dummy pdl $nfet $xmpair]]
-set pair_fingers [share [lindex $xmpair 2] $xmpair_units]
-set pair_finger [expr {[lindex $xmpair 0] / double([lindex $xmpair 2])}]
-set count [dict create a 0 b 0]
-foreach device {a b b a} {
-    set k [dict get $count $device]
-    dict incr count $device
-    if {$device eq "a"} {
-        lappend units [list xmpair_p$k $nfet $pair_finger [lindex $xmpair 1] [lindex $pair_fingers $k] limit_n tail inp]
-    } else {
-        lappend units [list xmpair_n$k $nfet $pair_finger [lindex $xmpair 1] [lindex $pair_fingers $k] limit_p tail inn]
-    }
-}
-lappend units [dummy pdr $nfet $xmpair]
+set units [concat [list [dummy pdl $nfet $xmpair]] [interleaved $nfet $xmpair $xmpair_units {xmpair_p limit_n tail inp} {xmpair_n limit_p tail inn}] [list [dummy pdr $nfet $xmpair]]]
 set row_pair [stack_row $units 0 [expr {[row_top $row_bias] + $space}] bottom]
 
 # LOAD RESISTORS
@@ -183,8 +170,8 @@ foreach side {p n} centre [dict get $load centres] {
 }
 
 # COUPLING AND TRIP RESISTORS
-# Mirrored about the axis: trip resistors either side of it, their trip ends inward, and the
-# coupling MIMs outside with the bottom-plate strip facing the gate end of the resistor.
+# Mirrored about the axis: trip resistors either side of it with their trip ends inward, and
+# the coupling MIMs outside, each with its top plate on the gate end of its resistor.
 set trip_floor [expr {[dict get $load y1] + $space}]
 set trip_height [expr {[lindex $xrtrip 1] / $xrtrip_segments + 4}]
 set trip(n) [series_resistor xrtrip_n {*}$xrtrip $xrtrip_segments 1.5 [expr {$trip_floor + $trip_height / 2.0}]]
@@ -201,14 +188,13 @@ set trip_top [expr {max([dict get $trip(p) y1], [dict get $couple(p) y1])}]
 # INVERTER PATHS
 # Each path has its own short rows, the p path left of the trip replica and the n path right of
 # it, so that no inverter net runs past the other path. Units mirror about the axis, inverter
-# by inverter from the replica outwards, with dummies where the other path has a device:
-# xminv3_pn and xmout_nn are the loads of inv2_p and inv2_n. Each gate track lies next to its
-# own first inverter's output.
+# by inverter from the replica outwards: xminv3_pn and xmout_nn are the loads of inv2_p and
+# inv2_n. A dummy at the row end would lengthen every track of the row.
 proc path_units {type side} {
-    global nfet inverter_n inverter_p inverter2_n inverter2_p output_n output_p xmforce
+    global nfet inverter_n inverter_p inverter1_n inverter1_p output_n output_p xmforce
     set nmos [expr {$type eq $nfet}]
     set unit [expr {$nmos ? $inverter_n : $inverter_p}]
-    set double [expr {$nmos ? $inverter2_n : $inverter2_p}]
+    set first [expr {$nmos ? $inverter1_n : $inverter1_p}]
     set output [expr {$nmos ? $output_n : $output_p}]
     set rail [expr {$nmos ? "vss" : "vdd"}]
     set x [expr {$nmos ? "n" : "p"}]
@@ -216,8 +202,8 @@ proc path_units {type side} {
     if {$side eq "p"} {
         lappend units [unit xmout_p$x $type $output clk $rail inv3_p]
         lappend units [unit xminv3_p$x $type $output inv3_p $rail inv2_p]
-        lappend units [unit xminv2_p$x $type $double inv2_p $rail inv1_p]
-        lappend units [unit xminv1_p$x $type $double inv1_p $rail gate_p]
+        lappend units [unit xminv2_p$x $type $unit inv2_p $rail inv1_p]
+        lappend units [unit xminv1_p$x $type $first inv1_p $rail gate_p]
         if {$nmos} {
             lappend units [unit xmforce_p $type $xmforce gate_p vss idle]
         }
@@ -225,8 +211,8 @@ proc path_units {type side} {
         if {!$nmos} {
             lappend units [unit xmforce_n $type $xmforce gate_n vdd run]
         }
-        lappend units [unit xminv1_n$x $type $double inv1_n $rail gate_n]
-        lappend units [unit xminv2_n$x $type $double inv2_n $rail inv1_n]
+        lappend units [unit xminv1_n$x $type $first inv1_n $rail gate_n]
+        lappend units [unit xminv2_n$x $type $unit inv2_n $rail inv1_n]
         lappend units [unit xmout_n$x $type $output clk $rail inv2_n]
     }
     return $units
@@ -252,7 +238,6 @@ foreach type [list $nfet $pfet] level {n p} {
 }
 set track_space 0.45
 set track_gaps {}
-set path_rows [list $row_path(n,p) $row_path(n,trip) $row_path(n,n) $row_path(p,p) $row_path(p,trip) $row_path(p,n)]
 
 # RAILS
 # Both supplies run as met3 rails across the whole width, at the bottom and at the top.
@@ -278,9 +263,8 @@ proc pad_column {net pad tracks} {
 }
 
 # resistor ends
-lassign [list [dict get $divider(xrsense_p) first] [dict get $divider(xrsense_p) last]] inp_pad sense_pad_p
-pad_column inp $inp_pad [list [track $row_pair down:inp]]
-pad_column sense $sense_pad_p [list [track $row_bias up:sense]]
+pad_column inp [dict get $divider(xrsense_p) first] [list [track $row_pair down:inp]]
+pad_column sense [dict get $divider(xrsense_p) last] [list [track $row_bias up:sense]]
 pad_column sense [dict get $divider(xrsense_b) first] [list [track $row_bias up:sense]]
 pad_column vss [dict get $divider(xrsense_b) last] [list $rails(vss,bottom)]
 pad_column sense [dict get $divider(xrsense_n) first] [list [track $row_bias up:sense]]
