@@ -378,3 +378,45 @@ crossings on commit 11e0523.
      - bias_startup in make crossings
      - yes
 
+
+Step 5: the drawn buffer and the macro
+--------------------------------------
+
+Before the clock buffer and the macro were drawn, the step-4 design (commit b8ca6f2) was read
+for the cases that drawing them would raise (E1 to E5). E4 concerns the array of the later
+compensation step and is answered there. E5 is mended in a later step; this step only measures
+it and states it in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - E1
+     - cells/bobreso.spice instantiated wire_loads, a set of ideal capacitors, which LVS of the
+       macro refuses.
+     - high
+     - cells/bobreso.spice holds osc_core, clock_buffer and their wiring alone. The estimated
+       loads are in cells/wire_loads.spice, which only the leaf-block configurations include,
+       and the bench fixture places them on the top-level nets. The macro's configuration
+       gives an empty wire_loads, since its extraction holds the drawn wiring. The osc bench
+       at tt printed the same values before and after the move (scratch runs on commits
+       bdfd0fd and af6999e). Each estimate is set beside the drawn wiring in
+       doc/extraction.rst, and dp and xb were raised.
+     - LVS of the macro in signoff/macro.toml
+     - yes
+   * - E2
+     - The buffer's locked row runs 16 samples at each of four corners. With the three-instance
+       block deck a scratch configuration took 229 s on 8 cores and 19 CPU-minutes.
+     - medium
+     - signoff/clock_buffer.toml runs the lean deck benches/buffer_duty.sp, which drives only
+       the economy-swing instance, at a 20 ps step (make warp-block_clock_buffer moved the
+       duty cycle by 0.04 points at ss_cold against 5 ps). Alone, the configuration took 36 s
+       and about 1.1 CPU-minutes (helper run on commit 89afdf6).
+     - the CPU time of each configuration and bench in the README
+     - yes

@@ -272,3 +272,45 @@ ran for more than 13 minutes in both configurations of the CI run of commit e38e
 solve of the same deck had converged. The deck now resets the circuit before the wide sweep and
 solves it as for the first, which converged at ff_cold and moved every spur at tt by at most
 0.00003 dB (scratch runs of the CI run's decks).
+
+Drawn buffer stuck low at ss_cold
+---------------------------------
+
+The first drawn clock buffer ran one long met3 track per net across both inverter paths. On its
+extraction at ss_cold clk sat at 0.39 V: the first inverter swung only from 0.35 to 0.84 V and
+never reached the trip point of the second (lean duty deck of the buffer alone, commit ac19f10).
+Each path now has its own short rows.
+
+Drawn buffer tail below the schematic's
+---------------------------------------
+
+The schematic's single 16 um tail device falls in another model bin than the four 4 um fingers
+that are drawn, which carry 9% less current at ss_cold. Cutting the bias resistor into segments
+added about 7% of head resistance with four segments. The schematic now lists the four fingers
+and a resistor of two 18 um segments (381 uA at tt, 300 uA at ss_cold).
+
+Coupling capacitor loaded the gate node
+---------------------------------------
+
+With the bottom plate of each coupling MIM on the inverter gate, the plate's capacitance to the
+substrate divided the signal at the gate. The top plate is now on the gate, and the MIMs grew to
+10 by 10 um (about 210 fF) to keep the division small.
+
+Drawn inverter paths widen the duty spread at ss_cold
+-----------------------------------------------------
+
+The drawn wiring adds about 18 fF to every inverter node of the buffer, which roughly doubles the
+stage delays at ss_cold. The first inverter then dwells near its trip point, and its mismatch
+moves the output edges. On the buffer's lean deck at ss_cold (16 samples) the duty cycle spread
+by 4.7 points (one sigma) with one unit in the first inverter, 2.05 with two, and 0.98 with three
+units in the first inverter and one in the second, which was built. On the whole IP at ss_cold it
+still spreads 1.89 points in economy and 2.40 in full mode, against about 0.55 with the same
+buffer as a schematic (signoff/pending, review case E3).
+
+Floating metal voided the macro's operating point
+-------------------------------------------------
+
+The first drawn buffer left a met1 rectangle touching nothing. On the macro's extraction its node
+carried only capacitors, so ngspice's operating point failed and fell back to a transient one,
+which gave xa 35 mV instead of 0 and ran for more than 24 CPU-minutes before it was stopped. The
+metal was removed from the buffer's script.

@@ -1,5 +1,22 @@
 # Bobreso
 
+Bobreso is a 600 MHz FBAR oscillator for SKY130, delivered as one drawn macro, bobreso, of
+296.1 by 386.7 um (114,500 um2). `make layout` writes its GDS, a LEF abstract and its extraction
+under build/layout. Every pin is labelled on metal at the macro's edge.
+
+| Pin | Direction | Layer | Side | Function |
+|---|---|---|---|---|
+| vdd | supply | met4 | west | 1.62 to 1.98 V |
+| vss | ground | met4 | west | |
+| full | input | met4 | west | static strap: 1 selects full mode, 0 economy mode |
+| iref | input | met4 | south | 20 uA reference current, sunk by the pin; open, every tail is off |
+| cl[2:0] | input | met4 | north | C_L code, 6.25 fF a step on each drain; 0 is the default |
+| xa | analog | met3 | west | resonator terminal, behind the on-die C_s |
+| xb | analog | met3 | east | resonator terminal, behind the on-die C_s |
+| clk | output | met3 | east | CMOS clock into 50 fF |
+
+![Layout of the macro](doc/bobreso_layout.png)
+
 Bobreso is a 600 MHz series-resonance FBAR oscillator for SKY130, the quartz-free clock of an
 automotive sensor-interface chip. A low-threshold NMOS cross-coupled pair is degenerated at its
 sources by an off-die FBAR, reached through on-die series MIM capacitors. The series capacitors
@@ -11,9 +28,12 @@ CML-to-CMOS buffer drives the clock. A bias block, gm_bias, feeds the mirror's r
 mode it takes 0.63 of a copy of iref and a share from the supply through a res_high_po, which
 falls with res high and at 1.62 V and so holds the drop on the full-mode load (4.1 mA a side at
 tt). In economy it takes half a copy of iref plus a PTAT current, so the economy tail rises with
-temperature where the pair's gm falls (2.45 mA a side at tt, 2.1 to 2.8 mA over the corners). The core (pair, series capacitors, bank, bias and mirror) is drawn in Magic,
-and every bench simulates its extraction. A Verilog-A model of the core, with its parameters taken from block runs at each
-corner, runs the start-up from a 100 uV kick, which is too long for the transistors.
+temperature where the pair's gm falls (2.45 mA a side at tt, 2.1 to 2.8 mA over the corners).
+The core (pair, series capacitors, bank, bias and mirror) and the clock buffer are drawn in
+Magic, each with its own sign-off, and the macro places them and draws the wiring between them.
+Every bench of the whole IP simulates their extractions. A Verilog-A model of the core, with its
+parameters taken from block runs at each corner, runs the start-up from a 100 uV kick, which is
+too long for the transistors.
 
 ```
         vdd ----+--------------------------+---- vdd
@@ -30,18 +50,6 @@ corner, runs the start-up from a 100 uV kick, which is too long for the transist
                 |                          |          gm_bias: iref copy plus a supply share in
         vss ----+--------------------------+---- vss  full, iref/2 + PTAT in economy
 ```
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| vdd | supply | 1.62 to 1.98 V |
-| vss | ground | |
-| iref | input | 20 uA reference current, sunk by the pin; open, every tail is off |
-| full | input | static strap: 1 selects full mode, 0 economy mode |
-| cl[2:0] | input | C_L code, 6.25 fF a step on each drain; 0 is the default |
-| xa, xb | analog | resonator terminals, behind the on-die C_s |
-| clk | output | CMOS clock into 50 fF |
 
 ## Results
 
