@@ -221,10 +221,11 @@ set order(p) {idle gate_p inv1_p inv2_p inv3_p clk}
 set order(n) {run gate_n inv1_n inv2_n clk}
 # Coupling from the first inverter's output back onto the high-impedance gate slows the gate's
 # crossing and multiplies the effect of mismatch, so the output track keeps well clear of it.
-set track_gaps [dict create inv1_p 2.5 inv1_n 2.5]
+set track_gaps [dict create inv1_p 1.0 inv1_n 1.0]
 set replica_gap 3.0
 # the inverter nets swing rail to rail side by side, so their tracks keep further apart
-set track_space 1.2
+set track_space 0.6
+set short_tracks 1
 foreach type [list $nfet $pfet] level {n p} {
     set floor [expr {$level eq "n" ? $trip_top + $space : max([row_top $row_path(n,p)], [row_top $row_path(n,n)]) + $space}]
     set replica [list [unit xmtrip_$level $type [expr {$level eq "n" ? $inverter_n : $inverter_p}] trip [expr {$level eq "n" ? "vss" : "vdd"}] trip]]
@@ -238,6 +239,7 @@ foreach type [list $nfet $pfet] level {n p} {
 }
 set track_space 0.45
 set track_gaps {}
+set short_tracks 0
 
 # RAILS
 # Both supplies run as met3 rails across the whole width, at the bottom and at the top.
@@ -277,37 +279,41 @@ pad_column nbias [dict get $rbias first] [list [track $row_bias up:nbias]]
 pad_column vdd [dict get $rbias last] [list $rails(vdd,bottom)]
 
 # gates: top plate, trip resistor, first inverters and the force device
+# The plate's column stops just above the MIMs, and a short met3 jog takes the gate to a column
+# between the inverters, so that the gate tracks stay as short as the others.
+set jog_y [expr {$trip_top + 0.45}]
 foreach side {p n} {
     lassign [dict get $couple($side) plate] px0 py0 px1 py1
+    set plate_x [expr {($px0 + $px1) / 2.0}]
     set pad [dict get $trip($side) [expr {$side eq "p" ? "first" : "last"}]]
-    set tracks [list $pad [track $row_path(n,$side) up:gate_$side] [track $row_path(p,$side) up:gate_$side]]
-    column [expr {($px0 + $px1) / 2.0}] [expr {min(2.0, $px1 - $px0)}] $tracks [list [expr {($py0 + $py1) / 2.0}]] 1
+    set jog [list $plate_x $jog_y $plate_x [expr {$jog_y + 0.5}]]
+    column $plate_x [expr {min(2.0, $px1 - $px0)}] [list $pad $jog] [list [expr {($py0 + $py1) / 2.0}]] 1
+    lassign [track $row_path(n,$side) up:gate_$side] nx0 - nx1 -
+    lassign [track $row_path(p,$side) up:gate_$side] gx0 - gx1 -
+    set x [expr {(max($nx0, $gx0) + min($nx1, $gx1)) / 2.0}]
+    column $x 0.8 [list $jog [track $row_path(n,$side) up:gate_$side] [track $row_path(p,$side) up:gate_$side]]
 }
 
 # trip replica on the axis
 column 0 0.8 [list [dict get $trip(p) last] [dict get $trip(n) first] [track $row_path(n,trip) up:trip] [track $row_path(p,trip) up:trip]] {} 1
 
-# inverter nets, at the same distance either side of the axis
-proc path_tracks {net side} {
+# inverter nets
+# Each column stands where the net's tracks in the n and p rows overlap, or in the gap between
+# them, so that neither track is stretched beyond its own devices.
+proc path_column {net side} {
     global row_path
     set key [expr {$net eq "clk" ? "up:clk" : "up:${net}_$side"}]
-    return [list [track $row_path(n,$side) $key] [track $row_path(p,$side) $key]]
+    lassign [track $row_path(n,$side) $key] nx0 - nx1 -
+    lassign [track $row_path(p,$side) $key] px0 - px1 -
+    set x0 [expr {max($nx0, $px0)}]
+    set x1 [expr {min($nx1, $px1)}]
+    set tracks [list [track $row_path(n,$side) $key] [track $row_path(p,$side) $key]]
+    return [column [expr {($x0 + $x1) / 2.0}] 0.8 $tracks]
 }
-foreach net {inv1 inv2 clk} preferred {1.5 3.5 5.5} {
-    set low 1e9
-    set high -1e9
-    foreach t [concat [path_tracks $net p] [path_tracks $net n]] {
-        set low [expr {min($low, [lindex $t 1])}]
-        set high [expr {max($high, [lindex $t 3])}]
-    }
-    for {set k 0} {$k < 40} {incr k} {
-        set x [free_x [expr {[dict get $row_path(n,p) right] - $preferred - $k * 0.25}] 0.8 $low $high]
-        if {[free_x [expr {-$x}] 0.8 $low $high] == -$x} break
-    }
-    column $x 0.8 [path_tracks $net p] {} 1
-    column [expr {-$x}] 0.8 [path_tracks $net n] {} 1
+foreach net {inv1 inv2 clk} {
+    foreach side {p n} { path_column $net $side }
 }
-column [expr {[dict get $row_path(n,p) left] + 1.5}] 0.8 [list [track $row_path(n,p) up:inv3_p] [track $row_path(p,p) up:inv3_p]]
+path_column inv3 p
 
 # clk joins the two paths over the replica and leaves at the east edge
 lassign [track $row_path(p,p) up:clk] cx0 cy0 cx1 cy1

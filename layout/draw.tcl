@@ -182,9 +182,9 @@ proc mos_row {units x0 yc gap {gate_side top} {order {}}} {
         dict set tracks $key [list [expr {$left - 1}] [expr {$y - $h}] [expr {$right + 1}] $y]
         set y [expr {$y - $h - $track_space}]
     }
-    dict for {net t} $tracks { rect m3 {*}$t }
 
     # UNIT WIRING
+    set landing [dict create]
     foreach d $placed {
         lassign [dict get $d unit] name type w l nf drain source gate
         lassign [dict get $d ring] rx0 ry0 rx1 ry1
@@ -229,6 +229,7 @@ proc mos_row {units x0 yc gap {gate_side top} {order {}}} {
                 set sx1 [expr {$sx0 + 0.5}]
             }
             lassign [dict get $tracks $side:$net] - ty0 - ty1
+            dict lappend landing $side:$net $sx0 $sx1
             if {$side eq "up"} {
                 rect m2 $sx0 [expr {$ry1 + 0.25}] $sx1 $ty1
             } else {
@@ -258,10 +259,24 @@ proc mos_row {units x0 yc gap {gate_side top} {order {}}} {
             set riser_low [expr {min($riser_low, $ybus - 0.18)}]
             set riser_high [expr {max($riser_high, $ybus + 0.18)}]
         }
-        lassign [dict get $tracks [expr {$gate_side eq "top" ? "up" : "down"}]:$gate] - ty0 - ty1
+        set key [expr {$gate_side eq "top" ? "up" : "down"}]:$gate
+        lassign [dict get $tracks $key] - ty0 - ty1
+        dict lappend landing $key $gx0 $gx1
         rect m2 $gx0 [expr {min($riser_low, $ty0)}] $gx1 [expr {max($riser_high, $ty1)}]
         via2 [expr {$gx0 + 0.04}] [expr {$ty0 + 0.07}] [expr {$gx1 - 0.04}] [expr {$ty1 - 0.07}]
     }
+
+    # A layout that sets short_tracks cuts each track to the straps and risers that land on it.
+    # Columns that join it later stretch it again as far as they need.
+    global short_tracks
+    if {[info exists short_tracks] && $short_tracks} {
+        dict for {key t} $tracks {
+            if {![dict exists $landing $key]} continue
+            set ends [lsort -real [dict get $landing $key]]
+            dict set tracks $key [list [lindex $ends 0] [lindex $t 1] [lindex $ends end] [lindex $t 3]]
+        }
+    }
+    dict for {net t} $tracks { rect m3 {*}$t }
 
     # pfet rows share one well
     if {[string match *pfet* [lindex $units 0 1]]} {
