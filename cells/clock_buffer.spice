@@ -38,12 +38,13 @@ xmtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd
 * from the replica unit, because a different width lands in another model bin
 * with another trip point. The unit is twice as wide as speed needs, since its
 * mismatch sets most of the duty-cycle spread at ss_cold.
-* The drawn wiring adds about 18 fF to each inverter node. Near its trip point
-* the first inverter then charges its output slowly, and with two units in each
-* inverter its mismatch moved an edge by up to 150 ps at ss_cold. The first
-* inverter now has three units and the second one, which lightens the first
-* one's load: on the extraction at ss_cold the buffer's duty cycle spread by
-* 2.1 points (one sigma) with two units in each, and by 1.0 now.
+* The drawn wiring adds 11 to 13 fF to each inverter node. Near its trip point
+* the first inverter then charges its output slowly, so that its mismatch moves
+* the output edges at ss_cold. The first inverter has three units and the second
+* one, which lightens the first one's load. With 18 fF of wiring and two units in
+* each inverter, an edge moved by up to 150 ps at ss_cold. Two units in the first
+* inverter with the shorter wiring left one full-mode sample of the whole IP at
+* 43.7% (signoff/attempts/buffer_duty_4.md).
 xminv1_pn1 inv1_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three units
 xminv1_pn2 inv1_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
 xminv1_pn3 inv1_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ third unit

@@ -220,10 +220,13 @@ proc path_units {type side} {
 set order(p) {idle gate_p inv1_p inv2_p inv3_p clk}
 set order(n) {run gate_n inv1_n inv2_n clk}
 # Coupling from the first inverter's output back onto the high-impedance gate slows the gate's
-# crossing and multiplies the effect of mismatch, so the output track keeps well clear of it.
+# crossing and multiplies the effect of mismatch, so the output track keeps clear of it.
 set track_gaps [dict create inv1_p 1.0 inv1_n 1.0]
 set replica_gap 3.0
-# the inverter nets swing rail to rail side by side, so their tracks keep further apart
+# The inverter nets swing rail to rail side by side, so their tracks keep a little further
+# apart. Every track is cut to its own devices, which lets the rows sit closer and keeps the
+# met4 columns between the n and p rows short. Each inverter node then carries 11 to 13 fF of
+# wiring instead of 16 to 18 fF with tracks across the whole row.
 set track_space 0.6
 set short_tracks 1
 foreach type [list $nfet $pfet] level {n p} {
