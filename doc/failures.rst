@@ -272,3 +272,16 @@ ran for more than 13 minutes in both configurations of the CI run of commit e38e
 solve of the same deck had converged. The deck now resets the circuit before the wide sweep and
 solves it as for the first, which converged at ff_cold and moved every spur at tt by at most
 0.00003 dB (scratch runs of the CI run's decks).
+
+Buffer inverter nodes loaded by tracks across their rows
+--------------------------------------------------------
+
+In the drawn clock buffer every met3 track of the inverter rows ran the whole width of its row,
+and the gate tracks ran on to the coupling MIMs, so each inverter node carried 16 to 18 fF of
+wiring. At ss_cold the slow first inverter then let its mismatch move the output edges, and
+the whole IP's full-mode duty cycle spread to 47.46 +- 2.40% (43.00% at worst) over the 16
+samples. The tracks of the inverter rows are now cut to their own devices, the gates reach
+their columns through a short jog above the MIMs, and the rows sit closer. That leaves 11 to
+13 fF a node and 45.26% at worst (signoff/attempts/buffer_duty_2.md). With the shorter wiring,
+two units in the first inverter instead of three still left a full-mode sample at 43.70%
+(buffer_duty_4.md).

@@ -28,16 +28,21 @@ Whole IP on the extracted buffer and core, 16 fixed-seed samples:
 | Run | Mode | Mean +- sigma (%) | Range (%) | Nominal (%) |
 |---|---|---|---|---|
 | ss_cold (build/duty_ss_cold_2) | economy | 48.78 +- 1.67 | 45.43 to 51.51 | 48.70 |
-| ss_cold (build/duty_ss_cold_2) | full | 47.77 +- 1.22 | 45.26 to 49.56 | |
+| ss_cold (build/duty_ss_cold_2) | full | 47.77 +- 1.22 | 45.26 to 49.56 | 48.53 |
 | tt (build/duty_tt_2) | economy | 50.13 +- 0.86 | 48.77 to 51.99 | 50.01 |
 | tt (build/duty_tt_2) | full | 50.24 +- 0.78 | 49.02 to 51.49 | 50.02 |
+| ss_hot (build/duty_ss_hot_2) | economy | 50.88 +- 0.72 | 49.92 to 52.38 | 50.73 |
+| ss_hot (build/duty_ss_hot_2) | full | 50.86 +- 0.64 | 49.90 to 52.12 | 50.72 |
+| ff_cold (build/duty_ff_cold_2) | economy | 49.88 +- 0.98 | 48.21 to 51.99 | 49.76 |
+| ff_cold (build/duty_ff_cold_2) | full | 49.98 +- 0.88 | 48.42 to 51.20 | 49.71 |
 
 The runs were `signoff sim signoff/bobreso.toml duty --corner ss_cold -j 2 --out
-build/duty_ss_cold_2` and the same at tt. Every sample at ss_cold now lies within 45 to 55% in
+build/duty_ss_cold_2` and the same at the other corners. Every sample at ss_cold now lies within 45 to 55% in
 both modes, with 0.26 points of margin in full mode and 0.43 in economy. The spread is still two
 to three times the schematic's (0.53 and 0.58 points). At tt the four duty rows are met, and the
 3-sigma rows read 47.57 to 52.70%. The tt spread rose from 0.68 and 0.49 points (commit
-3ec3a96) to 0.86 and 0.78.
+3ec3a96) to 0.86 and 0.78, and at ff_cold the economy spread reads 0.98 points against at most
+0.81 before. Every duty row at ss_hot and ff_cold is met.
 
 `signoff sim signoff/bobreso.toml idd --corner tt` reads idd_rest_econ 5.930 mA (limit 6 mA) and
 idd_rest_full 9.363 mA, as before, since the devices did not change.
