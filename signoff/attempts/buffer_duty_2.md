@@ -49,5 +49,7 @@ idd_rest_full 9.363 mA, as before, since the devices did not change.
 
 `signoff run signoff/clock_buffer.toml -j 2` ends SIGNOFF PASS (42 s). Alone at the economy
 drain swing the buffer reads 48.45 +- 1.11% at ss_cold (45.81 to 49.61%, 16 samples), 49.67 +-
-0.46% at tt, 50.30 +- 0.60% at ss_hot and 49.50 +- 0.38% at ff_cold.
+0.46% at tt, 50.30 +- 0.60% at ss_hot and 49.50 +- 0.38% at ff_cold. At ss_cold this lean bench
+spread by 0.98 points on the layout of commit 89afdf6, with 46.89% as the lowest of its 64
+samples, so alone the buffer reads slightly worse while the whole IP reads better.
 `signoff run signoff/macro.toml --only drc,lvs,lef -j 2` passes.
