@@ -303,9 +303,21 @@ The drawn wiring adds about 18 fF to every inverter node of the buffer, which ro
 stage delays at ss_cold. The first inverter then dwells near its trip point, and its mismatch
 moves the output edges. On the buffer's lean deck at ss_cold (16 samples) the duty cycle spread
 by 4.7 points (one sigma) with one unit in the first inverter, 2.05 with two, and 0.98 with three
-units in the first inverter and one in the second, which was built. On the whole IP at ss_cold it
-still spreads 1.89 points in economy and 2.40 in full mode, against about 0.55 with the same
-buffer as a schematic (signoff/pending, review case E3).
+units in the first inverter and one in the second, which was built. The next note takes the
+wiring itself down.
+
+Buffer inverter nodes loaded by tracks across their rows
+--------------------------------------------------------
+
+In the drawn clock buffer every met3 track of the inverter rows ran the whole width of its row,
+and the gate tracks ran on to the coupling MIMs, so each inverter node carried 16 to 18 fF of
+wiring. At ss_cold the slow first inverter then let its mismatch move the output edges, and
+the whole IP's full-mode duty cycle spread to 47.46 +- 2.40% (43.00% at worst) over the 16
+samples. The tracks of the inverter rows are now cut to their own devices, the gates reach
+their columns through a short jog above the MIMs, and the rows sit closer. That leaves 11 to
+13 fF a node and 45.26% at worst (signoff/attempts/buffer_duty_2.md). With the shorter wiring,
+two units in the first inverter instead of three still left a full-mode sample at 43.70%
+(buffer_duty_4.md).
 
 Floating metal voided the macro's operating point
 -------------------------------------------------
