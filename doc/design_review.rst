@@ -420,3 +420,20 @@ it and states it in the datasheet.
        and about 1.1 CPU-minutes (helper run on commit 89afdf6).
      - the CPU time of each configuration and bench in the README
      - yes
+   * - E3
+     - Once drawn, the buffer's coupling and trip nets carry wiring capacitance, which moves
+       each path's trip point and delay. The economy duty cycle already reached 48.2% over the
+       16 samples, and the buffer's inverter unit sets most of the spread.
+     - medium
+     - The two inverter paths sit either side of the trip replica in short rows of their own,
+       with three units in each first inverter, and the tracks of the inverter rows are cut to
+       their own devices (11 to 13 fF a node, against 16 to 18 fF in the first drawing). Each
+       path's columns follow its own tracks, so the paths are no longer exact mirrors. At tt,
+       ss_hot and ff_cold every duty row holds. At ss_cold every one of the 16 samples lies
+       within 45 to 55% (economy 48.78 +- 1.67%, full 47.77 +- 1.22%), but the spread is two to
+       three times that of the same buffer as a schematic, so the case stays open in
+       signoff/pending (signoff/attempts/buffer_duty_1.md to buffer_duty_5.md).
+     - buffer_duty_mismatch on the extraction at every corner (signoff/clock_buffer.toml); the
+       whole IP's duty rows at tt in CI; ss_cold by `signoff sim signoff/bobreso.toml duty
+       --corner ss_cold` on the layout of commit e18f27f
+     - partly

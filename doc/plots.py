@@ -64,7 +64,7 @@ def waveform_plot(run, output):
     drains.legend(loc="upper right")
     clock.set_ylabel("clk (V)")
     clock.set_xlabel("time (ns)")
-    figure.suptitle("Drains and clock into 50 fF, tt, extracted core and buffer schematic")
+    figure.suptitle("Drains and clock into 50 fF, tt, extracted core and buffer")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -6,7 +6,7 @@ END = "<!-- end of specification table -->"
 
 # the source of a row's figure, by the start of its description
 SOURCES = (
-    ("model frequency", "model and transistors, extracted core with the buffer schematic"),
+    ("model frequency", "model and transistors, extracted core and buffer"),
     ("model:", "model, parameters from the extracted core"),
     ("broken-loop gain", "extracted core"),
     ("least broken-loop gain", "extracted core"),
@@ -18,9 +18,9 @@ SOURCES = (
     ("highest broken-loop gain", "extracted core"),
     ("computed R_s'", "series capacitors, schematic"),
     ("computed f_s'", "series capacitors, schematic"),
-    ("Leeson estimate", "extracted core with the buffer schematic, estimate from .noise"),
+    ("Leeson estimate", "extracted core and buffer, estimate from .noise"),
 )
-DEFAULT_SOURCE = "extracted core with the buffer schematic"
+DEFAULT_SOURCE = "extracted core and buffer"
 
 
 def source(description):

@@ -139,17 +139,26 @@ def test_least_code_gain_needs_every_code():
 
 
 # BROKEN LOOP
-def write_ac(path, frequency, vectors):
-    names = ["frequency", *vectors]
-    lines = ["Title: loop", "Date: none", "Plotname: AC Analysis", "Flags: complex",
-             f"No. Variables: {len(names)}", f"No. Points: {frequency.size}", "Variables:"]
+def write_raw(path, sweep, vectors, analysis):
+    """An ASCII raw file of one plot, complex for AC and real otherwise."""
+    complex_values = analysis == "AC Analysis"
+    names = ["frequency" if complex_values else "time", *vectors]
+    lines = ["Title: bench", "Date: none", f"Plotname: {analysis}", f"Flags: {'complex' if complex_values else 'real'}",
+             f"No. Variables: {len(names)}", f"No. Points: {sweep.size}", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
     lines.append("Values:")
-    columns = [frequency.astype(complex), *vectors.values()]
-    for point in range(frequency.size):
-        values = [f"{float(column[point].real)!r},{float(column[point].imag)!r}" for column in columns]
+    columns = [sweep, *vectors.values()]
+    for point in range(sweep.size):
+        if complex_values:
+            values = [f"{float(column[point].real)!r},{float(column[point].imag)!r}" for column in columns]
+        else:
+            values = [repr(float(column[point])) for column in columns]
         lines.append(f" {point}\t" + "\n\t".join(values))
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_ac(path, frequency, vectors):
+    write_raw(path, frequency.astype(complex), vectors, "AC Analysis")
 
 
 def write_loop(folder, resonance, gain=1.2, q=900.0):
@@ -184,15 +193,7 @@ def test_loop_refuses_main_crossing_outside_fine_sweep(tmp_path, resonance):
 
 # MODE SWITCH
 def write_transient(path, t, vectors):
-    names = ["time", *vectors]
-    lines = ["Title: switch", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {t.size}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    columns = [t, *vectors.values()]
-    for point in range(t.size):
-        lines.append(f" {point}\t" + "\n\t".join(repr(float(column[point])) for column in columns))
-    path.write_text("\n".join(lines) + "\n")
+    write_raw(path, t, vectors, "Transient Analysis")
 
 
 def test_mode_switch_reads_each_dropout(tmp_path, monkeypatch, capsys):

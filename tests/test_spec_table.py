@@ -17,9 +17,9 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 def test_table_names_each_source():
     lines = spec_table.table(TABLE).splitlines()
     assert len(lines) == 5
-    assert "| model and transistors, extracted core with the buffer schematic | met on the schematic |" in lines[2]
+    assert "| model and transistors, extracted core and buffer | met on the schematic |" in lines[2]
     assert "| ss_cold | extracted core | met |" in lines[3]
-    assert "| tt | extracted core with the buffer schematic | met on the schematic |" in lines[4]
+    assert "| tt | extracted core and buffer | met on the schematic |" in lines[4]
 
 
 @pytest.mark.parametrize("garbled", ["", "| Row | Worst |\n|---|---|\n| a | 1 |\n", TABLE.replace("| tt | 43.632", "| tt")])

@@ -54,47 +54,54 @@ too long for the transistors.
 ## Results
 
 The table below is spec/table.md of `signoff run signoff/bobreso.toml` in the .ci/run on a clean
-clone of commit fedd8bb, with an empty HOME and shared/ beside it, copied as the command wrote
-it. Every bench simulates the extracted core (the C-only extraction of the drawn osc_core). The
-clock buffer is not drawn and stays a schematic with its estimated wire loads, so signoff marks
-each row whose bench holds the buffer as "on the schematic". The bias start-up rows simulate the
-gm_bias and tail_mirror schematics alone. The model rows come from the Verilog-A model, whose
-parameters each bench takes from its own runs of the pair, the bias block, the tail mirror and
-the extracted core at the corner (doc/model.rst). signoff/bobreso.toml ended SIGNOFF OPEN, with
-41 of 42 rows met and all three of its planted faults caught. The one miss is loop_gain_econ,
-which the lock lists as out of reach and signoff/pending holds. signoff/osc_core.toml ended
-SIGNOFF PASS in the same run (zero DRC errors in Magic and KLayout, LVS matched,
-spurious_mode_drawn met, the bank_contact fault caught). After that run only the docs, the plots
-and the figures quoted in signoff/pending changed.
+clone of commit ce871d4, with an empty HOME and shared/ beside it, copied as the command wrote
+it. Every bench of the whole IP simulates the C-only extractions of the drawn osc_core and clock
+buffer, with the estimated top-level wiring between them (cells/wire_loads.spice). The bias
+start-up rows simulate the gm_bias and tail_mirror schematics alone. The model rows come from
+the Verilog-A model, whose parameters each bench takes from its own runs of the pair, the bias
+block, the tail mirror and the extracted core at the corner (doc/model.rst).
+signoff/bobreso.toml ended SIGNOFF OPEN, with 43 of 44 rows met and all three of its planted
+faults caught. The one miss is loop_gain_econ, which the lock lists as out of reach and
+signoff/pending holds. In the same run the three other configurations ended SIGNOFF PASS:
+
+| Configuration | Cell | Checks | Figures |
+|---|---|---|---|
+| signoff/osc_core.toml | osc_core | DRC (Magic and KLayout), LVS, spurious_mode_drawn, the bank_contact fault | 92,551 um2, spur -6.43 dB at worst |
+| signoff/clock_buffer.toml | clock_buffer | DRC, LVS, buffer_duty_mismatch over 16 samples at four corners | 7,432 um2, duty 45.81 to 51.24% |
+| signoff/macro.toml | bobreso | DRC, LVS, LEF, function_macro_tt on the whole macro's extraction | 114,498 um2, 828.8 ppm at tt |
+
+After that run only the docs, their generators (doc/spec_table.py and doc/plots.py name the
+extracted buffer as a source), the review configurations and the figures quoted in
+signoff/pending changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 830.4 | ppm | tt | 830.4 | 830.4 | met on the schematic |
-| output clock frequency against the computed f_s', full mode | at most 3000 | 1311.8 | ppm | ss_cold | 477.77 | 1311.8 | met on the schematic |
-| oscillation frequency against the computed f_s', full mode | at most 3000 | 1312.1 | ppm | ss_cold | 481.8 | 1312.1 | met on the schematic |
-| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2241.6 | ppm | ss_cold | 924.14 | 2241.6 | met on the schematic |
-| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 90.344 | ppm/V | ss_cold | 57.529 | 90.344 | met on the schematic |
-| frequency span over -40 to 125 C, full mode | at most 1000 | 132.87 | ppm | ss_cold | 50.298 | 132.87 | met on the schematic |
-| frequency span over -40 to 125 C, economy mode | at most 1000 | 199.83 | ppm | ss_cold | 81.661 | 199.83 | met on the schematic |
+| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 832.84 | ppm | tt | 832.84 | 832.84 | met |
+| output clock frequency against the computed f_s', full mode | at most 3000 | 1310.5 | ppm | ss_cold | 480.75 | 1310.5 | met |
+| oscillation frequency against the computed f_s', full mode | at most 3000 | 1312.9 | ppm | ss_cold | 483.89 | 1312.9 | met |
+| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2227 | ppm | ss_cold | 922.33 | 2227 | met |
+| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 97.974 | ppm/V | ss_cold | 58.909 | 97.974 | met |
+| frequency span over -40 to 125 C, full mode | at most 1000 | 131.25 | ppm | ss_cold | 51.061 | 131.25 | met |
+| frequency span over -40 to 125 C, economy mode | at most 1000 | 193.24 | ppm | ss_cold | 81.089 | 193.24 | met |
 | broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.5784 |  | ss_hot | 1.5784 | 1.7448 | missed |
 | highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4337 | dB | ss_cold | -7.4367 | -6.4337 | met |
-| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.229 | us | ss_hot | 5.6676 | 13.229 | met on the schematic |
-| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.6 |  | ss_hot | 1.6 | 2.9116 | met on the schematic |
-| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.781 | % | tt sample 11 | 48.7 | 52.781 | met on the schematic |
-| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 46.55 | % | tt sample 13 | 46.55 | 53.408 | met on the schematic |
-| output duty cycle, full mode | at least 45, at most 55 | 50.878 | % | ss_hot | 49.649 | 50.878 | met on the schematic |
-| output duty cycle, economy mode | at least 45, at most 55 | 50.895 | % | ss_hot | 49.696 | 50.895 | met on the schematic |
-| supply current at 1.8 V, 27 C, full mode | at most 13 | 8.8564 | mA | tt | 8.8564 | 8.8564 | met on the schematic |
-| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.4128 | mA | tt | 5.4128 | 5.4128 | met on the schematic |
-| model frequency against the transistors, full mode | at most 200 | 43.471 | ppm | ss_hot | 12.728 | 43.471 | met on the schematic |
-| model frequency against the transistors, economy mode | at most 200 | 55.717 | ppm | ss_hot | 10.886 | 55.717 | met on the schematic |
+| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.877 | us | ss_hot | 5.9875 | 13.877 | met |
+| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.5667 |  | ss_hot | 1.5667 | 2.7613 | met |
+| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 51.492 | % | tt sample 16 | 49.022 | 51.492 | met |
+| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 51.986 | % | tt sample 9 | 48.772 | 51.986 | met |
+| output duty cycle, full mode | at least 45, at most 55 | 48.533 | % | ss_cold | 48.533 | 50.721 | met |
+| output duty cycle, economy mode | at least 45, at most 55 | 48.701 | % | ss_cold | 48.701 | 50.725 | met |
+| supply current at 1.8 V, 27 C, full mode | at most 13 | 9.0256 | mA | tt | 9.0256 | 9.0256 | met |
+| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.5926 | mA | tt | 5.5926 | 5.5926 | met |
+| model frequency against the transistors, full mode | at most 200 | 42.388 | ppm | ss_hot | 10.141 | 42.388 | met |
+| model frequency against the transistors, economy mode | at most 200 | 56.022 | ppm | ss_hot | 12.238 | 56.022 | met |
 | computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | 0.0533 | 0.07413 | met |
 | computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | 2.683 | 3.678 | met |
-| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -147.79 | dBc/Hz | ss_cold | -149.67 | -147.79 | met on the schematic (stretch) |
-| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0152 |  | ss_cold | 1.0152 | 1.0301 | met on the schematic |
-| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.78631 | % | ss_hot | 0.041685 | 0.78631 | met on the schematic |
-| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0324 |  | ss_hot | 1.0324 | 1.0403 | met on the schematic |
-| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1277 | % | ss_hot | 0.61237 | 1.1277 | met on the schematic |
+| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -147.74 | dBc/Hz | ss_cold | -149.63 | -147.74 | met (stretch) |
+| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0157 |  | ss_cold | 1.0157 | 1.0302 | met |
+| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.78171 | % | ss_hot | 0.053245 | 0.78171 | met |
+| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0313 |  | ss_hot | 1.0313 | 1.0404 | met |
+| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1494 | % | ss_hot | 0.69943 | 1.1494 | met |
 | least broken-loop gain over the eight C_L codes, economy mode | at least 1.3 | 1.546 |  | ss_hot | 1.546 | 1.6973 | met |
 | least broken-loop gain over the eight C_L codes, full mode | at least 1.3 | 1.4658 |  | ss_hot | 1.4658 | 2.3994 | met |
 | reference and tail current at the end of a 1 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | 1 | 1 | met |
@@ -107,36 +114,46 @@ and the figures quoted in signoff/pending changed.
 | time for the reference and tail currents to reach 95% of their final value, 200 us ramp | at most 210 | 191.71 | us | ss_cold | 188.91 | 191.71 | met |
 | largest reference current with iref open, either ramp | at most 2 | 0.10313 | uA | ff_cold | 0.094607 | 0.10313 | met |
 | largest tail current with iref open, either ramp | at most 1 | 0.047683 | uA | ss_hot | 0.012478 | 0.047683 | met |
-| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.029274 | V | ss_cold | 0.029274 | 0.059 | met on the schematic |
-| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.036909 | V | ss_cold | 0.036909 | 0.071321 | met on the schematic |
-| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.2125 | mA | tt | 9.2125 | 9.2125 | met on the schematic |
-| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.778 | mA | tt | 5.778 | 5.778 | met on the schematic |
-| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.615 |  | ss_hot | 1.615 | 2.8147 | met on the schematic |
+| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.029339 | V | ss_cold | 0.029339 | 0.059108 | met |
+| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.037042 | V | ss_cold | 0.037042 | 0.071558 | met |
+| output duty cycle, mean and three sigma over 16 fixed-seed mismatch samples, full mode | at least 45, at most 55 | 52.57 | % | tt, 3sigma of 16 samples | 47.908 | 52.57 | met |
+| output duty cycle, mean and three sigma over 16 fixed-seed mismatch samples, economy mode | at least 45, at most 55 | 52.699 | % | tt, 3sigma of 16 samples | 47.567 | 52.699 | met |
+| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.3629 | mA | tt | 9.3629 | 9.3629 | met |
+| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.9297 | mA | tt | 5.9297 | 5.9297 | met |
+| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.5795 |  | ss_hot | 1.5795 | 2.6657 | met |
 
 The figures per corner, from the logs of the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| output clock against f_s', full mode (ppm) | 830 | 1312 | 478 | 1230 |
-| oscillation against f_s', economy mode (ppm) | 1468 | 2242 | 924 | 2108 |
-| supply pushing, full mode (ppm/V) | 70 | 90 | 58 | 87 |
-| span over -40 to 125 C, full / economy (ppm) | 77 / 113 | 133 / 200 | 50 / 82 | 93 / 129 |
+| output clock against f_s', full mode (ppm) | 833 | 1311 | 481 | 1231 |
+| oscillation against f_s', economy mode (ppm) | 1462 | 2227 | 922 | 2095 |
+| supply pushing, full mode (ppm/V) | 71 | 98 | 59 | 92 |
+| span over -40 to 125 C, full / economy (ppm) | 69 / 104 | 131 / 193 | 51 / 81 | 81 / 113 |
 | broken-loop gain, economy / full, code 0 | 1.74 / 2.01 | 1.73 / 2.32 | 1.58 / 1.48 | 1.73 / 2.43 |
 | least gain over the codes, economy / full | 1.70 / 1.99 | 1.67 / 2.29 | 1.55 / 1.47 | 1.67 / 2.40 |
 | highest spur (dB) | -7.17 | -6.43 | -7.44 | -7.00 |
-| tail margin, full / economy (mV) | 54.7 / 60.6 | 29.3 / 36.9 | 59.0 / 71.3 | 51.2 / 54.0 |
+| tail margin, full / economy (mV) | 54.8 / 60.8 | 29.3 / 37.0 | 59.1 / 71.6 | 51.3 / 54.1 |
 | full-mode reference / core tail (uA / mA) | 20.2 / 8.25 | 16.9 / 6.92 | 20.0 / 8.28 | 20.3 / 8.16 |
 | economy reference / core tail (uA / mA) | 21.7 / 4.90 | 18.8 / 4.24 | 24.7 / 5.67 | 19.8 / 4.38 |
-| model against transistors, full / economy (ppm) | 28.5 / 14.9 | 36.7 / 10.9 | 43.5 / 55.7 | 12.7 / 31.6 |
-| model start-up to 90%, economy (us) | 8.3 | 5.7 | 13.2 | 6.5 |
-| phase noise at 100 kHz, full mode, with flicker / white (dBc/Hz) | -149.7 / -154.1 | -147.8 / -152.2 | -148.0 / -152.2 | -149.5 / -154.4 |
+| duty cycle, full / economy (%) | 50.0 / 50.0 | 48.5 / 48.7 | 50.7 / 50.7 | 49.7 / 49.8 |
+| model against transistors, full / economy (ppm) | 23.9 / 12.9 | 34.6 / 12.2 | 42.4 / 56.0 | 10.1 / 48.5 |
+| model start-up to 90%, economy (us) | 8.7 | 6.0 | 13.9 | 6.9 |
+| phase noise at 100 kHz, full / economy (dBc/Hz) | -149.6 / -138.5 | -147.7 / -133.7 | -147.9 / -140.3 | -149.5 / -134.8 |
 
-The crossings (doc/crossings.rst, make crossings on commit 480f2b0, the same circuit) add one
-miss that stands in signoff/pending: the least economy gain over the codes is 1.17 at ff, 125 C,
-1.62 V, res and cap high and 1.24 at ss, 125 C, 1.62 V, res and cap high. The full-mode tail
-keeps 29.3 mV or more at every crossing, and the tail carries at most 0.09 uA with iref open.
-doc/design_review.rst holds the reviews of the bias block and of its supply share with their
-runs, and signoff/attempts/loop_4.md the map that chose the bias block.
+The crossings (doc/crossings.rst, make crossings on commit 480f2b0, the same core with the
+buffer as a schematic) add one miss that stands in signoff/pending: the least economy gain over
+the codes is 1.17 at ff, 125 C, 1.62 V, res and cap high and 1.24 at ss, 125 C, 1.62 V, res and
+cap high. The full-mode tail keeps 29.3 mV or more at every crossing, and the tail carries at
+most 0.09 uA with iref open. doc/design_review.rst holds the reviews of the bias block, of its
+supply share and of this step's drawn buffer and macro, with their runs, and
+signoff/attempts/loop_4.md the map that chose the bias block.
+
+The duty rows run their 16 mismatch samples at tt. At ss_cold the drawn buffer spreads the whole
+IP's duty cycle two to three times as far as its schematic does (48.78 +- 1.67% in economy and
+47.77 +- 1.22% in full mode, every sample within 45 to 55%), which stands in signoff/pending as
+review case E3 with its five recorded attempts (signoff/attempts/buffer_duty_1.md to
+buffer_duty_5.md).
 
 ### Planted faults
 
@@ -155,56 +172,62 @@ side from the run's own results and simulates only that row on the faulty copy.
 
 ### CI time
 
-The .ci/run above took 947 s of wall time (16 minutes) and 103 CPU-minutes on the 8-core
-machine, as the script prints them, against 20 minutes and 140 CPU-minutes.
-`signoff run signoff/osc_core.toml` ran on one core beside the other configuration on eight.
-The script samples every ngspice process's CPU time from /proc once a second
+The .ci/run above took 637 s of wall time (11 minutes) and 72 CPU-minutes on the 8-core
+machine, as the script prints them, against 20 minutes and 140 CPU-minutes. `make signoff` runs
+signoff/bobreso.toml on eight cores and each of the other three configurations on one core
+beside it. The script samples every ngspice process's CPU time from /proc once a second
 (doc/bench_cpu.py) and prints it by bench, which gives the table below. A run shorter than the
-sampling period can be missed (the transformer bench shows one of its four runs), and the command
-benches include their block runs. The other 7 CPU-minutes or so are Magic, Netgen, KLayout, signoff
-and Python.
+sampling period can be missed (the transformer bench shows two of its four runs), and the
+command benches include their block runs. The other 7 CPU-minutes or so are Magic, Netgen,
+KLayout, signoff and Python.
 
 | Configuration | Bench | Runs | CPU time (s) |
 |---|---|---|---|
-| bobreso | bias_startup | 4 | 8 |
-| bobreso | duty | 20 | 697 |
-| bobreso | headroom | 4 | 159 |
-| bobreso | idd | 1 | 2 |
-| bobreso | loop | 4 | 297 |
-| bobreso | model | 4 | 512 |
-| bobreso | model_growth | 4 | 38 |
-| bobreso | model_startup | 4 | 168 |
-| bobreso | noise | 4 | 111 |
-| bobreso | osc | 4 | 1057 |
-| bobreso | planted faults | 9 | 45 |
-| bobreso | push | 4 | 978 |
-| bobreso | startup | 4 | 133 |
-| bobreso | tempco | 4 | 1291 |
-| bobreso | transformer | 1 | 0 |
-| osc_core | loop | 4 | 298 |
-| all | | 79 | 5792 |
+| bobreso | bias_startup | 4 | 3 |
+| bobreso | duty | 20 | 439 |
+| bobreso | headroom | 4 | 99 |
+| bobreso | idd | 1 | 1 |
+| bobreso | loop | 4 | 162 |
+| bobreso | model | 4 | 299 |
+| bobreso | model_growth | 4 | 23 |
+| bobreso | model_startup | 4 | 104 |
+| bobreso | noise | 4 | 145 |
+| bobreso | osc | 4 | 749 |
+| bobreso | planted faults | 9 | 24 |
+| bobreso | push | 4 | 547 |
+| bobreso | startup | 4 | 97 |
+| bobreso | tempco | 4 | 810 |
+| bobreso | transformer | 2 | 0 |
+| clock_buffer | block_clock_buffer | 64 | 50 |
+| macro | osc | 1 | 153 |
+| osc_core | loop | 4 | 175 |
+| all | | 145 | 3883 |
 
-The longest single run was tempco at ff_cold, 380 s of wall time. On a 2-core machine the 103 CPU-minutes
-would take about 52 minutes (an estimate, the CPU time over two cores, not a run), and about 72
-minutes on a machine 40% slower. Each bench takes the longest maximum step that moves none of
-its rows by a tenth of that row's margin, recorded by `make warp-BENCH` in the bench's comment:
-20 ps for duty, push, tempco, model, headroom and both start-up runs, and 7 ps for osc, whose
-absolute frequency the trapezoidal rule reads low by (omega h)^2 / 12, 59 ppm at 7 ps.
+The previous landing's CI (commit fedd8bb) took 947 s and 103 CPU-minutes. Its osc, push and
+tempco runs took 29 to 44% more CPU time than the same benches here, on a circuit that has since
+only gained the buffer's wiring, so we take the difference to come from the machine's speed or
+load on the day. Scaled by that, this CI would take about 100 CPU-minutes and 15 minutes. On a 2-core machine the
+72 CPU-minutes would take about 36 minutes (an estimate, the CPU time over two cores, not a
+run), and about 50 minutes on a machine 40% slower. Each bench takes the longest maximum step
+that moves none of its rows by a tenth of that row's margin, recorded by `make warp-BENCH` in
+the bench's comment: 20 ps for duty, push, tempco, model, headroom, both start-up runs and the
+buffer's lean duty deck, and 7 ps for osc, whose absolute frequency the trapezoidal rule reads
+low by (omega h)^2 / 12, 59 ppm at 7 ps.
 
 ## Use
 
 The project needs ngspice, OpenVAF, Magic, Netgen and KLayout, Python 3 with numpy and pytest, the SKY130
 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The last line that `signoff run`
-prints decides the state of the design: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failing item is on the list of open items, `signoff/pending`. `make test` runs the three
-configurations, so the last line it prints is the verdict of signoff/osc_core.toml, with those of
-signoff/clock_buffer.toml and signoff/bobreso.toml above it.
+prints decides the state of a design: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is on the list of open items, `signoff/pending`. `make test` runs the four
+configurations and ends with a list of their verdicts.
 
 ```
 make sim       # the whole IP at the typical corner, both modes (signoff sim, bench osc); builds the layout and model first
-make layout    # draws osc_core and the clock buffer, and writes their GDS and the core's extraction
+make layout    # draws osc_core, the clock buffer and the macro, and writes their GDS, the macro's LEF and the extractions
 make model     # compiles model/bobreso_core.va with OpenVAF into build/model/bobreso_core.osdi
-make test      # the model, unit tests, the layout, then signoff run on both configurations
+make test      # the model, unit tests, the layout, then signoff run on every configuration
+make release   # signoff run --release on every configuration in signoff/
 ```
 
 Targets outside CI, whose results are recorded in doc/:
@@ -212,7 +235,8 @@ Targets outside CI, whose results are recorded in doc/:
 | Target | What it runs |
 |---|---|
 | `make crossings` | each block's shortest bench, the broken loop, the tail headroom and the bias start-up at eleven crossings of process, supply, temperature and passives, on the drawn core (doc/crossings.rst) |
-| `make review-cases` | a mode switch from economy to full while running, and an open iref pin then connected (doc/design_review.rst) |
+| `make review-cases` | a mode switch from economy to full and back while running, at the locked corners and one crossing, with the longest clk gap and shortest pulse after each switch, and an open iref pin then connected (doc/design_review.rst) |
+| `make wiring` | the drawn macro's top-level wiring against the estimates of cells/wire_loads.spice (doc/extraction.rst) |
 | `make warp-BENCH` | the bench at its own maximum step and at a finer one, at `CORNER` (osc, push, tempco, duty, model, headroom, startup, model_startup, model_growth, and block_clock_buffer of signoff/clock_buffer.toml) |
 | `make loop-map` | the broken loop at the four corners |
 | `make datasheet` | the datasheet plots, specification and mode tables, loop map and bench times from the last sign-off run |
@@ -221,14 +245,14 @@ Targets outside CI, whose results are recorded in doc/:
 
 | Folder | Content |
 |---|---|
-| cells/ | one block a file: cross_pair, series_cap, load_bank, gm_bias, tail_mirror, clock_buffer, osc_core, bobreso and the estimated wire loads outside the drawn core |
-| layout/ | the Magic scripts that draw osc_core and clock_buffer with the procedures of draw.tcl, and the script of a picture |
+| cells/ | one block a file: cross_pair, series_cap, load_bank, gm_bias, tail_mirror, clock_buffer, osc_core, bobreso (the macro's LVS schematic) and the estimated top-level wire loads |
+| layout/ | the Magic scripts that draw osc_core, clock_buffer and the macro bobreso with the procedures of draw.tcl, the label reader that places the macro's wiring, and the script of a picture |
 | model/ | the Verilog-A model of the core |
 | benches/ | ngspice decks, the shared resonator with its package, the kick search, the block benches, and the decks that the command benches fill in at their fields in double angle brackets |
 | bobreso/ | Python: the transformer computation, the measurements of the benches, and the command benches of the model, the noise estimate and the tail headroom |
-| crossings/ | the configuration of the crossings and the script that tabulates them |
+| crossings/ | the configurations of the crossings and of the review cases at the locked corners, and the script that tabulates the crossings |
 | tests/ | pytest, with the inputs it writes itself in tests/cases, and the planted faults in tests/faults |
-| signoff/ | the configurations, the locked limits, the open items and the recorded attempts |
+| signoff/ | the configurations (the whole IP, osc_core, clock_buffer, the macro), the locked limits, the open items and the recorded attempts |
 | doc/ | datasheet and design notes: loop window, crossings, extraction, model, design review, failures |
 
 ## Raw files

@@ -9,25 +9,34 @@ to half of the reference, so the start-up loop gain holds at 125 C. In full mode
 takes part of the reference from the supply through a resistor, so the full-mode current falls
 where the load resistor is high and the supply low, which keeps the tail in saturation.
 
-The core (pair, series capacitors, load bank, bias block and tail mirror) is drawn. Every figure below comes
-from `signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit fedd8bb
-(2026-12-21), on the core's C-only extraction, with the clock buffer as a schematic and
-estimated wire loads outside the core. The Source column of the table says where each figure
-comes from: the extracted core, the extracted core with the buffer schematic (which signoff
-prints as "on the schematic"), or the Verilog-A model, whose parameters are taken from the pair,
-the tail mirror and the extracted core at each corner (doc/model.rst).
+The IP is one drawn macro, bobreso, of 296.1 by 386.7 um. It places the drawn core (pair, series
+capacitors, load bank, bias block and tail mirror) and the drawn clock buffer, and draws the gate
+crossing, the drain lines into the buffer and the pins. Every figure below comes from
+`signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit ce871d4
+(2026-12-21), on the C-only extractions of the core and the buffer, with estimated loads for the
+top-level wiring between them (cells/wire_loads.spice, each at or above the drawn macro's own
+wiring, doc/extraction.rst). The Source column of the table says where each figure comes from:
+the extracted core, the extracted core and buffer, a schematic, or the Verilog-A model, whose
+parameters are taken from the pair, the tail mirror and the extracted core at each corner
+(doc/model.rst). In the same run the whole drawn macro, simulated from its own extraction, reads
+the output clock 828.8 ppm from f_s' at tt (signoff/macro.toml, function_macro_tt), against
+832.8 ppm on the extracted blocks with the estimated wiring.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd | supply | 1.62 to 1.98 V |
-| vss | ground | |
-| iref | input | 20 uA reference current, sunk by the pin; left open, every tail is off |
-| full | input | static strap: 1 selects full mode, 0 economy mode |
-| cl[2:0] | input | static strap: C_L code, 6.25 fF a step on each drain; 0 is the default |
-| xa, xb | analog | resonator terminals, behind the on-die C_s |
-| clk | output | CMOS clock into 50 fF |
+Every pin is labelled on metal at the macro's edge, as the LEF abstract (build/layout/bobreso.lef)
+gives it.
+
+| Pin | Direction | Layer | Side | Function |
+|---|---|---|---|---|
+| vdd | supply | met4 | west | 1.62 to 1.98 V |
+| vss | ground | met4 | west | |
+| full | input | met4 | west | static strap: 1 selects full mode, 0 economy mode |
+| iref | input | met4 | south | 20 uA reference current, sunk by the pin; left open, every tail is off |
+| cl[2:0] | input | met4 | north | static strap: C_L code, 6.25 fF a step on each drain; 0 is the default |
+| xa | analog | met3 | west | resonator terminal, behind the on-die C_s |
+| xb | analog | met3 | east | resonator terminal, behind the on-die C_s |
+| clk | output | met3 | east | CMOS clock into 50 fF |
 
 ## Operating conditions
 
@@ -40,7 +49,7 @@ the tail mirror and the extracted core at each corner (doc/model.rst).
 | Output load | 50 fF |
 | C_L code | 0 (default) to 7 |
 | Core current at tt | 2.45 mA a side in economy (2.1 to 2.8 mA over the corners), 4.1 mA in full (3.5 to 4.1 mA) |
-| Core area | 92,551 um2 (drawn osc_core) |
+| Area | 114,500 um2 (macro, 296.1 by 386.7 um), of which osc_core 92,551 um2 and the clock buffer 7,432 um2 |
 
 ## Specification
 
@@ -51,32 +60,32 @@ and the mismatch rows over 16 fixed-seed samples at tt.
 <!-- specification table: written by doc/spec_table.py -->
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 830.4 | ppm | tt | extracted core with the buffer schematic | met on the schematic |
-| output clock frequency against the computed f_s', full mode | at most 3000 | 1311.8 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| oscillation frequency against the computed f_s', full mode | at most 3000 | 1312.1 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2241.6 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 90.344 | ppm/V | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| frequency span over -40 to 125 C, full mode | at most 1000 | 132.87 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| frequency span over -40 to 125 C, economy mode | at most 1000 | 199.83 | ppm | ss_cold | extracted core with the buffer schematic | met on the schematic |
+| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 832.84 | ppm | tt | extracted core and buffer | met |
+| output clock frequency against the computed f_s', full mode | at most 3000 | 1310.5 | ppm | ss_cold | extracted core and buffer | met |
+| oscillation frequency against the computed f_s', full mode | at most 3000 | 1312.9 | ppm | ss_cold | extracted core and buffer | met |
+| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2227 | ppm | ss_cold | extracted core and buffer | met |
+| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 97.974 | ppm/V | ss_cold | extracted core and buffer | met |
+| frequency span over -40 to 125 C, full mode | at most 1000 | 131.25 | ppm | ss_cold | extracted core and buffer | met |
+| frequency span over -40 to 125 C, economy mode | at most 1000 | 193.24 | ppm | ss_cold | extracted core and buffer | met |
 | broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.5784 |  | ss_hot | extracted core | missed |
 | highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4337 | dB | ss_cold | extracted core | met |
-| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.229 | us | ss_hot | model, parameters from the extracted core | met on the schematic |
-| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.6 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 52.781 | % | tt sample 11 | extracted core with the buffer schematic | met on the schematic |
-| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 46.55 | % | tt sample 13 | extracted core with the buffer schematic | met on the schematic |
-| output duty cycle, full mode | at least 45, at most 55 | 50.878 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| output duty cycle, economy mode | at least 45, at most 55 | 50.895 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| supply current at 1.8 V, 27 C, full mode | at most 13 | 8.8564 | mA | tt | extracted core with the buffer schematic | met on the schematic |
-| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.4128 | mA | tt | extracted core with the buffer schematic | met on the schematic |
-| model frequency against the transistors, full mode | at most 200 | 43.471 | ppm | ss_hot | model and transistors, extracted core with the buffer schematic | met on the schematic |
-| model frequency against the transistors, economy mode | at most 200 | 55.717 | ppm | ss_hot | model and transistors, extracted core with the buffer schematic | met on the schematic |
+| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.877 | us | ss_hot | model, parameters from the extracted core | met |
+| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.5667 |  | ss_hot | extracted core and buffer | met |
+| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 51.492 | % | tt sample 16 | extracted core and buffer | met |
+| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 51.986 | % | tt sample 9 | extracted core and buffer | met |
+| output duty cycle, full mode | at least 45, at most 55 | 48.533 | % | ss_cold | extracted core and buffer | met |
+| output duty cycle, economy mode | at least 45, at most 55 | 48.701 | % | ss_cold | extracted core and buffer | met |
+| supply current at 1.8 V, 27 C, full mode | at most 13 | 9.0256 | mA | tt | extracted core and buffer | met |
+| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.5926 | mA | tt | extracted core and buffer | met |
+| model frequency against the transistors, full mode | at most 200 | 42.388 | ppm | ss_hot | model and transistors, extracted core and buffer | met |
+| model frequency against the transistors, economy mode | at most 200 | 56.022 | ppm | ss_hot | model and transistors, extracted core and buffer | met |
 | computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | series capacitors, schematic | met |
 | computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | series capacitors, schematic | met |
-| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -147.79 | dBc/Hz | ss_cold | extracted core with the buffer schematic, estimate from .noise | met on the schematic (stretch) |
-| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0152 |  | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.78631 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0324 |  | ss_hot | extracted core with the buffer schematic | met on the schematic |
-| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1277 | % | ss_hot | extracted core with the buffer schematic | met on the schematic |
+| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -147.74 | dBc/Hz | ss_cold | extracted core and buffer, estimate from .noise | met (stretch) |
+| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0157 |  | ss_cold | extracted core and buffer | met |
+| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.78171 | % | ss_hot | extracted core and buffer | met |
+| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0313 |  | ss_hot | extracted core and buffer | met |
+| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1494 | % | ss_hot | extracted core and buffer | met |
 | least broken-loop gain over the eight C_L codes, economy mode | at least 1.3 | 1.546 |  | ss_hot | extracted core | met |
 | least broken-loop gain over the eight C_L codes, full mode | at least 1.3 | 1.4658 |  | ss_hot | extracted core | met |
 | reference and tail current at the end of a 1 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
@@ -89,54 +98,60 @@ and the mismatch rows over 16 fixed-seed samples at tt.
 | time for the reference and tail currents to reach 95% of their final value, 200 us ramp | at most 210 | 191.71 | us | ss_cold | bias block and tail mirror, schematic | met |
 | largest reference current with iref open, either ramp | at most 2 | 0.10313 | uA | ff_cold | bias block and tail mirror, schematic | met |
 | largest tail current with iref open, either ramp | at most 1 | 0.047683 | uA | ss_hot | bias block and tail mirror, schematic | met |
-| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.029274 | V | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.036909 | V | ss_cold | extracted core with the buffer schematic | met on the schematic |
-| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.2125 | mA | tt | extracted core with the buffer schematic | met on the schematic |
-| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.778 | mA | tt | extracted core with the buffer schematic | met on the schematic |
-| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.615 |  | ss_hot | model, parameters from the extracted core | met on the schematic |
+| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.029339 | V | ss_cold | extracted core and buffer | met |
+| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.037042 | V | ss_cold | extracted core and buffer | met |
+| output duty cycle, mean and three sigma over 16 fixed-seed mismatch samples, full mode | at least 45, at most 55 | 52.57 | % | tt, 3sigma of 16 samples | extracted core and buffer | met |
+| output duty cycle, mean and three sigma over 16 fixed-seed mismatch samples, economy mode | at least 45, at most 55 | 52.699 | % | tt, 3sigma of 16 samples | extracted core and buffer | met |
+| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.3629 | mA | tt | extracted core and buffer | met |
+| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.9297 | mA | tt | extracted core and buffer | met |
+| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.5795 |  | ss_hot | model, parameters from the extracted core | met |
 <!-- end of specification table -->
 
-The drawn core's own configuration, signoff/osc_core.toml, ends SIGNOFF PASS in the same run:
-zero DRC errors in Magic and KLayout, LVS matched, spurious_mode_drawn met, and its planted
-fault caught. doc/extraction.rst compares schematic and extracted figures of the attempt-3 core.
+The drawn blocks and the macro have their own configurations, and each ends SIGNOFF PASS in the
+same run, with zero DRC errors in Magic and KLayout and LVS matched. signoff/osc_core.toml also
+meets spurious_mode_drawn and catches its planted fault. signoff/clock_buffer.toml holds the
+buffer alone to a duty cycle of 45 to 55% at the economy drain swing over 16 samples at each
+corner (45.81% at worst). signoff/macro.toml also passes the LEF check and meets
+function_macro_tt. doc/extraction.rst compares schematic and extracted figures of the attempt-3
+core, and the estimated top-level wiring with the drawn macro's.
 
 ## Full and economy modes
 
 The economy mode trades phase noise and swing for current. The table below sets the two modes
 side by side at each corner. The core current is the drain current of one pair device at the
 operating point, from the model bench's run of the pair, bias block and tail mirror schematics.
-The supply current and the drain swing come from the osc bench on the extracted core with the
-buffer schematic, over the timed window, and the drain swing is the peak of v(dp) - v(dn). The
+The supply current and the drain swing come from the osc bench on the extracted core and
+buffer, over the timed window, and the drain swing is the peak of v(dp) - v(dn). The
 phase noise is the noise bench's estimate in each mode, from the opened loop and the carrier on
 the extracted core and the flicker corner of the schematics. Only the full-mode figure has a
 row (the stretch row above). The same bench prints the economy figures, and no row judges them.
 
 <!-- mode table: written by doc/modes_table.py -->
-Figures from our scratch runs on branch decks (commit b15563a, signoff sim of osc, model and noise, one run a bench and corner), not the CI run named above.
+Figures from the .ci/run on a clean clone of commit ce871d4.
 
 | Corner | Core current a side, full (mA) | Core current a side, economy (mA) | Core current a side, economy over full | Supply current, full (mA) | Supply current, economy (mA) | Supply current, economy over full | Drain swing, full (V) | Drain swing, economy (V) | Phase noise at 100 kHz, full (dBc/Hz) | Phase noise at 100 kHz, economy (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.07 | 2.40 | 0.59 | 8.86 | 5.41 | 0.61 | 0.660 | 0.464 | -149.7 | -138.6 |
-| ss_cold | 3.40 | 2.08 | 0.61 | 7.22 | 4.56 | 0.63 | 0.574 | 0.389 | -147.8 | -133.9 |
-| ss_hot | 4.08 | 2.78 | 0.68 | 8.70 | 5.98 | 0.69 | 0.578 | 0.501 | -148.0 | -140.5 |
-| ff_cold | 4.03 | 2.15 | 0.53 | 9.05 | 5.15 | 0.57 | 0.694 | 0.414 | -149.5 | -134.9 |
+| tt | 4.07 | 2.40 | 0.59 | 9.03 | 5.59 | 0.62 | 0.657 | 0.457 | -149.6 | -138.5 |
+| ss_cold | 3.40 | 2.08 | 0.61 | 7.33 | 4.67 | 0.64 | 0.571 | 0.383 | -147.7 | -133.7 |
+| ss_hot | 4.08 | 2.78 | 0.68 | 8.85 | 6.13 | 0.69 | 0.573 | 0.492 | -147.9 | -140.3 |
+| ff_cold | 4.03 | 2.15 | 0.53 | 9.31 | 5.43 | 0.58 | 0.691 | 0.408 | -149.5 | -134.8 |
 
-At tt the economy mode takes 0.59 of the full-mode core current and 0.61 of the full-mode supply current. For that it gives up 11.0 dB of phase noise at 100 kHz and 30% of the drain swing.
+At tt the economy mode takes 0.59 of the full-mode core current and 0.62 of the full-mode supply current. For that it gives up 11.1 dB of phase noise at 100 kHz and 30% of the drain swing.
 
 The terms of the phase-noise estimate in each mode:
 
 | Corner | Flicker corner, full (kHz) | Flicker corner, economy (kHz) | White floor at 100 kHz, full (dBc/Hz) | White floor at 100 kHz, economy (dBc/Hz) | Loaded Q, full | Loaded Q, economy |
 |---|---|---|---|---|---|---|
-| tt | 178 | 105 | -154.1 | -141.8 | 650 | 256 |
-| ss_cold | 178 | 112 | -152.2 | -137.1 | 467 | 152 |
-| ss_hot | 165 | 111 | -152.2 | -143.7 | 753 | 362 |
-| ff_cold | 210 | 117 | -154.4 | -138.3 | 521 | 165 |
+| tt | 178 | 105 | -154.1 | -141.6 | 650 | 256 |
+| ss_cold | 178 | 112 | -152.2 | -137.0 | 467 | 152 |
+| ss_hot | 165 | 111 | -152.1 | -143.6 | 753 | 362 |
+| ff_cold | 210 | 117 | -154.4 | -138.2 | 521 | 165 |
 <!-- end of mode table -->
 
 Most of the phase noise that the economy mode gives up comes from its loaded Q, which is less
-than half that of the full mode at every corner. In the noise bench at tt on branch decks, the
+than half that of the full mode at every corner. In the noise bench at tt of the same run, the
 white floor of the economy mode lies 12.4 dB above that of the full mode. The loaded Q (256
-against 650) accounts for 8.1 dB of it, the smaller carrier (0.447 against 0.649 V) for 3.2 dB
+against 650) accounts for 8.1 dB of it, the smaller carrier (0.441 against 0.646 V) for 3.3 dB
 and the input noise for 1.2 dB. The economy mode's lower flicker corner takes 1.3 dB back.
 
 The phase noise is an estimate, not a periodic noise analysis, which ngspice does not have. It
@@ -147,7 +162,7 @@ by (1 + f_c/f_m), where f_c is the frequency at which the 1/f drain noise of one
 meets its white drain noise, from a .noise run of the pair, bias block and tail mirror
 schematics at the bias of that mode. The poly load resistors make their full thermal noise in
 the loop run (a lone res_high_po reads 1.000 of 4kTR in both modes). In the noise bench at tt on
-branch decks they give 10% of the output noise in full mode and 5.8% in economy.
+the same run they give 10% of the output noise in full mode and 5.8% in economy.
 
 ## Curves
 
@@ -177,7 +192,7 @@ same warp is 59 ppm.
 Over the 580 ns of the transistors' start-up run the model grows at nearly the same rate. The
 model then runs on to its settled swing, which it reaches 90% of 8.3 us after the kick at tt.
 
-![Layout of osc_core](osc_core_layout.png)
+![Layout of the macro: osc_core, with the clock buffer east of it](bobreso_layout.png)
 
 ## Known limits of this release
 
