@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/bobreso.toml
 CORNER ?= tt
 
-.PHONY: sim test unit model signoff release loop-map crossings review-cases datasheet wiring clean
+.PHONY: sim test unit model signoff release loop-map crossings review-cases datasheet picture wiring clean
 
 # MAIN JOB AT ONE CORNER
 sim: layout model
@@ -112,6 +112,10 @@ datasheet:
 	python3 doc/loop_map.py $(RUN) doc/loop_map.rst "$(LABEL)"
 	python3 doc/model_table.py $(RUN) doc/model_table.rst "$(LABEL)"
 	python3 doc/bench_times.py $(RUN)
+
+# PICTURE OF THE MACRO, with the klayout module of $PYTHON_EXE
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/bobreso.gds doc/bobreso_layout.png
 
 # TOP-LEVEL WIRING AGAINST ITS ESTIMATE
 # The buffer is extracted alone as the core and the macro are, so that the three netlists compare.

@@ -236,6 +236,7 @@ Targets outside CI, whose results are recorded in doc/:
 |---|---|
 | `make crossings` | each block's shortest bench, the broken loop, the tail headroom and the bias start-up at eleven crossings of process, supply, temperature and passives, on the drawn core (doc/crossings.rst) |
 | `make review-cases` | a mode switch from economy to full and back while running, at the locked corners and one crossing, with the longest clk gap and shortest pulse after each switch, and an open iref pin then connected (doc/design_review.rst) |
+| `make picture` | doc/bobreso_layout.png from the macro's GDS |
 | `make wiring` | the drawn macro's top-level wiring against the estimates of cells/wire_loads.spice (doc/extraction.rst) |
 | `make warp-BENCH` | the bench at its own maximum step and at a finer one, at `CORNER` (osc, push, tempco, duty, model, headroom, startup, model_startup, model_growth, and block_clock_buffer of signoff/clock_buffer.toml) |
 | `make loop-map` | the broken loop at the four corners |
