@@ -437,3 +437,22 @@ it and states it in the datasheet.
        whole IP's duty rows at tt in CI; ss_cold by `signoff sim signoff/bobreso.toml duty
        --corner ss_cold` on the layout of commit e18f27f
      - partly
+   * - E5
+     - Switched from economy to full while running at ss, -40 C, 1.62 V, res and cap high, the
+       supply current fell from 4.5 to about 1.3 mA for a few ns, the drain swing nearly died
+       and clk stopped for about 30 ns (scratch run on commit b8ca6f2, buffer schematic).
+     - medium
+     - Mended in a later step. The mode-switch deck now saves clk, switches to full at 400 ns
+       and back to economy at 1200 ns, and prints the longest gap and the shortest pulse of clk
+       after each switch. On the drawn buffer of commit ce871d4 the switch to full leaves a gap
+       of 1.46, 3.29, 1.10 and 2.41 ns at tt, ss_cold, ss_hot and ff_cold, and its shortest
+       pulse is 0.14 ns at ss_cold (0.49 to 0.62 ns elsewhere), against a half period of
+       0.82 ns. At tt, 125 C, 1.62 V, res high, cap low the gap is 1.19 ns and the shortest
+       pulse 0.65 ns. The switch back to economy leaves at most 1.07 ns and at least 0.80 ns at
+       every one of them. The same deck with the buffer as a schematic (commit 6c7dfb0) read
+       gaps of 12.6, 30.4 and 18.6 ns at tt, ss_cold and ff_cold, since the drawn buffer, with
+       three units in its first inverters and the coupling MIM's top plate on the gate, follows
+       a smaller swing. The datasheet states what a switch does.
+     - the mode-switch runs of make review-cases (crossings/review.toml at the locked corners,
+       crossings/bobreso.toml at res_high_cap_low_hot), outside CI
+     - yes

@@ -203,8 +203,17 @@ model then runs on to its settled swing, which it reaches 90% of 8.3 us after th
   (doc/crossings.rst).
 - The model's drain swing is 38 to 50% below that of the transistors, so it serves frequency
   and start-up time but not amplitude.
-- The mode pin is a static strap. Switched from economy to full while running, the tail
-  overshoots for some tens of ns before the full-mode swing builds up (doc/design_review.rst).
+- The mode pin is a static strap. Switched from economy to full while running, clk holds one
+  level for up to 3.3 ns and gives one pulse as short as 0.14 ns at ss_cold (1.1 to 2.4 ns and 0.49 to 0.62 ns at the other corners,
+  against a half period of 0.82 ns). A switch from full to economy leaves every half period
+  between 0.80 and 1.07 ns. Logic clocked by clk should be held in reset across a switch to full
+  mode (mode-switch runs of make review-cases on commit ce871d4, doc/design_review.rst, E5).
+- At ss_cold the drawn buffer spreads the duty cycle over the 16 mismatch samples two to three
+  times as far as its schematic does: 45.43 to 51.51% in economy and 45.26 to 49.56% in full
+  mode, within 45 to 55% but with little margin (review case E3).
+- The economy supply current at rest reads 5.93 mA at tt against the 6 mA limit. It read
+  5.78 mA with the buffer's schematic before the buffer was drawn, whose tail and first
+  inverters grew while it was drawn (doc/failures.rst).
 - The full-mode tail current follows the supply, because two fifths of its reference come from
   the supply through a resistor and the copy of iref has no cascode: at tt it rises from 7.3 to
   8.8 mA over 1.62 to 1.98 V, about 53%/V (DC sweep of the bias block and tail mirror schematics
