@@ -54,10 +54,9 @@ on the buffer's own east edge, so clk carries almost no top-level wiring, and it
 for the route beyond the macro.
 
 The whole macro, simulated from its extraction with no estimate, reads function_macro_tt
-828.7 ppm (``signoff run signoff/macro.toml -j 2`` on commit fffac71). The function row at tt
-on the leaf blocks, with the buffer's schematic and the raised estimates, reads 831.6 ppm
-(``signoff sim signoff/bobreso.toml osc --corner tt`` on commit 72d5bdf). The supply current
-of the osc bench is 0.17 mA higher in both modes on the macro (9.07 and 5.64 mA, against 8.91
-and 5.47 mA). The top-level wiring switches a few fF and cannot draw that, so we take it to be
-the buffer's own extracted capacitance (0.11 mA for each 100 fF switched at 1.8 V and 606 MHz).
-No run separates the two.
+828.8 ppm in the clean-clone CI run of commit ce871d4 (signoff/macro.toml). The function row at
+tt on the extracted leaf blocks with the raised estimates reads 832.8 ppm in the same run. The
+osc bench's supply current agrees within 0.01 mA between the two (9.02 and 5.59 mA on the macro,
+9.03 and 5.59 mA on the leaf blocks). Before the buffer's extraction entered the leaf-block
+configuration, the macro drew 0.17 mA more in both modes (commit 72d5bdf), so that difference
+came from the buffer's own extracted capacitance and not from the top-level wiring.
