@@ -155,6 +155,24 @@ IP's duty cycle two to three times as far as its schematic does (48.78 +- 1.67% 
 review case E3 with its five recorded attempts (signoff/attempts/buffer_duty_1.md to
 buffer_duty_5.md).
 
+### Release
+
+`make release` on a clean clone of commit ce871d4, with an empty HOME and shared/ beside it,
+took 11 minutes of wall time and 67 CPU-minutes and exited 0:
+
+| Configuration | Verdict with --release |
+|---|---|
+| signoff/bobreso.toml | SIGNOFF OPEN, 43 of 44 rows met; the one miss, loop_gain_econ, is out of reach in the lock and may stand at a release |
+| signoff/osc_core.toml | SIGNOFF PASS |
+| signoff/clock_buffer.toml | SIGNOFF PASS |
+| signoff/macro.toml | SIGNOFF PASS |
+
+The IP is not released. Besides the out-of-reach row, signoff/pending holds three open items of
+the project's own: the economy least-code gain at two hot crossings with res high
+(economy_codes_hot_res_high), the drawn buffer's duty spread at ss_cold (review case E3) and
+the full-mode tail under a partial reference (review case F1). Each still needs a change to the
+circuit or the layout, and none is recorded as out of reach.
+
 ### Planted faults
 
 Each fault is a patch in tests/faults that signoff applies to a copy of the project, which it
