@@ -70,9 +70,11 @@ signoff/pending holds. In the same run the three other configurations ended SIGN
 | signoff/clock_buffer.toml | clock_buffer | DRC, LVS, buffer_duty_mismatch over 16 samples at four corners | 7,432 um2, duty 45.81 to 51.24% |
 | signoff/macro.toml | bobreso | DRC, LVS, LEF, function_macro_tt on the whole macro's extraction | 114,498 um2, 828.8 ppm at tt |
 
-After that run only the docs, their generators (doc/spec_table.py and doc/plots.py name the
-extracted buffer as a source), the review configurations and the figures quoted in
-signoff/pending changed.
+After that run only these changed: the docs and their generators (doc/spec_table.py and
+doc/plots.py name the extracted buffer as a source), a `make picture` target, the review and
+crossings configurations (which now list the drawn buffer), one raw-file writer shared by two
+tests in tests/test_post.py, and the figures quoted in signoff/pending. pytest passed after them,
+and the whole CI was not run again.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
