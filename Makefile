@@ -78,7 +78,7 @@ warp-%: layout model
 # CROSSINGS OUTSIDE CI
 # The tables are written even where a run fails, so that the note shows the gap. The target still fails then.
 CROSSINGS := build/crossings
-CROSSING_BENCHES := block_cross_pair block_tail_mirror block_clock_buffer transformer loop headroom bias_startup
+CROSSING_BENCHES := block_cross_pair block_tail_mirror block_clock_buffer transformer loop headroom bias_startup model_startup_codes
 JOBS ?= 3
 
 crossings:

@@ -53,6 +53,7 @@ PROBES = {
 PROBE_NAMES = tuple(f"{kind}_{mode}" for mode in MODES for kind in PROBES)
 FREQUENCIES = (PROBE_FREQUENCY, 2 * PROBE_FREQUENCY)
 MODEL_PARAMETERS = ("gm", "gmb", "gds", "i_tail", "r_load", "c_drain", "c_source", "c_series")
+CL_CODES = range(8)
 
 
 def readings():
@@ -77,9 +78,16 @@ def probe_readings(text):
                             for index in range(len(FREQUENCIES))]) for name in PROBE_NAMES}
 
 
-def transistor_probes(folder, header, netlist, root, vdd):
+def code_pins(code):
+    """The levels of cl2, cl1 and cl0 that set a C_L code, as nodes of the probe deck."""
+    if code not in CL_CODES:
+        raise BenchError(f"C_L code {code} is not one of 0 to 7")
+    return " ".join("vdd" if code >> bit & 1 else "0" for bit in (2, 1, 0))
+
+
+def transistor_probes(folder, header, netlist, root, vdd, code=0):
     deck = command.write_deck("model_probes.sp", folder / "model_probes.sp", header=header, netlist=netlist,
-                              root=root, vdd=vdd, readings=readings())
+                              root=root, vdd=vdd, code_pins=code_pins(code), readings=readings())
     return probe_readings(run_ngspice(deck, folder))
 
 
@@ -133,9 +141,9 @@ def pad_shunt(z_pad, conductance, capacitance, series, omega):
     return 1 / z_pad - 1 / network
 
 
-def fit(folder, header, netlist, root, vdd):
+def fit(folder, header, netlist, root, vdd, code=0):
     parameters = block_parameters(folder, header, root)
-    transistors = transistor_probes(folder, header, netlist, root, vdd)
+    transistors = transistor_probes(folder, header, netlist, root, vdd, code)
     omegas = [2 * math.pi * frequency for frequency in FREQUENCIES]
 
     # SOURCE NODE
@@ -305,25 +313,31 @@ def growth(folder):
     post.say("growth_econ", early_growth(post.only_plot(folder / "model_growth.raw", "transient")))
 
 
-def startup(folder):
+def startup_time(folder, stop=STARTUP_STOP, report=False):
+    """Time from the kick to 90% of the settled motional amplitude, or the run length where the
+    model has not started and settled by its end."""
     plot = post.only_plot(folder / "model_startup.raw", "transient")
     t = plot["time"].real
     omega = 2 * math.pi * post.computed_resonance()
     current = plot["i(l.xfbar.xfbar.lm)"].real
     capacitor = (plot["v(xfbar.xfbar.motional_1)"] - plot["v(xfbar.xfbar.motional_2)"]).real
     amplitude = motional_amplitude(current, capacitor, omega)
-    post.say("settled_motional_ma", float(np.mean(amplitude[t >= t[-1] - SETTLED_SPAN])) * 1e3)
-
-    try:
-        post.say("growth_econ", early_growth(plot))
-    except measure.MeasurementError as failure:
-        print(f"no growth figure over the first {GROWTH_SPAN * 1e9:.0f} ns: {failure}")
+    if report:
+        post.say("settled_motional_ma", float(np.mean(amplitude[t >= t[-1] - SETTLED_SPAN])) * 1e3)
+        try:
+            post.say("growth_econ", early_growth(plot))
+        except measure.MeasurementError as failure:
+            print(f"no growth figure over the first {GROWTH_SPAN * 1e9:.0f} ns: {failure}")
     rise = rise_time(t, amplitude, post.KICK_TIME)
     if rise is None:
-        print(f"the model has not started and settled within {STARTUP_STOP * 1e6:g} us, "
+        print(f"the model has not started and settled within {stop * 1e6:g} us, "
               "so the run length stands as its time")
-        rise = STARTUP_STOP
-    post.say("t90_econ_us", rise * 1e6)
+        return stop
+    return rise
+
+
+def startup(folder):
+    post.say("t90_econ_us", startup_time(folder, report=True) * 1e6)
 
 
 # COMMAND BENCHES
@@ -360,7 +374,28 @@ def growth_bench():
     growth(folder)
 
 
-BENCHES = {"model": model_bench, "startup": startup_bench, "growth": growth_bench}
+# START-UP AT THE ENDS OF THE C_L RANGE
+# Every code adds drain capacitance, so codes 0 and 7 bound the others. Each code has its own fit
+# in a folder of its own, since the drain load and capacitance follow the code. The run is longer
+# than the locked bench's, so that a slow start still settles and reads its own time.
+STARTUP_CODES = (0, 7)
+CODES_STOP = 40e-6
+
+
+def startup_codes_bench():
+    header, netlist, folder, vdd = environment()
+    root = Path.cwd()
+    for code in STARTUP_CODES:
+        code_folder = folder / f"code{code}"
+        code_folder.mkdir(exist_ok=True)
+        parameters = fit(code_folder, header, netlist, root, vdd, code)[0]
+        post.say(f"r_load_econ_code{code}_ohm", parameters["econ"]["r_load"])
+        post.say(f"c_drain_econ_code{code}_pf", parameters["econ"]["c_drain"] * 1e12)
+        run_ngspice(startup_deck(code_folder, root, vdd, parameters, CODES_STOP), code_folder)
+        post.say(f"t90_econ_code{code}_us", startup_time(code_folder, CODES_STOP) * 1e6)
+
+
+BENCHES = {"model": model_bench, "startup": startup_bench, "growth": growth_bench, "startup_codes": startup_codes_bench}
 
 
 def main(arguments=None):

@@ -83,6 +83,13 @@ BLOCKS = (
         ("main_offset_econ_code0_ppm", "main crossing economy (ppm)"),
         ("main_offset_full_code0_ppm", "main crossing full (ppm)"),
     )),
+    Block("model_startup_codes", "Economy start-up of the model fitted at each crossing", (
+        ("t90_econ_code0_us", "model: 90% after the kick, code 0 (us)"),
+        ("t90_econ_code7_us", "model: 90% after the kick, code 7 (us)"),
+        ("r_load_econ_code0_ohm", "fitted load, code 0 (ohm)"),
+        ("c_drain_econ_code0_pf", "fitted drain C, code 0 (pF)"),
+        ("c_drain_econ_code7_pf", "fitted drain C, code 7 (pF)"),
+    )),
 )
 
 

@@ -123,6 +123,9 @@ def test_tables_mark_gaps_and_values(project):
         "main_offset_econ_code0_ppm = -1255\n"
         "main_offset_full_code0_ppm = -312\n"
         "econ code 0: no other zero-phase crossing from 100 MHz to 20 GHz\n")
+    write_run(runs, "model_startup_codes", "hot", "command.log",
+              "r_load_econ_code0_ohm = 167.2\nc_drain_econ_code0_pf = 2.98\nt90_econ_code0_us = 22.9\n"
+              "r_load_econ_code7_ohm = 167.1\nc_drain_econ_code7_pf = 3.02\nt90_econ_code7_us = 35.4\n")
     text, gaps = tables.tables(runs, project / "crossings.toml", project / "sim.log",
                                "make crossings on commit abc1234")
 
@@ -134,6 +137,8 @@ def test_tables_mark_gaps_and_values(project):
     assert "block_cross_pair at hot: no run" in gaps
     assert "loop at cold: no run" in gaps
     assert not any("loop at hot" in gap for gap in gaps)
+    assert "   * - hot\n     - 22.9\n     - 35.4\n     - 167.2\n     - 2.98\n     - 3.02\n" in text
+    assert "model_startup_codes at cold: no run" in gaps
 
 
 def test_main_fails_without_sim_log(project, capsys):

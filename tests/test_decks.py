@@ -98,6 +98,14 @@ def test_model_decks(tmp_path, monkeypatch):
     written(tmp_path / "model_blocks.sp")
 
 
+@pytest.mark.parametrize("code, pins", [(0, "0 0 0"), (5, "vdd 0 vdd")])
+def test_transistor_probe_deck_sets_the_code(tmp_path, monkeypatch, code, pins):
+    monkeypatch.setattr(model, "run_ngspice", lambda deck, folder: "")
+    with pytest.raises(BenchError):
+        model.transistor_probes(tmp_path, "h.spice", "n.spice", ROOT, 1.8, code)
+    assert f"xcore vdd 0 iref full {pins} dp dn dn dp xa xb osc_core\n" in written(tmp_path / "model_probes.sp")
+
+
 def test_transformer_deck(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("")

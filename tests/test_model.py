@@ -191,3 +191,45 @@ def test_startup_deck_takes_the_bench_step_or_the_run_step(tmp_path, monkeypatch
     monkeypatch.setenv("SIGNOFF_MAX_STEP", "5e-12")
     text = model.startup_deck(tmp_path, tmp_path, 1.8, values).read_text()
     assert "tran 0.1n 3.2e-05 0 5e-12\n" in text
+
+
+# C_L CODE OF THE PROBES
+@pytest.mark.parametrize("code, pins", [(0, "0 0 0"), (1, "0 0 vdd"), (4, "vdd 0 0"), (6, "vdd vdd 0"), (7, "vdd vdd vdd")])
+def test_code_pins_give_cl2_first(code, pins):
+    assert model.code_pins(code) == pins
+
+
+@pytest.mark.parametrize("code", [-1, 8, 2.5])
+def test_code_pins_refuse_other_codes(code):
+    with pytest.raises(model.BenchError):
+        model.code_pins(code)
+
+
+# START-UP TIME FROM THE MODEL'S RUN
+def write_startup(folder, amplitude, stop):
+    from test_post import write_raw
+
+    t = np.linspace(0, stop, 4001)
+    omega = 2 * math.pi * post.computed_resonance()
+    values = amplitude(t)
+    vectors = {"i(l.xfbar.xfbar.lm)": values * np.cos(omega * t),
+               "v(xfbar.xfbar.motional_1)": values / (omega * network.CM) * np.sin(omega * t),
+               "v(xfbar.xfbar.motional_2)": np.zeros(t.size)}
+    write_raw(folder / "model_startup.raw", t, vectors, "Transient Analysis")
+
+
+@pytest.mark.parametrize("middle", [9e-6, 21e-6])
+def test_startup_time_known_answer(tmp_path, middle):
+    write_startup(tmp_path, lambda t: logistic(t, 5e-3, middle, 0.8e-6), 40e-6)
+    expected = middle + 0.8e-6 * math.log(9) - post.KICK_TIME
+    assert model.startup_time(tmp_path, 40e-6) == pytest.approx(expected, rel=2e-3)
+
+
+def test_startup_time_is_the_run_length_without_a_start(tmp_path):
+    write_startup(tmp_path, lambda t: 1e-6 * np.exp(-t / 3e-6), 40e-6)
+    assert model.startup_time(tmp_path, 40e-6) == 40e-6
+
+
+def test_startup_time_without_a_run_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError):
+        model.startup_time(tmp_path, 40e-6)
