@@ -8,7 +8,8 @@ xmin iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=
 * The full-mode copy leaves room for the supply share below, so the sum stays near iref at tt
 xmcopy_f switched_f iref vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=2 nf=2 ad=1.102 as=2.204 pd=8.76 ps=17.52
 xmsw_f copy_f full switched_f vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcopy_h switched_h iref vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 nf=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
+* The economy copy is the flat part of the economy reference; the two shares below carry the rest
+xmcopy_h switched_h iref vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=2 nf=1 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
 xmsw_h copy_f full_b switched_h vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpf_d copy_f copy_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmpf_o reference copy_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -24,15 +25,56 @@ xmpa_d copy_a copy_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.1
 xmpa_o gate_a copy_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma gate_a gate_a vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32
 xmc ptat gate_a degenerated vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=32 ad=69.6 as=71.05 pd=499.3 ps=518.86
-xrptat degenerated source_e vss sky130_fd_pr__res_high_po w=0.35 l=12
+* Four segments as drawn, because each head adds to the 12 um strip
+xrptat1 degenerated ptat_1 vss sky130_fd_pr__res_high_po w=0.35 l=3
+xrptat2 ptat_1 ptat_2 vss sky130_fd_pr__res_high_po w=0.35 l=3
+xrptat3 ptat_2 ptat_3 vss sky130_fd_pr__res_high_po w=0.35 l=3
+xrptat4 ptat_3 source_e vss sky130_fd_pr__res_high_po w=0.35 l=3
 xmsw_e source_e full_b enabled vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=11.16
 * With iref open the wide device still leaks about 20 nA at 125 C, which the tail would multiply
 * by 200, so its path is also opened by the pin itself.
 xmen enabled iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 xmpe_d ptat ptat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpe_o reference ptat vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=2 nf=1 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xmpe_o reference ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=2 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76
 * Pulls the mirror off at once in full mode, which the core's own current would take tens of ns to do
 xmpe_off ptat full_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ECONOMY MODE: SHARE THAT FOLLOWS THE PAIR'S HEADROOM
+* The PTAT core follows 1/R, so it gives least where the economy load's drain pole is slowest:
+* res high at 125 C, worst at ff. This share rises there. Half of iref on a res_high_po sets
+* level about 0.95 V at tt; an lvt follower, the pair's own flavour, puts level less its gate
+* voltage across a second res_high_po. That rises with R, since the ratio of the two holds while
+* the gate voltage does not, and with temperature and at ff, where the gate voltage falls. A
+* low-Vt gate voltage that falls is also what leaves the economy tail its headroom, so the share
+* grows only where there is room for it.
+xmps_a level copy_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* About 95 kohm in ten segments as drawn
+xrlevel1 level level_1 vss sky130_fd_pr__res_high_po w=0.35 l=8.63
+xrlevel2 level_1 level_2 vss sky130_fd_pr__res_high_po w=0.35 l=8.63
+xrlevel3 level_2 level_3 vss sky130_fd_pr__res_high_po w=0.35 l=8.63
+xrlevel4 level_3 level_4 vss sky130_fd_pr__res_high_po w=0.35 l=8.63
+xrlevel5 level_4 level_5 vss sky130_fd_pr__res_high_po w=0.35 l=8.63
+xrlevel6 level_5 level_6 vss sky130_fd_pr__res_high_po w=0.35 l=8.63
+xrlevel7 level_6 level_7 vss sky130_fd_pr__res_high_po w=0.35 l=8.63
+xrlevel8 level_7 level_8 vss sky130_fd_pr__res_high_po w=0.35 l=8.63
+xrlevel9 level_8 level_9 vss sky130_fd_pr__res_high_po w=0.35 l=8.63
+xrlevel10 level_9 vss vss sky130_fd_pr__res_high_po w=0.35 l=8.63
+* Short and wide, so that its gate voltage is near threshold at the few uA it carries
+xmx hot level hot_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* About 59 kohm in six segments as drawn sets about 4 uA at tt
+xrhot1 hot_s hot_1 vss sky130_fd_pr__res_high_po w=0.35 l=8.86
+xrhot2 hot_1 hot_2 vss sky130_fd_pr__res_high_po w=0.35 l=8.86
+xrhot3 hot_2 hot_3 vss sky130_fd_pr__res_high_po w=0.35 l=8.86
+xrhot4 hot_3 hot_4 vss sky130_fd_pr__res_high_po w=0.35 l=8.86
+xrhot5 hot_4 hot_5 vss sky130_fd_pr__res_high_po w=0.35 l=8.86
+xrhot6 hot_5 hot_e vss sky130_fd_pr__res_high_po w=0.35 l=8.86
+* Opens in full mode; its return shares xmen, so an open iref opens this path as well
+xmsw_x hot_e full_b enabled vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L 0.5 mirror at 0.6:1, short enough that the diode does not starve the follower at ss, 1.62 V
+xmph_d hot hot vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xmph_o reference hot vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* Pulls the mirror off at once in full mode
+xmph_off hot full_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FULL MODE: SHARE FROM THE SUPPLY
 * A res_high_po from vdd into the reference carries about two fifths of the full-mode reference

@@ -1,9 +1,9 @@
 .subckt load_bank vdd vss full cl2 cl1 cl0 dp dn
 * BASE
-* 1.33 pF with the drain parasitics and wiring of the drawn core holds the spurious mode at code 0,
-* where the cold economy current is lowest
-xbase_p dp vss sky130_fd_pr__cap_mim_m3_1 w=25.54 l=25.54
-xbase_n dn vss sky130_fd_pr__cap_mim_m3_1 w=25.54 l=25.54
+* 1.29 pF with the drain parasitics and wiring of the drawn core holds the spurious mode at code 0,
+* where the cold economy current is lowest; each fF more slows the economy start-up with res high
+xbase_p dp vss sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
+xbase_n dn vss sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 
 * BINARY STEPS
 * 6.25, 12.5 and 25 fF a drain. Each step lowers the economy gain through the drain pole, so the

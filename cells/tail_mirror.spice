@@ -1,8 +1,11 @@
 .subckt tail_mirror vdd vss iref full tail_p tail_n
 
 * REFERENCE BRANCH
-* 12 kohm lifts the copy cascode gate about 0.25 V above vbn
-xrbias iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=11
+* About 12 kohm in four segments as drawn lifts the copy cascode gate about 0.25 V above vbn
+xrbias1 iref bias_1 vss sky130_fd_pr__res_high_po w=0.35 l=2.75
+xrbias2 bias_1 bias_2 vss sky130_fd_pr__res_high_po w=0.35 l=2.75
+xrbias3 bias_2 bias_3 vss sky130_fd_pr__res_high_po w=0.35 l=2.75
+xrbias4 bias_3 vbn vss sky130_fd_pr__res_high_po w=0.35 l=2.75
 * Three 5 um fingers at L 0.3, the unit of every mirror device, near 1.3 uA/um for a vdsat of
 * 0.06 to 0.09 V
 xmref xref vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16

@@ -22,7 +22,7 @@ set xrpad {0.35 210}
 set xrpad_segments 6
 
 # load_bank
-set xbase 25.54
+set xbase 25.2
 set xstep0 {1.715 0.42}         ;# capacitor side, switch width
 set xstep1 {2.447 0.75}
 set xstep2 {3.483 1.5}
@@ -38,7 +38,7 @@ set xinverter2_n {1 0.15 1}
 array set xbias {
     xmin     {12 2 2}
     xmcopy_f {7.6 2 2}
-    xmcopy_h {6.6 2 1}
+    xmcopy_h {2.02 2 1}
     xmcopy_a {6 2 1}
     xmsw_f   {4 0.15 1}
     xmsw_h   {4 0.15 1}
@@ -54,7 +54,7 @@ array set xbias {
     xmc      {480 1 32}
     xmsw_e   {10 0.15 2}
     xmpe_d   {4 2 1}
-    xmpe_o   {5.6 2 1}
+    xmpe_o   {8.8 2 2}
     xmpe_off {1 0.15 1}
     xmpr_on  {2 0.15 1}
     xmpr_en  {6 1 1}
@@ -66,9 +66,19 @@ array set xbias {
     xinv_n   {0.5 0.15 1}
     xrptat   {0.35 12}
     xrfull   {0.35 96}
+    xmps_a   {4 2 1}
+    xmx      {4 0.15 1}
+    xmsw_x   {4 0.15 1}
+    xmph_d   {20 0.5 5}
+    xmph_o   {12 0.5 3}
+    xmph_off {1 0.15 1}
+    xrlevel  {0.35 86.3}
+    xrhot    {0.35 53.16}
 }
 set xrptat_segments 4
 set xrfull_segments 10
+set xrlevel_segments 10
+set xrhot_segments 6
 set xmc_units 2                 ;# placed either side of xma
 
 # tail_mirror
@@ -136,6 +146,8 @@ snap internal
 proc bias_unit {name drain source gate} {
     global xbias nfet pfet
     set type [expr {[string match xmp* $name] || $name in {xinv_p xmsense_p xmlevel_p xmshut_p} ? $pfet : $nfet}]
+    # the follower of the headroom share has the pair's low threshold
+    if {$name eq "xmx"} { set type sky130_fd_pr__nfet_01v8_lvt }
     return [unit xbias_$name $type $xbias($name) $drain $source $gate]
 }
 
@@ -154,6 +166,8 @@ lappend units [bias_unit xmclamp reference vss absent]
 lappend units [bias_unit xmlevel_n present vss absent]
 lappend units [bias_unit xmshut_n shut vss present]
 lappend units [bias_unit xinv_n full_b vss full]
+lappend units [bias_unit xmsw_x hot_e enabled full_b]
+lappend units [bias_unit xmx hot hot_s level]
 set row_gm_copy [stack_row $units 0 0]
 
 set units [list [dummy gdc0 $nfet $xbias(xma)]]
@@ -168,6 +182,7 @@ lappend units [dummy gdc1 $nfet $xbias(xma)]
 set row_gm_core [stack_row $units 0 [expr {[row_top $row_gm_copy] + $space}]]
 
 set units [list [dummy gdp0 $pfet $xbias(xmpf_d)]]
+lappend units [bias_unit xmps_a level vdd copy_a]
 lappend units [bias_unit xmpa_o gate_a vdd copy_a]
 lappend units [bias_unit xmpa_d copy_a vdd copy_a]
 lappend units [bias_unit xmpf_d copy_f vdd copy_f]
@@ -182,6 +197,9 @@ lappend units [bias_unit xmpr_on fed_r vdd full_b]
 lappend units [bias_unit xmpr_en fed_ra fed_r shut]
 lappend units [bias_unit xmlevel_p present vdd absent]
 lappend units [bias_unit xmshut_p shut vdd present]
+lappend units [bias_unit xmph_off hot vdd full_b]
+lappend units [bias_unit xmph_d hot vdd hot]
+lappend units [bias_unit xmph_o reference vdd hot]
 set row_gm_p [stack_row $units 0 [expr {[row_top $row_gm_core] + $space}]]
 set gm_rows [list $row_gm_copy $row_gm_core $row_gm_p]
 
@@ -189,6 +207,9 @@ set gm_rows [list $row_gm_copy $row_gm_core $row_gm_p]
 set rptat [series_resistor xbias_xrptat {*}$xbias(xrptat) $xrptat_segments [expr {[dict get $row_gm_core left] - 4 - $xrptat_segments * 1.9}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
 # supply share resistor on the other side of the core row, both ends at its bottom
 set rfull [series_resistor xbias_xrfull {*}$xbias(xrfull) $xrfull_segments [expr {[dict get $row_gm_core right] + 4}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
+# headroom share: level resistor beyond the supply share, follower resistor beyond the PTAT one
+set rlevel [series_resistor xbias_xrlevel {*}$xbias(xrlevel) $xrlevel_segments [expr {[dict get $rfull x1] + 4}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
+set rhot [series_resistor xbias_xrhot {*}$xbias(xrhot) $xrhot_segments [expr {[dict get $rptat x0] - 4 - $xrhot_segments * 1.9}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
 
 # BIAS
 set bias_n {}
@@ -449,7 +470,7 @@ join_tracks [expr {([lindex $reference_pad 0] + [lindex $reference_pad 2]) / 2.0
 
 # gm_bias nets between its rows
 set slot -15
-foreach net {switched_f switched_h enabled copy_a copy_f full_b gate_a ptat absent fed_r present shut} {
+foreach net {switched_f switched_h enabled copy_a copy_f full_b gate_a ptat absent fed_r present shut hot} {
     set list {}
     foreach key [list up:$net down:$net] { lappend list {*}[tracks_of $gm_rows $key] }
     join_tracks $slot 0.8 $list
@@ -462,6 +483,13 @@ set t [track $row_gm_copy up:iref]
 label_at iref m3 [expr {[lindex $t 2] - 0.5}] [expr {([lindex $t 1] + [lindex $t 3]) / 2.0}]
 foreach net {fed_ra reference} end {first last} {
     join_tracks [expr {([lindex [dict get $rfull $end] 0] + [lindex [dict get $rfull $end] 2]) / 2.0}] 0.8 [concat [tracks_of $gm_rows up:$net] [tracks_of $gm_rows down:$net] [list [dict get $rfull $end]]]
+}
+set pad [dict get $rlevel first]
+join_tracks [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}] 0.8 [concat [tracks_of $gm_rows up:level] [tracks_of $gm_rows down:level] [list $pad]]
+set pad [dict get $rlevel last]
+join_tracks [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}] 0.8 [list [track $row_gm_core down:vss] $pad]
+foreach net {hot_s hot_e} end {first last} {
+    join_tracks [expr {([lindex [dict get $rhot $end] 0] + [lindex [dict get $rhot $end] 2]) / 2.0}] 0.8 [concat [tracks_of $gm_rows up:$net] [tracks_of $gm_rows down:$net] [list [dict get $rhot $end]]]
 }
 
 # sources: one wide column over each column of C_s units
