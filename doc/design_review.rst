@@ -178,8 +178,7 @@ tail mirror bench at ss_cold, and transients of its own on the schematic.
      - Not mended. The load is bound by the tail's headroom at ss_cold, where the least margin
        is 16 mV. On the extracted core the same case reads 1.085 at code 0 and 1.022 at code 7
        (scratch loop runs). The case is kept as row full_starts of crossings/bobreso.toml at
-       code 0. The economy mode fails the same test at code 7 at 125 C, which is listed in
-       signoff/pending (economy_codes_hot).
+       code 0. The economy mode failed the same test at code 7 at 125 C then (B3).
      - make crossings
      - yes
    * - C3
@@ -248,11 +247,10 @@ schematic, but no loop or frequency run (D1 to D5).
      - A constant-gm core whose resistor follows the load corner gives almost nothing at ff,
        125 C, 1.62 V, res and cap high, code 7.
      - high
-     - No constant-gm core was built, because the map put its 1/R^2 current past the spur window
-       with res low. The PTAT core built also follows 1/R, so it gives least at res high, and
-       the economy gain at ff, 125 C, 1.62 V, res and cap high stays below 1.3 at the upper codes.
-       It is listed in signoff/pending with its figure.
-     - loop_4.md map; loop bench in make crossings (fast_hot_high)
+     - The PTAT core built follows 1/R and gave 35.4 us of economy start-up at code 7 there. A
+       share that follows the pair's headroom now gives at most 18.4 us at every crossing at
+       codes 0 and 7 (doc/failures.rst).
+     - loop_4.md map; loop and model_startup_codes in make crossings (fast_hot_high)
      - yes
    * - B4
      - With iref open, a share that does not come from the iref branch runs the core at a swing
@@ -262,9 +260,9 @@ schematic, but no loop or frequency run (D1 to D5).
        an nfet gated by the pin, and a clamp pulls the reference to vss while the pin is low,
        because leakage of the wide PTAT device otherwise reached 7.9 uA of tail at ss_hot.
      - bias_startup rows bias_open_reference and bias_open_tail at every corner;
-       benches/iref_open.sp (make review-cases on commit 5f8fcc1, extracted core: with the pin
-       open, clk rests at 0 V and the IP draws 0.37 mA at slow_cold_high and 0.44 mA at
-       fast_hot_high, the clock buffer's own bias; once connected, 4.3 and 7.8 mA at
+       benches/iref_open.sp (make review-cases on commit 58f3e49, extracted core: with the pin
+       open, clk rests at 0 V and the IP draws 0.39 mA at slow_cold_high and 0.48 mA at
+       fast_hot_high, the clock buffer's own bias; once connected, 3.9 and 7.1 mA at
        slow_cold_high)
      - yes
    * - B5
@@ -373,8 +371,8 @@ crossings on commit 11e0523.
        1.25 uA into the reference and the tail carried 352 uA (fast_hot_low, make crossings on
        commit 11e0523), while the four locked corners passed.
      - high
-     - The mend of F2. The tail carries at most 0.09 uA with iref open at every crossing (make
-       crossings on commit 480f2b0).
+     - The mend of F2. The tail carries at most 0.05 uA with iref open at every crossing (make
+       crossings on commit 58f3e49).
      - bias_startup in make crossings
      - yes
 
@@ -444,10 +442,10 @@ it and states it in the datasheet.
      - medium
      - Mended in a later step. The mode-switch deck now saves clk, switches to full at 400 ns
        and back to economy at 1200 ns, and prints the longest gap and the shortest pulse of clk
-       after each switch. On the drawn buffer of commit ce871d4 the switch to full leaves a gap
-       of 1.46, 3.29, 1.10 and 2.41 ns at tt, ss_cold, ss_hot and ff_cold, and its shortest
-       pulse is 0.14 ns at ss_cold (0.49 to 0.62 ns elsewhere), against a half period of
-       0.82 ns. At tt, 125 C, 1.62 V, res high, cap low the gap is 1.19 ns and the shortest
+       after each switch. On the drawn core and buffer of commit 58f3e49 the switch to full
+       leaves a gap of 1.47, 3.94, 1.07 and 2.49 ns at tt, ss_cold, ss_hot and ff_cold, and its
+       shortest pulse is 0.41 ns at ff_cold (0.60 to 0.64 ns elsewhere), against a half period
+       of 0.82 ns. At tt, 125 C, 1.62 V, res high, cap low the gap is 1.17 ns and the shortest
        pulse 0.65 ns. The switch back to economy leaves at most 1.07 ns and at least 0.80 ns at
        every one of them. The same deck with the buffer as a schematic (commit 6c7dfb0) read
        gaps of 12.6, 30.4 and 18.6 ns at tt, ss_cold and ff_cold, since the drawn buffer, with

@@ -46,7 +46,7 @@ estimate to ground.
 
 The drain lines add less to ground than the 15 fF a drain that was estimated. A third of what
 they add lies between the two drains, where the lines and the crossing straps run side by side,
-and for the oscillation dp then carries 17.1 fF, so its estimate was raised from 15 to 18 fF.
+and for the oscillation dp then carries 17.0 fF, so its estimate was raised from 15 to 18 fF.
 dn stays below its 15 fF, because its track already reaches past the pair row to the bank's
 columns, and its stub to the crossing strap is shorter. xb runs about 190 um of met3 round the
 buffer, against 100 um for xa, and its estimate was raised from 20 to 22 fF. The clock pin lies
@@ -54,9 +54,9 @@ on the buffer's own east edge, so clk carries almost no top-level wiring, and it
 for the route beyond the macro.
 
 The whole macro, simulated from its extraction with no estimate, reads function_macro_tt
-828.8 ppm in the clean-clone CI run of commit ce871d4 (signoff/macro.toml). The function row at
-tt on the extracted leaf blocks with the raised estimates reads 832.8 ppm in the same run. The
-osc bench's supply current agrees within 0.01 mA between the two (9.02 and 5.59 mA on the macro,
-9.03 and 5.59 mA on the leaf blocks). Before the buffer's extraction entered the leaf-block
+827.0 ppm in make signoff on commit 58f3e49 (signoff/macro.toml). The function row at tt on the
+extracted leaf blocks with the raised estimates reads 830.9 ppm in the same run. The osc bench's
+supply current agrees within 0.01 mA between the two (9.03 and 5.58 mA on the macro, 9.04 and
+5.59 mA on the leaf blocks). Before the buffer's extraction entered the leaf-block
 configuration, the macro drew 0.17 mA more in both modes (commit 72d5bdf), so that difference
 came from the buffer's own extracted capacitance and not from the top-level wiring.

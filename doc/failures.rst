@@ -326,3 +326,54 @@ The first drawn buffer left a met1 rectangle touching nothing. On the macro's ex
 carried only capacitors, so ngspice's operating point failed and fell back to a transient one,
 which gave xa 35 mV instead of 0 and ran for more than 24 CPU-minutes before it was stopped. The
 metal was removed from the buffer's script.
+
+Schematic resistors in one strip where the layout draws segments
+----------------------------------------------------------------
+
+The schematic listed the PTAT resistor of gm_bias (12 um) and the reference resistor of the
+tail mirror (11 um) as single strips, while the layout draws each as four segments, and each
+drawn head adds resistance. Every schematic run of the bias block, and the model's fit, which
+takes the pair's current from the bias and mirror schematics, read about 7% more economy tail
+current than the extracted core carries. The schematic now lists the four segments as drawn,
+and the DC currents of schematic and extraction agree. The model's economy start-up at the
+crossings then read longer: 27.7 us at code 0 at ff, 125 C, 1.62 V, res and cap high, and no
+settled swing within 40 us at code 7 (scratch runs of model_startup_codes).
+
+Economy start-up with res high at 125 C
+---------------------------------------
+
+A whole-IP run on the extracted macro at ff, 125 C, 1.62 V, res and cap high, economy mode,
+C_L code 7, reached 90% of its settled swing 28.5 us after the startup bench's kick, against
+at most 20 us. The crossings had read only the loop gain there (1.17 at code 7), and the
+model's start-up had been run at code 0 at the locked corners alone. With the rows
+startup_econ_code0 and startup_econ_code7 added to crossings/bobreso.toml the model read 22.9
+and 35.4 us at that crossing and 20.03 us at code 7 at ff, 125 C, 1.62 V, res and cap low
+(commit 63af111).
+
+The cause is in gm_bias. Its PTAT core follows 1/R, so with res high it gives least current
+where the economy load, also res_high_po, puts the drain pole lowest, and ff at 125 C needs the
+most current for its gm. The levers were mapped on scratch copies of the extracted core with
+the segmented schematic, whose scripts are not in the project:
+
+- The whole economy current raised by 10 to 30%: each percent costs the economy tail about
+  6.5 mV of saturation margin at ss_hot, so the 20 us row could not be reached within the
+  headroom rows.
+- The economy load cut as three or four strips in parallel, or at 0.5 to 1.5 times its length:
+  each helped res high and slowed res low by as much, since the load follows the resistor
+  corner both ways.
+- A smaller base capacitor alone: 24 um a side took the spur to -5.28 dB at ss, 125 C, 1.62 V,
+  res and cap high.
+- Shares from a knee and from a CTAT gate voltage follow temperature but not R; a follower
+  under long pfet diodes starved at ss, 1.62 V.
+
+The built fix adds a share that follows the pair's headroom: half of iref on a res_high_po sets
+a level about 0.95 V at tt, an lvt follower puts that level less its gate voltage across a
+second res_high_po, and a 0.6:1 pfet mirror adds the current to the economy reference. It rises
+with R and where the lvt gate voltage falls, at 125 C and at ff, which is where the economy tail
+has room. The PTAT output grew from 5.6 to 8.8 um, the flat copy fell from 6.6 to 2.02 um, so
+that the economy supply current at rest at tt stays at 5.93 mA, and the base MIM fell from 25.54
+to 25.2 um a side. make crossings on commit 58f3e49 reads at most 17.3 us at code 0 and 18.4 us
+at code 7 (fast_hot_low), 12.6 and 15.8 us at fast_hot_high, a least economy gain over the codes
+of 1.32, a highest spur of -6.34 dB and at least 32.5 mV of economy tail margin. The economy
+tail at ss, -40 C, 1.62 V, res and cap high fell from 4.2 to 3.5 mA, where the start-up takes
+7.1 and 8.0 us.

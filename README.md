@@ -1,7 +1,7 @@
 # Bobreso
 
 Bobreso is a 600 MHz FBAR oscillator for SKY130, delivered as one drawn macro, bobreso, of
-296.1 by 386.7 um (114,500 um2). `make layout` writes its GDS, a LEF abstract and its extraction
+296.1 by 392.1 um (116,100 um2). `make layout` writes its GDS, a LEF abstract and its extraction
 under build/layout. Every pin is labelled on metal at the macro's edge.
 
 | Pin | Direction | Layer | Side | Function |
@@ -26,9 +26,11 @@ resonator to about half its unloaded Q. A switched MIM bank on the drains holds 
 spurious mode above f_p, a cascoded mirror sets the tail current and carries the mode pin, and a
 CML-to-CMOS buffer drives the clock. A bias block, gm_bias, feeds the mirror's reference. In full
 mode it takes 0.63 of a copy of iref and a share from the supply through a res_high_po, which
-falls with res high and at 1.62 V and so holds the drop on the full-mode load (4.1 mA a side at
-tt). In economy it takes half a copy of iref plus a PTAT current, so the economy tail rises with
-temperature where the pair's gm falls (2.45 mA a side at tt, 2.1 to 2.8 mA over the corners).
+falls with res high and at 1.62 V and so holds the drop on the full-mode load (3.98 mA a side at
+tt). In economy it takes a sixth of a copy of iref, a PTAT current and a share that follows the
+pair's headroom, which rises with res high, at ff and with temperature, so the economy tail rises
+where the pair's gm and the drain pole fall (2.24 mA a side at tt, 1.72 to 2.72 mA over the
+corners).
 The core (pair, series capacitors, bank, bias and mirror) and the clock buffer are drawn in
 Magic, each with its own sign-off, and the macro places them and draws the wiring between them.
 Every bench of the whole IP simulates their extractions. A Verilog-A model of the core, with its
@@ -48,7 +50,7 @@ too long for the transistors.
                 |  C_s                C_s  |          through about 200 kohm
               tail                       tail         tail_mirror, mode pin; its reference from
                 |                          |          gm_bias: iref copy plus a supply share in
-        vss ----+--------------------------+---- vss  full, iref/2 + PTAT in economy
+        vss ----+--------------------------+---- vss  full, iref/6 + PTAT + headroom share in economy
 ```
 
 ## Results
@@ -66,9 +68,9 @@ signoff/pending holds. In the same run the three other configurations ended SIGN
 
 | Configuration | Cell | Checks | Figures |
 |---|---|---|---|
-| signoff/osc_core.toml | osc_core | DRC (Magic and KLayout), LVS, spurious_mode_drawn, the bank_contact fault | 92,551 um2, spur -6.43 dB at worst |
+| signoff/osc_core.toml | osc_core | DRC (Magic and KLayout), LVS, spurious_mode_drawn, the bank_contact fault | 93,834 um2, spur -6.46 dB at worst |
 | signoff/clock_buffer.toml | clock_buffer | DRC, LVS, buffer_duty_mismatch over 16 samples at four corners | 7,432 um2, duty 45.81 to 51.24% |
-| signoff/macro.toml | bobreso | DRC, LVS, LEF, function_macro_tt on the whole macro's extraction | 114,498 um2, 828.8 ppm at tt |
+| signoff/macro.toml | bobreso | DRC, LVS, LEF, function_macro_tt on the whole macro's extraction | 116,085 um2, 827.0 ppm at tt |
 
 After that run only these changed: the docs and their generators (doc/spec_table.py and
 doc/plots.py name the extracted buffer as a source), a `make picture` target, the review and
@@ -78,76 +80,77 @@ and the whole CI was not run again.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 832.84 | ppm | tt | 832.84 | 832.84 | met |
-| output clock frequency against the computed f_s', full mode | at most 3000 | 1310.5 | ppm | ss_cold | 480.75 | 1310.5 | met |
-| oscillation frequency against the computed f_s', full mode | at most 3000 | 1312.9 | ppm | ss_cold | 483.89 | 1312.9 | met |
-| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2227 | ppm | ss_cold | 922.33 | 2227 | met |
-| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 97.974 | ppm/V | ss_cold | 58.909 | 97.974 | met |
-| frequency span over -40 to 125 C, full mode | at most 1000 | 131.25 | ppm | ss_cold | 51.061 | 131.25 | met |
-| frequency span over -40 to 125 C, economy mode | at most 1000 | 193.24 | ppm | ss_cold | 81.089 | 193.24 | met |
-| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.5784 |  | ss_hot | 1.5784 | 1.7448 | missed |
-| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4337 | dB | ss_cold | -7.4367 | -6.4337 | met |
-| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.877 | us | ss_hot | 5.9875 | 13.877 | met |
-| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.5667 |  | ss_hot | 1.5667 | 2.7613 | met |
-| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 51.492 | % | tt sample 16 | 49.022 | 51.492 | met |
-| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 51.986 | % | tt sample 9 | 48.772 | 51.986 | met |
-| output duty cycle, full mode | at least 45, at most 55 | 48.533 | % | ss_cold | 48.533 | 50.721 | met |
-| output duty cycle, economy mode | at least 45, at most 55 | 48.701 | % | ss_cold | 48.701 | 50.725 | met |
-| supply current at 1.8 V, 27 C, full mode | at most 13 | 9.0256 | mA | tt | 9.0256 | 9.0256 | met |
-| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.5926 | mA | tt | 5.5926 | 5.5926 | met |
-| model frequency against the transistors, full mode | at most 200 | 42.388 | ppm | ss_hot | 10.141 | 42.388 | met |
-| model frequency against the transistors, economy mode | at most 200 | 56.022 | ppm | ss_hot | 12.238 | 56.022 | met |
+| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 830.94 | ppm | tt | 830.94 | 830.94 | met |
+| output clock frequency against the computed f_s', full mode | at most 3000 | 1309.2 | ppm | ss_cold | 478.32 | 1309.2 | met |
+| oscillation frequency against the computed f_s', full mode | at most 3000 | 1311.5 | ppm | ss_cold | 481.53 | 1311.5 | met |
+| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2272.5 | ppm | ss_cold | 923.28 | 2272.5 | met |
+| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 93.038 | ppm/V | ss_cold | 59.087 | 93.038 | met |
+| frequency span over -40 to 125 C, full mode | at most 1000 | 132.95 | ppm | ss_cold | 50.598 | 132.95 | met |
+| frequency span over -40 to 125 C, economy mode | at most 1000 | 189.02 | ppm | ss_cold | 73.738 | 189.02 | met |
+| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.5941 |  | ss_cold | 1.5941 | 1.7948 | missed |
+| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4639 | dB | ss_cold | -7.0344 | -6.4639 | met |
+| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.764 | us | ss_hot | 7.0468 | 13.764 | met |
+| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.6656 |  | ss_hot | 1.6656 | 2.6121 | met |
+| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 51.289 | % | tt sample 12 | 48.989 | 51.289 | met |
+| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 48.27 | % | tt sample 16 | 48.27 | 51.306 | met |
+| output duty cycle, full mode | at least 45, at most 55 | 48.535 | % | ss_cold | 48.535 | 50.722 | met |
+| output duty cycle, economy mode | at least 45, at most 55 | 48.852 | % | ss_cold | 48.852 | 50.744 | met |
+| supply current at 1.8 V, 27 C, full mode | at most 13 | 9.0354 | mA | tt | 9.0354 | 9.0354 | met |
+| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.5931 | mA | tt | 5.5931 | 5.5931 | met |
+| model frequency against the transistors, full mode | at most 200 | 34.532 | ppm | ss_hot | 14.073 | 34.532 | met |
+| model frequency against the transistors, economy mode | at most 200 | 120.88 | ppm | ff_cold | 4.0275 | 120.88 | met |
 | computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | 0.0533 | 0.07413 | met |
 | computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | 2.683 | 3.678 | met |
-| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -147.74 | dBc/Hz | ss_cold | -149.63 | -147.74 | met (stretch) |
-| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0157 |  | ss_cold | 1.0157 | 1.0302 | met |
-| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.78171 | % | ss_hot | 0.053245 | 0.78171 | met |
-| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0313 |  | ss_hot | 1.0313 | 1.0404 | met |
-| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1494 | % | ss_hot | 0.69943 | 1.1494 | met |
-| least broken-loop gain over the eight C_L codes, economy mode | at least 1.3 | 1.546 |  | ss_hot | 1.546 | 1.6973 | met |
-| least broken-loop gain over the eight C_L codes, full mode | at least 1.3 | 1.4658 |  | ss_hot | 1.4658 | 2.3994 | met |
+| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -148.07 | dBc/Hz | ss_cold | -149.9 | -148.07 | met (stretch) |
+| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0148 |  | ss_cold | 1.0148 | 1.03 | met |
+| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.78478 | % | ss_hot | 0.036969 | 0.78478 | met |
+| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0344 |  | ss_hot | 1.0344 | 1.04 | met |
+| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.0419 | % | ss_hot | 0.71705 | 1.0419 | met |
+| least broken-loop gain over the eight C_L codes, economy mode | at least 1.3 | 1.5346 |  | ss_cold | 1.5346 | 1.7454 | met |
+| least broken-loop gain over the eight C_L codes, full mode | at least 1.3 | 1.4844 |  | ss_hot | 1.4844 | 2.4495 | met |
 | reference and tail current at the end of a 1 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | 1 | 1 | met |
 | reference and tail current at the end of a 1 us supply ramp over their operating point, economy mode | at least 0.95 | 0.99998 |  | tt | 0.99998 | 1 | met |
 | reference and tail current at the end of a 200 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | 1 | 1 | met |
 | reference and tail current at the end of a 200 us supply ramp over their operating point, economy mode | at least 0.95 | 1 |  | tt | 1 | 1 | met |
 | PTAT core's own branch current at the end of a 1 us supply ramp over its operating point | at least 0.95 | 1 |  | tt | 1 | 1 | met |
 | PTAT core's own branch current at the end of a 200 us supply ramp over its operating point | at least 0.95 | 1 |  | tt | 1 | 1 | met |
-| time for the reference and tail currents to reach 95% of their final value, 1 us ramp | at most 2 | 1.2883 | us | ss_cold | 1.0915 | 1.2883 | met |
-| time for the reference and tail currents to reach 95% of their final value, 200 us ramp | at most 210 | 191.71 | us | ss_cold | 188.91 | 191.71 | met |
-| largest reference current with iref open, either ramp | at most 2 | 0.10313 | uA | ff_cold | 0.094607 | 0.10313 | met |
-| largest tail current with iref open, either ramp | at most 1 | 0.047683 | uA | ss_hot | 0.012478 | 0.047683 | met |
-| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.029339 | V | ss_cold | 0.029339 | 0.059108 | met |
-| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.037042 | V | ss_cold | 0.037042 | 0.071558 | met |
-| output duty cycle, mean and three sigma over 16 fixed-seed mismatch samples, full mode | at least 45, at most 55 | 52.57 | % | tt, 3sigma of 16 samples | 47.908 | 52.57 | met |
-| output duty cycle, mean and three sigma over 16 fixed-seed mismatch samples, economy mode | at least 45, at most 55 | 52.699 | % | tt, 3sigma of 16 samples | 47.567 | 52.699 | met |
-| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.3629 | mA | tt | 9.3629 | 9.3629 | met |
-| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.9297 | mA | tt | 5.9297 | 5.9297 | met |
-| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.5795 |  | ss_hot | 1.5795 | 2.6657 | met |
+| time for the reference and tail currents to reach 95% of their final value, 1 us ramp | at most 2 | 1.4186 | us | ss_cold | 1.1264 | 1.4186 | met |
+| time for the reference and tail currents to reach 95% of their final value, 200 us ramp | at most 210 | 192.72 | us | ss_cold | 188.89 | 192.72 | met |
+| largest reference current with iref open, either ramp | at most 2 | 0.11299 | uA | ss_hot | 0.10351 | 0.11299 | met |
+| largest tail current with iref open, either ramp | at most 1 | 0.047696 | uA | ss_hot | 0.012467 | 0.047696 | met |
+| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.029214 | V | ss_cold | 0.029214 | 0.058997 | met |
+| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.034045 | V | ss_cold | 0.034045 | 0.060503 | met |
+| output duty cycle, mean and three sigma over 16 fixed-seed mismatch samples, full mode | at least 45, at most 55 | 51.839 | % | tt, 3sigma of 16 samples | 48.18 | 51.839 | met |
+| output duty cycle, mean and three sigma over 16 fixed-seed mismatch samples, economy mode | at least 45, at most 55 | 46.93 | % | tt, 3sigma of 16 samples | 46.93 | 52.736 | met |
+| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.3727 | mA | tt | 9.3727 | 9.3727 | met |
+| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.931 | mA | tt | 5.931 | 5.931 | met |
+| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.5881 |  | ss_hot | 1.5881 | 2.3193 | met |
 
 The figures per corner, from the logs of the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| output clock against f_s', full mode (ppm) | 833 | 1311 | 481 | 1231 |
-| oscillation against f_s', economy mode (ppm) | 1462 | 2227 | 922 | 2095 |
-| supply pushing, full mode (ppm/V) | 71 | 98 | 59 | 92 |
-| span over -40 to 125 C, full / economy (ppm) | 69 / 104 | 131 / 193 | 51 / 81 | 81 / 113 |
-| broken-loop gain, economy / full, code 0 | 1.74 / 2.01 | 1.73 / 2.32 | 1.58 / 1.48 | 1.73 / 2.43 |
-| least gain over the codes, economy / full | 1.70 / 1.99 | 1.67 / 2.29 | 1.55 / 1.47 | 1.67 / 2.40 |
-| highest spur (dB) | -7.17 | -6.43 | -7.44 | -7.00 |
-| tail margin, full / economy (mV) | 54.8 / 60.8 | 29.3 / 37.0 | 59.1 / 71.6 | 51.3 / 54.1 |
-| full-mode reference / core tail (uA / mA) | 20.2 / 8.25 | 16.9 / 6.92 | 20.0 / 8.28 | 20.3 / 8.16 |
-| economy reference / core tail (uA / mA) | 21.7 / 4.90 | 18.8 / 4.24 | 24.7 / 5.67 | 19.8 / 4.38 |
-| duty cycle, full / economy (%) | 50.0 / 50.0 | 48.5 / 48.7 | 50.7 / 50.7 | 49.7 / 49.8 |
-| model against transistors, full / economy (ppm) | 23.9 / 12.9 | 34.6 / 12.2 | 42.4 / 56.0 | 10.1 / 48.5 |
-| model start-up to 90%, economy (us) | 8.7 | 6.0 | 13.9 | 6.9 |
-| phase noise at 100 kHz, full / economy (dBc/Hz) | -149.6 / -138.5 | -147.7 / -133.7 | -147.9 / -140.3 | -149.5 / -134.8 |
+| output clock against f_s', full mode (ppm) | 831 | 1309 | 478 | 1229 |
+| oscillation against f_s', economy mode (ppm) | 1469 | 2273 | 923 | 2120 |
+| supply pushing, full mode (ppm/V) | 72 | 93 | 59 | 93 |
+| span over -40 to 125 C, full / economy (ppm) | 71 / 83 | 133 / 189 | 51 / 74 | 81 / 83 |
+| broken-loop gain, economy / full, code 0 | 1.79 / 2.04 | 1.59 / 2.38 | 1.67 / 1.49 | 1.74 / 2.48 |
+| least gain over the codes, economy / full | 1.75 / 2.02 | 1.53 / 2.34 | 1.64 / 1.48 | 1.68 / 2.45 |
+| highest spur (dB) | -6.93 | -6.46 | -7.03 | -6.81 |
+| tail margin, full / economy (mV) | 54.7 / 60.5 | 29.2 / 34.0 | 59.0 / 41.9 | 51.1 / 52.7 |
+| full-mode reference / core tail (uA / mA) | 19.7 / 8.07 | 16.5 / 6.77 | 19.5 / 8.11 | 19.8 / 7.98 |
+| economy reference / core tail (uA / mA) | 20.2 / 4.57 | 15.5 / 3.49 | 24.1 / 5.54 | 18.0 / 3.98 |
+| duty cycle, full / economy (%) | 50.0 / 50.0 | 48.5 / 48.9 | 50.7 / 50.7 | 49.7 / 49.8 |
+| model against transistors, full / economy (ppm) | 14.1 / 50.4 | 21.9 / 48.2 | 34.5 / 4.0 | 21.2 / 120.9 |
+| model start-up to 90%, economy (us) | 8.9 | 7.1 | 13.8 | 7.0 |
+| phase noise at 100 kHz, full / economy (dBc/Hz) | -149.9 / -139.1 | -148.1 / -131.3 | -148.2 / -141.7 | -149.8 / -134.8 |
 
-The crossings (doc/crossings.rst, make crossings on commit 480f2b0, the same core with the
-buffer as a schematic) add one miss that stands in signoff/pending: the least economy gain over
-the codes is 1.17 at ff, 125 C, 1.62 V, res and cap high and 1.24 at ss, 125 C, 1.62 V, res and
-cap high. The full-mode tail keeps 29.3 mV or more at every crossing, and the tail carries at
-most 0.09 uA with iref open. doc/design_review.rst holds the reviews of the bias block, of its
+The crossings (doc/crossings.rst, make crossings on commit 58f3e49, the same core) meet every
+row of crossings/bobreso.toml. The least economy gain over the codes is 1.32 at ff, 125 C,
+1.62 V, res and cap high, the model's economy start-up reaches 90% within 17.3 us at C_L code 0
+and 18.4 us at code 7 at every crossing (fast_hot_low), the full-mode tail keeps 29.2 mV or more
+and the economy tail 32.5 mV or more at every crossing, and the tail carries at most 0.05 uA with
+iref open. doc/design_review.rst holds the reviews of the bias block, of its
 supply share and of this step's drawn buffer and macro, with their runs, and
 signoff/attempts/loop_4.md the map that chose the bias block.
 
@@ -169,11 +172,10 @@ took 11 minutes of wall time and 67 CPU-minutes and exited 0:
 | signoff/clock_buffer.toml | SIGNOFF PASS |
 | signoff/macro.toml | SIGNOFF PASS |
 
-The IP is not released. Besides the out-of-reach row, signoff/pending holds three open items of
-the project's own: the economy least-code gain at two hot crossings with res high
-(economy_codes_hot_res_high), the drawn buffer's duty spread at ss_cold (review case E3) and
-the full-mode tail under a partial reference (review case F1). Each still needs a change to the
-circuit or the layout, and none is recorded as out of reach.
+The IP is not released. Besides the out-of-reach row, signoff/pending holds two open items of
+the project's own: the drawn buffer's duty spread at ss_cold (review case E3) and the full-mode
+tail under a partial reference (review case F1).
+Each still needs a change to the circuit or the layout, and none is recorded as out of reach.
 
 ### Planted faults
 

@@ -3,24 +3,25 @@
 Bobreso is a 600 MHz series-resonance FBAR oscillator for SKY130. It holds its frequency to the
 off-die resonator's compound series resonance, f_s' = 606.431 MHz with the drawn 1.75 pF series
 capacitors, from -40 to 125 C and over 1.62 to 1.98 V. A mode pin selects the full mode, for the
-lowest phase noise, or the economy mode, which takes 0.59 of the full-mode core current at tt. In
+lowest phase noise, or the economy mode, which takes 0.56 of the full-mode core current at tt. In
 economy mode the tail current rises with temperature, from a bias block that adds a PTAT current
-to half of the reference, so the start-up loop gain holds at 125 C. In full mode the bias block
+and a share that follows the pair's headroom to a sixth of the reference, so the start-up loop
+gain holds at 125 C and with the resistor high. In full mode the bias block
 takes part of the reference from the supply through a resistor, so the full-mode current falls
 where the load resistor is high and the supply low, which keeps the tail in saturation.
 
-The IP is one drawn macro, bobreso, of 296.1 by 386.7 um. It places the drawn core (pair, series
+The IP is one drawn macro, bobreso, of 296.1 by 392.1 um. It places the drawn core (pair, series
 capacitors, load bank, bias block and tail mirror) and the drawn clock buffer, and draws the gate
 crossing, the drain lines into the buffer and the pins. Every figure below comes from
-`signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit ce871d4
-(2026-12-21), on the C-only extractions of the core and the buffer, with estimated loads for the
+`signoff run signoff/bobreso.toml` in make signoff on commit 58f3e49
+(2026-12-22), on the C-only extractions of the core and the buffer, with estimated loads for the
 top-level wiring between them (cells/wire_loads.spice, each at or above the drawn macro's own
 wiring, doc/extraction.rst). The Source column of the table says where each figure comes from:
 the extracted core, the extracted core and buffer, a schematic, or the Verilog-A model, whose
 parameters are taken from the pair, the tail mirror and the extracted core at each corner
 (doc/model.rst). In the same run the whole drawn macro, simulated from its own extraction, reads
-the output clock 828.8 ppm from f_s' at tt (signoff/macro.toml, function_macro_tt), against
-832.8 ppm on the extracted blocks with the estimated wiring.
+the output clock 827.0 ppm from f_s' at tt (signoff/macro.toml, function_macro_tt), against
+830.9 ppm on the extracted blocks with the estimated wiring.
 
 ## Pins
 
@@ -48,8 +49,8 @@ gives it.
 | Resonator | mBVD, C0 = 5.3 pF, Rm = 1 ohm, Q = 2000 at 600 MHz, with 0.5 nH and 0.2 pF per pin |
 | Output load | 50 fF |
 | C_L code | 0 (default) to 7 |
-| Core current at tt | 2.45 mA a side in economy (2.1 to 2.8 mA over the corners), 4.1 mA in full (3.5 to 4.1 mA) |
-| Area | 114,500 um2 (macro, 296.1 by 386.7 um), of which osc_core 92,551 um2 and the clock buffer 7,432 um2 |
+| Core current at tt | 2.24 mA a side in economy (1.72 to 2.72 mA over the corners), 3.98 mA in full (3.33 to 3.99 mA) |
+| Area | 116,100 um2 (macro, 296.1 by 392.1 um), of which osc_core 93,834 um2 and the clock buffer 7,432 um2 |
 
 ## Specification
 
@@ -60,51 +61,51 @@ and the mismatch rows over 16 fixed-seed samples at tt.
 <!-- specification table: written by doc/spec_table.py -->
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 832.84 | ppm | tt | extracted core and buffer | met |
-| output clock frequency against the computed f_s', full mode | at most 3000 | 1310.5 | ppm | ss_cold | extracted core and buffer | met |
-| oscillation frequency against the computed f_s', full mode | at most 3000 | 1312.9 | ppm | ss_cold | extracted core and buffer | met |
-| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2227 | ppm | ss_cold | extracted core and buffer | met |
-| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 97.974 | ppm/V | ss_cold | extracted core and buffer | met |
-| frequency span over -40 to 125 C, full mode | at most 1000 | 131.25 | ppm | ss_cold | extracted core and buffer | met |
-| frequency span over -40 to 125 C, economy mode | at most 1000 | 193.24 | ppm | ss_cold | extracted core and buffer | met |
-| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.5784 |  | ss_hot | extracted core | missed |
-| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4337 | dB | ss_cold | extracted core | met |
-| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.877 | us | ss_hot | model, parameters from the extracted core | met |
-| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.5667 |  | ss_hot | extracted core and buffer | met |
-| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 51.492 | % | tt sample 16 | extracted core and buffer | met |
-| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 51.986 | % | tt sample 9 | extracted core and buffer | met |
-| output duty cycle, full mode | at least 45, at most 55 | 48.533 | % | ss_cold | extracted core and buffer | met |
-| output duty cycle, economy mode | at least 45, at most 55 | 48.701 | % | ss_cold | extracted core and buffer | met |
-| supply current at 1.8 V, 27 C, full mode | at most 13 | 9.0256 | mA | tt | extracted core and buffer | met |
-| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.5926 | mA | tt | extracted core and buffer | met |
-| model frequency against the transistors, full mode | at most 200 | 42.388 | ppm | ss_hot | model and transistors, extracted core and buffer | met |
-| model frequency against the transistors, economy mode | at most 200 | 56.022 | ppm | ss_hot | model and transistors, extracted core and buffer | met |
+| output clock frequency against the computed f_s', full mode, typical | at most 3000 | 830.94 | ppm | tt | extracted core and buffer | met |
+| output clock frequency against the computed f_s', full mode | at most 3000 | 1309.2 | ppm | ss_cold | extracted core and buffer | met |
+| oscillation frequency against the computed f_s', full mode | at most 3000 | 1311.5 | ppm | ss_cold | extracted core and buffer | met |
+| oscillation frequency against the computed f_s', economy mode | at most 3000 | 2272.5 | ppm | ss_cold | extracted core and buffer | met |
+| supply pushing over 1.62 to 1.98 V, full mode | at most 500 | 93.038 | ppm/V | ss_cold | extracted core and buffer | met |
+| frequency span over -40 to 125 C, full mode | at most 1000 | 132.95 | ppm | ss_cold | extracted core and buffer | met |
+| frequency span over -40 to 125 C, economy mode | at most 1000 | 189.02 | ppm | ss_cold | extracted core and buffer | met |
+| broken-loop gain at the zero-phase crossing nearest f_s', economy mode, default C_L code | at least 2 | 1.5941 |  | ss_cold | extracted core | missed |
+| highest broken-loop gain at any other zero-phase crossing, both modes, every C_L code | at most -6 | -6.4639 | dB | ss_cold | extracted core | met |
+| model: 90% of settled amplitude after a 100 uV differential kick, economy mode | at most 20 | 13.764 | us | ss_hot | model, parameters from the extracted core | met |
+| transistors: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.6656 |  | ss_hot | extracted core and buffer | met |
+| output duty cycle under fixed-seed mismatch, full mode | at least 45, at most 55 | 51.289 | % | tt sample 12 | extracted core and buffer | met |
+| output duty cycle under fixed-seed mismatch, economy mode | at least 45, at most 55 | 48.27 | % | tt sample 16 | extracted core and buffer | met |
+| output duty cycle, full mode | at least 45, at most 55 | 48.535 | % | ss_cold | extracted core and buffer | met |
+| output duty cycle, economy mode | at least 45, at most 55 | 48.852 | % | ss_cold | extracted core and buffer | met |
+| supply current at 1.8 V, 27 C, full mode | at most 13 | 9.0354 | mA | tt | extracted core and buffer | met |
+| supply current at 1.8 V, 27 C, economy mode | at most 6 | 5.5931 | mA | tt | extracted core and buffer | met |
+| model frequency against the transistors, full mode | at most 200 | 34.532 | ppm | ss_hot | model and transistors, extracted core and buffer | met |
+| model frequency against the transistors, economy mode | at most 200 | 120.88 | ppm | ff_cold | model and transistors, extracted core and buffer | met |
 | computed R_s' against an ngspice AC sweep of the network | at most 1 | 0.07413 | % | ss_cold | series capacitors, schematic | met |
 | computed f_s' against an ngspice AC sweep of the network | at most 50 | 3.678 | ppm | ss_cold | series capacitors, schematic | met |
-| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -147.74 | dBc/Hz | ss_cold | extracted core and buffer, estimate from .noise | met (stretch) |
-| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0157 |  | ss_cold | extracted core and buffer | met |
-| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.78171 | % | ss_hot | extracted core and buffer | met |
-| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0313 |  | ss_hot | extracted core and buffer | met |
-| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.1494 | % | ss_hot | extracted core and buffer | met |
-| least broken-loop gain over the eight C_L codes, economy mode | at least 1.3 | 1.546 |  | ss_hot | extracted core | met |
-| least broken-loop gain over the eight C_L codes, full mode | at least 1.3 | 1.4658 |  | ss_hot | extracted core | met |
+| Leeson estimate from .noise of the opened loop, 100 kHz offset, full mode | at most -125 | -148.07 | dBc/Hz | ss_cold | extracted core and buffer, estimate from .noise | met (stretch) |
+| envelope over the timed window over that just after the kick, full mode | at least 1 | 1.0148 |  | ss_cold | extracted core and buffer | met |
+| envelope change between the halves of the timed window, full mode | at least -2, at most 2 | 0.78478 | % | ss_hot | extracted core and buffer | met |
+| envelope over the timed window over that just after the kick, economy mode | at least 1 | 1.0344 |  | ss_hot | extracted core and buffer | met |
+| envelope change between the halves of the timed window, economy mode | at least -2, at most 2 | 1.0419 | % | ss_hot | extracted core and buffer | met |
+| least broken-loop gain over the eight C_L codes, economy mode | at least 1.3 | 1.5346 |  | ss_cold | extracted core | met |
+| least broken-loop gain over the eight C_L codes, full mode | at least 1.3 | 1.4844 |  | ss_hot | extracted core | met |
 | reference and tail current at the end of a 1 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
 | reference and tail current at the end of a 1 us supply ramp over their operating point, economy mode | at least 0.95 | 0.99998 |  | tt | bias block and tail mirror, schematic | met |
 | reference and tail current at the end of a 200 us supply ramp over their operating point, full mode | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
 | reference and tail current at the end of a 200 us supply ramp over their operating point, economy mode | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
 | PTAT core's own branch current at the end of a 1 us supply ramp over its operating point | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
 | PTAT core's own branch current at the end of a 200 us supply ramp over its operating point | at least 0.95 | 1 |  | tt | bias block and tail mirror, schematic | met |
-| time for the reference and tail currents to reach 95% of their final value, 1 us ramp | at most 2 | 1.2883 | us | ss_cold | bias block and tail mirror, schematic | met |
-| time for the reference and tail currents to reach 95% of their final value, 200 us ramp | at most 210 | 191.71 | us | ss_cold | bias block and tail mirror, schematic | met |
-| largest reference current with iref open, either ramp | at most 2 | 0.10313 | uA | ff_cold | bias block and tail mirror, schematic | met |
-| largest tail current with iref open, either ramp | at most 1 | 0.047683 | uA | ss_hot | bias block and tail mirror, schematic | met |
-| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.029339 | V | ss_cold | extracted core and buffer | met |
-| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.037042 | V | ss_cold | extracted core and buffer | met |
-| output duty cycle, mean and three sigma over 16 fixed-seed mismatch samples, full mode | at least 45, at most 55 | 52.57 | % | tt, 3sigma of 16 samples | extracted core and buffer | met |
-| output duty cycle, mean and three sigma over 16 fixed-seed mismatch samples, economy mode | at least 45, at most 55 | 52.699 | % | tt, 3sigma of 16 samples | extracted core and buffer | met |
-| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.3629 | mA | tt | extracted core and buffer | met |
-| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.9297 | mA | tt | extracted core and buffer | met |
-| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.5795 |  | ss_hot | model, parameters from the extracted core | met |
+| time for the reference and tail currents to reach 95% of their final value, 1 us ramp | at most 2 | 1.4186 | us | ss_cold | bias block and tail mirror, schematic | met |
+| time for the reference and tail currents to reach 95% of their final value, 200 us ramp | at most 210 | 192.72 | us | ss_cold | bias block and tail mirror, schematic | met |
+| largest reference current with iref open, either ramp | at most 2 | 0.11299 | uA | ss_hot | bias block and tail mirror, schematic | met |
+| largest tail current with iref open, either ramp | at most 1 | 0.047696 | uA | ss_hot | bias block and tail mirror, schematic | met |
+| least vds - vdsat of the full-mode tail devices over the settled swing | at least 0 | 0.029214 | V | ss_cold | extracted core and buffer | met |
+| least vds - vdsat of the economy-mode tail devices over the settled swing | at least 0 | 0.034045 | V | ss_cold | extracted core and buffer | met |
+| output duty cycle, mean and three sigma over 16 fixed-seed mismatch samples, full mode | at least 45, at most 55 | 51.839 | % | tt, 3sigma of 16 samples | extracted core and buffer | met |
+| output duty cycle, mean and three sigma over 16 fixed-seed mismatch samples, economy mode | at least 45, at most 55 | 46.93 | % | tt, 3sigma of 16 samples | extracted core and buffer | met |
+| supply current at rest, no kick, 1.8 V, 27 C, full mode | at most 13 | 9.3727 | mA | tt | extracted core and buffer | met |
+| supply current at rest, no kick, 1.8 V, 27 C, economy mode | at most 6 | 5.931 | mA | tt | extracted core and buffer | met |
+| model: envelope over cycles 280 to 300 over that of cycles 20 to 40 after a 100 uV differential kick, economy mode | at least 1.1 | 1.5881 |  | ss_hot | model, parameters from the extracted core | met |
 <!-- end of specification table -->
 
 The drawn blocks and the macro have their own configurations, and each ends SIGNOFF PASS in the
@@ -127,32 +128,32 @@ the extracted core and the flicker corner of the schematics. Only the full-mode 
 row (the stretch row above). The same bench prints the economy figures, and no row judges them.
 
 <!-- mode table: written by doc/modes_table.py -->
-Figures from the .ci/run on a clean clone of commit ce871d4.
+Figures from make signoff on commit 58f3e49.
 
 | Corner | Core current a side, full (mA) | Core current a side, economy (mA) | Core current a side, economy over full | Supply current, full (mA) | Supply current, economy (mA) | Supply current, economy over full | Drain swing, full (V) | Drain swing, economy (V) | Phase noise at 100 kHz, full (dBc/Hz) | Phase noise at 100 kHz, economy (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.07 | 2.40 | 0.59 | 9.03 | 5.59 | 0.62 | 0.657 | 0.457 | -149.6 | -138.5 |
-| ss_cold | 3.40 | 2.08 | 0.61 | 7.33 | 4.67 | 0.64 | 0.571 | 0.383 | -147.7 | -133.7 |
-| ss_hot | 4.08 | 2.78 | 0.68 | 8.85 | 6.13 | 0.69 | 0.573 | 0.492 | -147.9 | -140.3 |
-| ff_cold | 4.03 | 2.15 | 0.53 | 9.31 | 5.43 | 0.58 | 0.691 | 0.408 | -149.5 | -134.8 |
+| tt | 3.98 | 2.24 | 0.56 | 9.04 | 5.59 | 0.62 | 0.661 | 0.466 | -149.9 | -139.1 |
+| ss_cold | 3.33 | 1.72 | 0.52 | 7.34 | 4.17 | 0.57 | 0.576 | 0.317 | -148.1 | -131.3 |
+| ss_hot | 3.99 | 2.72 | 0.68 | 8.86 | 6.40 | 0.72 | 0.579 | 0.540 | -148.2 | -141.7 |
+| ff_cold | 3.94 | 1.95 | 0.49 | 9.32 | 5.30 | 0.57 | 0.696 | 0.398 | -149.8 | -134.8 |
 
-At tt the economy mode takes 0.59 of the full-mode core current and 0.62 of the full-mode supply current. For that it gives up 11.1 dB of phase noise at 100 kHz and 30% of the drain swing.
+At tt the economy mode takes 0.56 of the full-mode core current and 0.62 of the full-mode supply current. For that it gives up 10.8 dB of phase noise at 100 kHz and 29% of the drain swing.
 
 The terms of the phase-noise estimate in each mode:
 
 | Corner | Flicker corner, full (kHz) | Flicker corner, economy (kHz) | White floor at 100 kHz, full (dBc/Hz) | White floor at 100 kHz, economy (dBc/Hz) | Loaded Q, full | Loaded Q, economy |
 |---|---|---|---|---|---|---|
-| tt | 178 | 105 | -154.1 | -141.6 | 650 | 256 |
-| ss_cold | 178 | 112 | -152.2 | -137.0 | 467 | 152 |
-| ss_hot | 165 | 111 | -152.1 | -143.6 | 753 | 362 |
-| ff_cold | 210 | 117 | -154.4 | -138.2 | 521 | 165 |
+| tt | 174 | 99 | -154.3 | -142.1 | 658 | 262 |
+| ss_cold | 174 | 95 | -152.4 | -134.2 | 475 | 133 |
+| ss_hot | 161 | 109 | -152.3 | -144.9 | 760 | 382 |
+| ff_cold | 205 | 108 | -154.7 | -138.0 | 529 | 163 |
 <!-- end of mode table -->
 
 Most of the phase noise that the economy mode gives up comes from its loaded Q, which is less
 than half that of the full mode at every corner. In the noise bench at tt of the same run, the
-white floor of the economy mode lies 12.4 dB above that of the full mode. The loaded Q (256
-against 650) accounts for 8.1 dB of it, the smaller carrier (0.441 against 0.646 V) for 3.3 dB
-and the input noise for 1.2 dB. The economy mode's lower flicker corner takes 1.3 dB back.
+white floor of the economy mode lies 12.2 dB above that of the full mode. The loaded Q (262
+against 658) accounts for 8.0 dB of it, the smaller carrier (0.450 against 0.651 V) for 3.2 dB
+and the input noise for 1.2 dB. The economy mode's lower flicker corner takes 1.4 dB back.
 
 The phase noise is an estimate, not a periodic noise analysis, which ngspice does not have. It
 is Leeson's formula over the white noise of a .noise run of the opened loop at the zero-phase
@@ -190,24 +191,22 @@ same warp is 59 ppm.
 ![Start-up of the economy mode from a 100 uV kick, model and transistors, tt](startup.png)
 
 Over the 580 ns of the transistors' start-up run the model grows at nearly the same rate. The
-model then runs on to its settled swing, which it reaches 90% of 8.3 us after the kick at tt.
+model then runs on to its settled swing, which it reaches 90% of 8.9 us after the kick at tt.
 
 ![Layout of the macro: osc_core, with the clock buffer east of it](bobreso_layout.png)
 
 ## Known limits of this release
 
-- The economy loop gain at code 0 is below the required 2 at every locked corner (worst at
-  ss_hot), after three recorded attempts and a fourth with the bias block (signoff/attempts).
-- At ff and at ss, 125 C, 1.62 V with res and cap high, the least economy loop gain over the C_L
-  codes is 1.17 and 1.24, below the project's aim of 1.3, though above 1 at every code
-  (doc/crossings.rst).
-- The model's drain swing is 38 to 50% below that of the transistors, so it serves frequency
+- The economy loop gain at code 0 is below the required 2 at every locked corner (1.59 at worst,
+  at ss_cold), after three recorded attempts and a fourth with the bias block (signoff/attempts).
+- The model's drain swing is 36 to 47% below that of the transistors, so it serves frequency
   and start-up time but not amplitude.
 - The mode pin is a static strap. Switched from economy to full while running, clk holds one
-  level for up to 3.3 ns and gives one pulse as short as 0.14 ns at ss_cold (1.1 to 2.4 ns and 0.49 to 0.62 ns at the other corners,
-  against a half period of 0.82 ns). A switch from full to economy leaves every half period
-  between 0.80 and 1.07 ns. Logic clocked by clk should be held in reset across a switch to full
-  mode (mode-switch runs of make review-cases on commit ce871d4, doc/design_review.rst, E5).
+  level for up to 3.9 ns at ss_cold and gives one pulse as short as 0.41 ns at ff_cold (gaps of
+  1.1 to 2.5 ns and pulses of 0.60 to 0.64 ns at the other corners, against a half period of
+  0.82 ns). A switch from full to economy leaves every half period between 0.80 and 1.07 ns.
+  Logic clocked by clk should be held in reset across a switch to full mode (mode-switch runs of
+  make review-cases on commit 58f3e49, doc/design_review.rst, E5).
 - At ss_cold the drawn buffer spreads the duty cycle over the 16 mismatch samples two to three
   times as far as its schematic does: 45.43 to 51.51% in economy and 45.26 to 49.56% in full
   mode, within 45 to 55% but with little margin (review case E3).
