@@ -427,10 +427,10 @@ it and states it in the datasheet.
        with three units in each first inverter, and the tracks of the inverter rows are cut to
        their own devices (11 to 13 fF a node, against 16 to 18 fF in the first drawing). Each
        path's columns follow its own tracks, so the paths are no longer exact mirrors. At tt,
-       ss_hot and ff_cold every duty row holds. At ss_cold every one of the 16 samples lies
-       within 45 to 55% (economy 48.78 +- 1.67%, full 47.77 +- 1.22%), but the spread is two to
-       three times that of the same buffer as a schematic, so the case stays open in
-       signoff/pending (signoff/attempts/buffer_duty_1.md to buffer_duty_5.md).
+       ss_hot and ff_cold every duty row holds. At ss_cold the 16 samples read economy 48.78 +-
+       1.67% and full 47.77 +- 1.22%, whose mean less three sigma (43.8% and 44.1%) misses
+       45%, with a spread two to three times that of the same buffer as a schematic, so the
+       duty row under mismatch is missed there and the case stays open in signoff/pending (signoff/attempts/buffer_duty_1.md to buffer_duty_5.md).
      - buffer_duty_mismatch on the extraction at every corner (signoff/clock_buffer.toml); the
        whole IP's duty rows at tt in CI; ss_cold by `signoff sim signoff/bobreso.toml duty
        --corner ss_cold` on the layout of commit e18f27f

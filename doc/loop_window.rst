@@ -40,7 +40,9 @@ device. The drain pole dominates the main crossing, so a larger economy load low
 and current is the one lever that pays. The supply-current budget and the full-mode tail's
 headroom at ss_cold cap it.
 
-The release:
+The present design (tail currents at tt from the model bench of make signoff on commit 58f3e49,
+as in the datasheet; loads from signoff/attempts/loop_4.md; capacitors from the load_bank
+schematic):
 
 .. list-table::
    :header-rows: 1
@@ -51,23 +53,23 @@ The release:
    * - Pair
      - nfet_01v8_lvt, 400 um, L 0.15 um
      - same
-   * - Tail current a side
-     - 5.2 mA
-     - 2.2 mA
+   * - Tail current a side at tt
+     - 3.98 mA
+     - 2.24 mA
    * - Drain load at tt
-     - about 50 ohm
-     - about 110 ohm
+     - about 90 ohm
+     - about 155 ohm
    * - Drain capacitance from the bank at code 0
-     - 1.4 pF + 250 fF (C_full)
-     - 1.4 pF
+     - 1.29 pF + 210 fF (C_full)
+     - 1.29 pF
    * - Code step
-     - 50 fF
-     - 50 fF
+     - 6.25 fF
+     - 6.25 fF
 
 The default C_L code is 0. Higher codes add capacitance above a base that already holds the
-spur, so they trade loop gain for margin and pull the frequency down. On the drawn core at
-125 C the economy loop gain falls below 1 at code 7 with tt or ff transistors, which limits the
-useful economy codes there (signoff/pending, economy_codes_hot).
+spur, so they trade loop gain for margin and pull the frequency down. On the drawn core the
+economy loop gain falls from code to code, and its least over the eight codes is 1.32 at ff,
+125 C, 1.62 V with res and cap high (make crossings on commit 58f3e49, doc/crossings.rst).
 
 The steps that led to this choice are in doc/failures.rst and signoff/attempts/loop_1.md to
 loop_3.md.

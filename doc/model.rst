@@ -56,12 +56,12 @@ to 90% of the settled motional current. It also prints the startup bench's growt
 same 580 ns, for comparison with the transistors. ``model_growth`` runs only those 580 ns, so a
 planted fault in the load reaches the model in seconds (row startup_growth_model).
 
-The table is written by doc/model_table.py from the logs of the .ci/run on a clean clone of
-commit f2d08a1.
+The table is written by doc/model_table.py from the logs of make signoff on commit 58f3e49.
 
 .. include:: model_table.rst
 
-The model's frequency sits within 11 to 103 ppm of the transistors. Its drain swing is 38 to 50%
-below theirs, which was not traced further, so the model serves frequency and start-up time but
-not amplitude. Its start-up grows at nearly the transistors' rate, which at ss_hot is slow enough
-that the 90% point comes at 27.2 us.
+In that run the model's frequency sits within 14.1 to 34.5 ppm of the transistors in full mode
+and within 4.0 to 120.9 ppm in economy. Its drain swing is 36 to 47% below theirs, which was not
+traced further, so the model serves frequency and start-up time but not amplitude. Its start-up
+grows at nearly the transistors' rate (1.588 against 1.666 over the 580 ns at ss_hot), and the
+90% point comes at 13.8 us at ss_hot, the longest of the four corners.

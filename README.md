@@ -154,11 +154,12 @@ iref open. doc/design_review.rst holds the reviews of the bias block, of its
 supply share and of this step's drawn buffer and macro, with their runs, and
 signoff/attempts/loop_4.md the map that chose the bias block.
 
-The duty rows run their 16 mismatch samples at tt. At ss_cold the drawn buffer spreads the whole
-IP's duty cycle two to three times as far as its schematic does (48.78 +- 1.67% in economy and
-47.77 +- 1.22% in full mode, every sample within 45 to 55%), which stands in signoff/pending as
-review case E3 with its five recorded attempts (signoff/attempts/buffer_duty_1.md to
-buffer_duty_5.md).
+The duty rows run their 16 mismatch samples at tt, where they are met. The duty row under
+mismatch is missed at ss_cold: there the drawn buffer spreads the whole IP's duty cycle two to
+three times as far as its schematic does (48.78 +- 1.67% in economy and 47.77 +- 1.22% in full
+mode, 16 samples on the layout of commit e18f27f), and the mean less three sigma is 43.8% and
+44.1%. It stands in signoff/pending as review case E3 with its five recorded attempts
+(signoff/attempts/buffer_duty_1.md to buffer_duty_5.md).
 
 ### Release
 
@@ -173,8 +174,8 @@ took 11 minutes of wall time and 67 CPU-minutes and exited 0:
 | signoff/macro.toml | SIGNOFF PASS |
 
 The IP is not released. Besides the out-of-reach row, signoff/pending holds two open items of
-the project's own: the drawn buffer's duty spread at ss_cold (review case E3) and the full-mode
-tail under a partial reference (review case F1).
+the project's own: the drawn buffer's duty spread at ss_cold, where the duty row under mismatch
+is missed (review case E3), and the full-mode tail under a partial reference (review case F1).
 Each still needs a change to the circuit or the layout, and none is recorded as out of reach.
 
 ### Planted faults

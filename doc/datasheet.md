@@ -56,7 +56,8 @@ gives it.
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 125 C, res
 and cap low) and ff_cold (1.98 V, -40 C, res and cap high). The supply current rows hold at tt,
-and the mismatch rows over 16 fixed-seed samples at tt.
+and the mismatch rows over 16 fixed-seed samples at tt, where they are met. The duty row under
+mismatch is missed at ss_cold (known limits).
 
 <!-- specification table: written by doc/spec_table.py -->
 | Row | Limit | Worst | Unit | Where | Source | Status |
@@ -207,9 +208,11 @@ model then runs on to its settled swing, which it reaches 90% of 8.9 us after th
   0.82 ns). A switch from full to economy leaves every half period between 0.80 and 1.07 ns.
   Logic clocked by clk should be held in reset across a switch to full mode (mode-switch runs of
   make review-cases on commit 58f3e49, doc/design_review.rst, E5).
-- At ss_cold the drawn buffer spreads the duty cycle over the 16 mismatch samples two to three
-  times as far as its schematic does: 45.43 to 51.51% in economy and 45.26 to 49.56% in full
-  mode, within 45 to 55% but with little margin (review case E3).
+- The duty row under fixed-seed mismatch is met at tt and missed at ss_cold. There the drawn
+  buffer spreads the whole IP's duty cycle over 16 samples two to three times as far as its
+  schematic does: 48.78 +- 1.67% in economy and 47.77 +- 1.22% in full mode, whose mean less
+  three sigma is 43.8% and 44.1%, below 45% (signoff sim signoff/bobreso.toml duty --corner
+  ss_cold on the layout of commit e18f27f; review case E3).
 - The economy supply current at rest reads 5.93 mA at tt against the 6 mA limit. It read
   5.78 mA with the buffer's schematic before the buffer was drawn, whose tail and first
   inverters grew while it was drawn (doc/failures.rst).
