@@ -69,6 +69,9 @@ WARP_STEPS_model_growth := 10e-12,20e-12
 # the lean duty deck of the clock buffer's own configuration
 WARP_STEPS_block_clock_buffer := 5e-12,20e-12
 WARP_CONFIG_block_clock_buffer := signoff/clock_buffer.toml
+# the model's start-up at C_L codes 0 and 7 in the crossings configuration (CORNER=fast_hot_low)
+WARP_STEPS_model_startup_codes := 10e-12,20e-12
+WARP_CONFIG_model_startup_codes := crossings/bobreso.toml
 
 warp-%: layout model
 	$(if $(WARP_STEPS_$*),,$(error no steps are listed for the bench $*))

@@ -54,8 +54,8 @@ on the buffer's own east edge, so clk carries almost no top-level wiring, and it
 for the route beyond the macro.
 
 The whole macro, simulated from its extraction with no estimate, reads function_macro_tt
-827.0 ppm in make signoff on commit 58f3e49 (signoff/macro.toml). The function row at tt on the
-extracted leaf blocks with the raised estimates reads 830.9 ppm in the same run. The osc bench's
+827.0 ppm in the .ci/run on a clean clone of commit b4dec78 (signoff/macro.toml). The function
+row at tt on the extracted leaf blocks with the raised estimates reads 830.9 ppm in the same run. The osc bench's
 supply current agrees within 0.01 mA between the two (9.03 and 5.58 mA on the macro, 9.04 and
 5.59 mA on the leaf blocks). Before the buffer's extraction entered the leaf-block
 configuration, the macro drew 0.17 mA more in both modes (commit 72d5bdf), so that difference

@@ -40,9 +40,9 @@ device. The drain pole dominates the main crossing, so a larger economy load low
 and current is the one lever that pays. The supply-current budget and the full-mode tail's
 headroom at ss_cold cap it.
 
-The present design (tail currents at tt from the model bench of make signoff on commit 58f3e49,
-as in the datasheet; loads from signoff/attempts/loop_4.md; capacitors from the load_bank
-schematic):
+The present design (tail currents at tt from the model bench of the .ci/run on a clean clone of
+commit b4dec78, as in the datasheet; loads from signoff/attempts/loop_4.md; capacitors from the
+load_bank schematic):
 
 .. list-table::
    :header-rows: 1

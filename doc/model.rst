@@ -56,7 +56,8 @@ to 90% of the settled motional current. It also prints the startup bench's growt
 same 580 ns, for comparison with the transistors. ``model_growth`` runs only those 580 ns, so a
 planted fault in the load reaches the model in seconds (row startup_growth_model).
 
-The table is written by doc/model_table.py from the logs of make signoff on commit 58f3e49.
+The table is written by doc/model_table.py from the logs of the .ci/run on a clean clone of
+commit b4dec78.
 
 .. include:: model_table.rst
 

@@ -56,7 +56,7 @@ too long for the transistors.
 ## Results
 
 The table below is spec/table.md of `signoff run signoff/bobreso.toml` in the .ci/run on a clean
-clone of commit ce871d4, with an empty HOME and shared/ beside it, copied as the command wrote
+clone of commit b4dec78, with an empty HOME and shared/ beside it, copied as the command wrote
 it. Every bench of the whole IP simulates the C-only extractions of the drawn osc_core and clock
 buffer, with the estimated top-level wiring between them (cells/wire_loads.spice). The bias
 start-up rows simulate the gm_bias and tail_mirror schematics alone. The model rows come from
@@ -72,11 +72,10 @@ signoff/pending holds. In the same run the three other configurations ended SIGN
 | signoff/clock_buffer.toml | clock_buffer | DRC, LVS, buffer_duty_mismatch over 16 samples at four corners | 7,432 um2, duty 45.81 to 51.24% |
 | signoff/macro.toml | bobreso | DRC, LVS, LEF, function_macro_tt on the whole macro's extraction | 116,085 um2, 827.0 ppm at tt |
 
-After that run only these changed: the docs and their generators (doc/spec_table.py and
-doc/plots.py name the extracted buffer as a source), a `make picture` target, the review and
-crossings configurations (which now list the drawn buffer), one raw-file writer shared by two
-tests in tests/test_post.py, and the figures quoted in signoff/pending. pytest passed after them,
-and the whole CI was not run again.
+The same figures came from make signoff on commit 58f3e49 in the working tree, from which the
+documents were first written. After the CI run only these changed: the documents, which now
+name that run, and the Makefile's warp-model_startup_codes target with the comment it wrote in
+crossings/bobreso.toml. pytest passed after them, and the whole CI was not run again.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -195,46 +194,46 @@ side from the run's own results and simulates only that row on the faulty copy.
 
 ### CI time
 
-The .ci/run above took 637 s of wall time (11 minutes) and 72 CPU-minutes on the 8-core
+The .ci/run above took 646 s of wall time (11 minutes) and 73 CPU-minutes on the 8-core
 machine, as the script prints them, against 20 minutes and 140 CPU-minutes. `make signoff` runs
 signoff/bobreso.toml on eight cores and each of the other three configurations on one core
 beside it. The script samples every ngspice process's CPU time from /proc once a second
 (doc/bench_cpu.py) and prints it by bench, which gives the table below. A run shorter than the
-sampling period can be missed (the transformer bench shows two of its four runs), and the
+sampling period can be missed (the transformer bench shows one of its four runs), and the
 command benches include their block runs. The other 7 CPU-minutes or so are Magic, Netgen,
 KLayout, signoff and Python.
 
 | Configuration | Bench | Runs | CPU time (s) |
 |---|---|---|---|
-| bobreso | bias_startup | 4 | 3 |
-| bobreso | duty | 20 | 439 |
-| bobreso | headroom | 4 | 99 |
-| bobreso | idd | 1 | 1 |
-| bobreso | loop | 4 | 162 |
-| bobreso | model | 4 | 299 |
-| bobreso | model_growth | 4 | 23 |
-| bobreso | model_startup | 4 | 104 |
-| bobreso | noise | 4 | 145 |
-| bobreso | osc | 4 | 749 |
-| bobreso | planted faults | 9 | 24 |
-| bobreso | push | 4 | 547 |
-| bobreso | startup | 4 | 97 |
-| bobreso | tempco | 4 | 810 |
-| bobreso | transformer | 2 | 0 |
+| bobreso | bias_startup | 4 | 4 |
+| bobreso | duty | 20 | 449 |
+| bobreso | headroom | 4 | 101 |
+| bobreso | idd | 1 | 2 |
+| bobreso | loop | 4 | 191 |
+| bobreso | model | 4 | 300 |
+| bobreso | model_growth | 4 | 22 |
+| bobreso | model_startup | 4 | 107 |
+| bobreso | noise | 4 | 150 |
+| bobreso | osc | 4 | 732 |
+| bobreso | planted faults | 9 | 32 |
+| bobreso | push | 4 | 532 |
+| bobreso | startup | 4 | 99 |
+| bobreso | tempco | 4 | 827 |
+| bobreso | transformer | 1 | 0 |
 | clock_buffer | block_clock_buffer | 64 | 50 |
-| macro | osc | 1 | 153 |
-| osc_core | loop | 4 | 175 |
-| all | | 145 | 3883 |
+| macro | osc | 1 | 149 |
+| osc_core | loop | 4 | 180 |
+| all | | 144 | 3925 |
 
-The previous landing's CI (commit fedd8bb) took 947 s and 103 CPU-minutes. Its osc, push and
-tempco runs took 29 to 44% more CPU time than the same benches here, on a circuit that has since
-only gained the buffer's wiring, so we take the difference to come from the machine's speed or
-load on the day. Scaled by that, this CI would take about 100 CPU-minutes and 15 minutes. On a 2-core machine the
-72 CPU-minutes would take about 36 minutes (an estimate, the CPU time over two cores, not a
-run), and about 50 minutes on a machine 40% slower. Each bench takes the longest maximum step
-that moves none of its rows by a tenth of that row's margin, recorded by `make warp-BENCH` in
-the bench's comment: 20 ps for duty, push, tempco, model, headroom, both start-up runs and the
-buffer's lean duty deck, and 7 ps for osc, whose absolute frequency the trapezoidal rule reads
+The previous landing's CI (commit ce871d4) took 637 s and 72 CPU-minutes. This core adds a few
+devices to gm_bias, and its benches took within 6% of the same CPU time bench by bench, except
+the loop (18% more) and the planted faults and bias start-up, whose few seconds grew by 8 and
+1 s. On a 2-core machine the 73 CPU-minutes would take about 37 minutes (an estimate, the CPU
+time over two cores, not a run), and about 51 minutes on a machine 40% slower. Each bench takes
+the longest maximum step that moves none of its rows by a tenth of that row's margin, recorded
+by `make warp-BENCH` in the bench's comment: 20 ps for duty, push, tempco, model, headroom, both
+start-up runs, the crossings' model start-up at codes 0 and 7 and the buffer's lean duty deck,
+and 7 ps for osc, whose absolute frequency the trapezoidal rule reads
 low by (omega h)^2 / 12, 59 ppm at 7 ps.
 
 ## Use
@@ -257,11 +256,11 @@ Targets outside CI, whose results are recorded in doc/:
 
 | Target | What it runs |
 |---|---|
-| `make crossings` | each block's shortest bench, the broken loop, the tail headroom and the bias start-up at eleven crossings of process, supply, temperature and passives, on the drawn core (doc/crossings.rst) |
+| `make crossings` | each block's shortest bench, the broken loop, the tail headroom, the bias start-up and the model's economy start-up at C_L codes 0 and 7 at eleven crossings of process, supply, temperature and passives, on the drawn core (doc/crossings.rst) |
 | `make review-cases` | a mode switch from economy to full and back while running, at the locked corners and one crossing, with the longest clk gap and shortest pulse after each switch, and an open iref pin then connected (doc/design_review.rst) |
 | `make picture` | doc/bobreso_layout.png from the macro's GDS |
 | `make wiring` | the drawn macro's top-level wiring against the estimates of cells/wire_loads.spice (doc/extraction.rst) |
-| `make warp-BENCH` | the bench at its own maximum step and at a finer one, at `CORNER` (osc, push, tempco, duty, model, headroom, startup, model_startup, model_growth, and block_clock_buffer of signoff/clock_buffer.toml) |
+| `make warp-BENCH` | the bench at its own maximum step and at a finer one, at `CORNER` (osc, push, tempco, duty, model, headroom, startup, model_startup, model_growth, block_clock_buffer of signoff/clock_buffer.toml, and model_startup_codes of crossings/bobreso.toml) |
 | `make loop-map` | the broken loop at the four corners |
 | `make datasheet` | the datasheet plots, specification and mode tables, loop map and bench times from the last sign-off run |
 

@@ -13,7 +13,7 @@ where the load resistor is high and the supply low, which keeps the tail in satu
 The IP is one drawn macro, bobreso, of 296.1 by 392.1 um. It places the drawn core (pair, series
 capacitors, load bank, bias block and tail mirror) and the drawn clock buffer, and draws the gate
 crossing, the drain lines into the buffer and the pins. Every figure below comes from
-`signoff run signoff/bobreso.toml` in make signoff on commit 58f3e49
+`signoff run signoff/bobreso.toml` in the .ci/run on a clean clone of commit b4dec78
 (2026-12-22), on the C-only extractions of the core and the buffer, with estimated loads for the
 top-level wiring between them (cells/wire_loads.spice, each at or above the drawn macro's own
 wiring, doc/extraction.rst). The Source column of the table says where each figure comes from:
@@ -129,7 +129,7 @@ the extracted core and the flicker corner of the schematics. Only the full-mode 
 row (the stretch row above). The same bench prints the economy figures, and no row judges them.
 
 <!-- mode table: written by doc/modes_table.py -->
-Figures from make signoff on commit 58f3e49.
+Figures from the .ci/run on a clean clone of commit b4dec78.
 
 | Corner | Core current a side, full (mA) | Core current a side, economy (mA) | Core current a side, economy over full | Supply current, full (mA) | Supply current, economy (mA) | Supply current, economy over full | Drain swing, full (V) | Drain swing, economy (V) | Phase noise at 100 kHz, full (dBc/Hz) | Phase noise at 100 kHz, economy (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|
