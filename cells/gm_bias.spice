@@ -4,7 +4,7 @@
 * Every current of the block is copied from this device, so an open iref pin leaves it dead
 xmin iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
 
-* FLAT PART: IREF COPIED 0.63:1 IN FULL MODE, 1:2 IN ECONOMY
+* FLAT PART: IREF COPIED 0.63:1 IN FULL MODE, ABOUT 1:6 IN ECONOMY
 * The full-mode copy leaves room for the supply share below, so the sum stays near iref at tt
 xmcopy_f switched_f iref vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=2 nf=2 ad=1.102 as=2.204 pd=8.76 ps=17.52
 xmsw_f copy_f full switched_f vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -15,9 +15,10 @@ xmpf_d copy_f copy_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.3
 xmpf_o reference copy_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ECONOMY MODE: PTAT CORE
-* Half of the economy reference at tt comes from here, so the tail rises about 15% from 27 to
-* 125 C. A larger share lifts the cascode gate with the current and takes the economy tail out
-* of saturation at ss, 125 C.
+* About 14 of the 20 uA of economy reference at tt come from here, 2.2 times the core's 6.4 uA;
+* the flat copy gives about 3.4 uA and the headroom share below the rest (bias_startup at tt).
+* A larger share lifts the cascode gate with the current and takes the economy tail out of
+* saturation at ss, 125 C.
 * The wide device runs at a sixteenth of the density of xma, so the resistor carries the
 * difference of their gate voltages, about n kT/q ln 16 less the log of the current ratio.
 xmcopy_a copy_a iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -78,8 +78,7 @@ Tail
 The headroom bench starts both modes near their settled swing and reads the least vds - vdsat of
 the tail devices after 60 ns (rows tail_headroom and tail_headroom_econ). The full-mode tail
 keeps 29.2 mV or more at every crossing, least at slow_cold_high, and 37.8 mV at slow_hot_high.
-The economy tail keeps 32.5 mV or more, least at slow_hot_high, where the share of gm_bias that
-follows the pair's headroom is held back by the slow lvt follower. The full-mode tail was 23 mV
+The economy tail keeps 32.5 mV or more, least at slow_hot_high. The full-mode tail was 23 mV
 out of saturation at slow_hot_high before gm_bias took a share of the full-mode reference from
 the supply (doc/failures.rst, "Full-mode tail at ss, 125 C with res high"), because the high
 resistor drops most across the full-mode load while the slow pair needs the most gate voltage.

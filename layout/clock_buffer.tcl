@@ -100,7 +100,6 @@ proc column {x width tracks {extra {}} {fixed 0}} {
     book [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
     return $x
 }
-proc pad_x {pad} { return [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}] }
 
 # DIVIDER AND BIAS RESISTORS
 # The detector's two dividers side by side, the sense divider between its taps, then the bias

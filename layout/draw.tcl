@@ -410,6 +410,9 @@ proc row_width {units gap} {
     return [expr {$total - $gap}]
 }
 
+# x centre of a pad or track {x0 y0 x1 y1}
+proc pad_x {pad} { return [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}] }
+
 # met1 head of a narrow resistor taken up to a met3 pad
 proc terminal {x y0 y1} {
     via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1 v

@@ -204,12 +204,13 @@ set row_gm_p [stack_row $units 0 [expr {[row_top $row_gm_core] + $space}]]
 set gm_rows [list $row_gm_copy $row_gm_core $row_gm_p]
 
 # PTAT resistor level with the ring of the core row, both ends at its bottom
-set rptat [series_resistor xbias_xrptat {*}$xbias(xrptat) $xrptat_segments [expr {[dict get $row_gm_core left] - 4 - $xrptat_segments * 1.9}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
+set gm_core_yc [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]
+set rptat [series_resistor xbias_xrptat {*}$xbias(xrptat) $xrptat_segments [expr {[dict get $row_gm_core left] - 4 - $xrptat_segments * 1.9}] $gm_core_yc]
 # supply share resistor on the other side of the core row, both ends at its bottom
-set rfull [series_resistor xbias_xrfull {*}$xbias(xrfull) $xrfull_segments [expr {[dict get $row_gm_core right] + 4}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
+set rfull [series_resistor xbias_xrfull {*}$xbias(xrfull) $xrfull_segments [expr {[dict get $row_gm_core right] + 4}] $gm_core_yc]
 # headroom share: level resistor beyond the supply share, follower resistor beyond the PTAT one
-set rlevel [series_resistor xbias_xrlevel {*}$xbias(xrlevel) $xrlevel_segments [expr {[dict get $rfull x1] + 4}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
-set rhot [series_resistor xbias_xrhot {*}$xbias(xrhot) $xrhot_segments [expr {[dict get $rptat x0] - 4 - $xrhot_segments * 1.9}] [expr {([dict get $row_gm_core top] + [dict get $row_gm_core bottom]) / 2.0}]]
+set rlevel [series_resistor xbias_xrlevel {*}$xbias(xrlevel) $xrlevel_segments [expr {[dict get $rfull x1] + 4}] $gm_core_yc]
+set rhot [series_resistor xbias_xrhot {*}$xbias(xrhot) $xrhot_segments [expr {[dict get $rptat x0] - 4 - $xrhot_segments * 1.9}] $gm_core_yc]
 
 # BIAS
 set bias_n {}
@@ -466,7 +467,7 @@ foreach net {xref xcopy vtri pbias full_bt vcas vcasb} {
     set slot [expr {$slot + ($slot < -8 ? 2.5 : 5)}]
 }
 set reference_pad [dict get $rbias last]
-join_tracks [expr {([lindex $reference_pad 0] + [lindex $reference_pad 2]) / 2.0}] 0.8 [concat [tracks_of [list $row_gm_copy $row_gm_p] up:reference] [tracks_of [list $row_gm_copy $row_gm_p] down:reference] [list $reference_pad [track $row_bias_n up:reference]]]
+join_tracks [pad_x $reference_pad] 0.8 [concat [tracks_of [list $row_gm_copy $row_gm_p] up:reference] [tracks_of [list $row_gm_copy $row_gm_p] down:reference] [list $reference_pad [track $row_bias_n up:reference]]]
 
 # gm_bias nets between its rows
 set slot -15
@@ -477,19 +478,19 @@ foreach net {switched_f switched_h enabled copy_a copy_f full_b gate_a ptat abse
     set slot [expr {$slot + 3}]
 }
 foreach net {source_e degenerated} end {last first} {
-    join_tracks [expr {([lindex [dict get $rptat $end] 0] + [lindex [dict get $rptat $end] 2]) / 2.0}] 0.8 [concat [tracks_of $gm_rows up:$net] [tracks_of $gm_rows down:$net] [list [dict get $rptat $end]]]
+    join_tracks [pad_x [dict get $rptat $end]] 0.8 [concat [tracks_of $gm_rows up:$net] [tracks_of $gm_rows down:$net] [list [dict get $rptat $end]]]
 }
 set t [track $row_gm_copy up:iref]
 label_at iref m3 [expr {[lindex $t 2] - 0.5}] [expr {([lindex $t 1] + [lindex $t 3]) / 2.0}]
 foreach net {fed_ra reference} end {first last} {
-    join_tracks [expr {([lindex [dict get $rfull $end] 0] + [lindex [dict get $rfull $end] 2]) / 2.0}] 0.8 [concat [tracks_of $gm_rows up:$net] [tracks_of $gm_rows down:$net] [list [dict get $rfull $end]]]
+    join_tracks [pad_x [dict get $rfull $end]] 0.8 [concat [tracks_of $gm_rows up:$net] [tracks_of $gm_rows down:$net] [list [dict get $rfull $end]]]
 }
 set pad [dict get $rlevel first]
-join_tracks [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}] 0.8 [concat [tracks_of $gm_rows up:level] [tracks_of $gm_rows down:level] [list $pad]]
+join_tracks [pad_x $pad] 0.8 [concat [tracks_of $gm_rows up:level] [tracks_of $gm_rows down:level] [list $pad]]
 set pad [dict get $rlevel last]
-join_tracks [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}] 0.8 [list [track $row_gm_core down:vss] $pad]
+join_tracks [pad_x $pad] 0.8 [list [track $row_gm_core down:vss] $pad]
 foreach net {hot_s hot_e} end {first last} {
-    join_tracks [expr {([lindex [dict get $rhot $end] 0] + [lindex [dict get $rhot $end] 2]) / 2.0}] 0.8 [concat [tracks_of $gm_rows up:$net] [tracks_of $gm_rows down:$net] [list [dict get $rhot $end]]]
+    join_tracks [pad_x [dict get $rhot $end]] 0.8 [concat [tracks_of $gm_rows up:$net] [tracks_of $gm_rows down:$net] [list [dict get $rhot $end]]]
 }
 
 # sources: one wide column over each column of C_s units
