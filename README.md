@@ -74,8 +74,11 @@ signoff/pending holds. In the same run the three other configurations ended SIGN
 
 The same figures came from make signoff on commit 58f3e49 in the working tree, from which the
 documents were first written. After the CI run only these changed: the documents, which now
-name that run, and the Makefile's warp-model_startup_codes target with the comment it wrote in
-crossings/bobreso.toml. pytest passed after them, and the whole CI was not run again.
+name that run, the Makefile's warp-model_startup_codes target with the comment it wrote in
+crossings/bobreso.toml, comments in cells/gm_bias.spice, and the layout scripts, where one pad
+helper now serves both drawings. After that change `make layout` wrote the same osc_core and
+macro extractions, element for element, and so did the ptat_open fault's copy;
+signoff/osc_core.toml passed and pytest passed. The whole CI was not run again.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
